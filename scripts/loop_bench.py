@@ -19,6 +19,12 @@ KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 REF_PERIOD = 20e-9
 REF_EDGE = 0.5e-9 / 0.8          # 0 to 100 % time of a 0.5 ns 10-90 % edge
 CONTROL_EDGE = 100e-12
+RUN_A_LENGTH = 1.6e-6
+RUN_B_LENGTH = 2.4e-6
+LOCKED_WINDOW = 1.0e-6           # power, spur and duty are read over the last microsecond
+MAX_STEP = "50p"                 # 32 points an 800 MHz cycle; 20 ps moved the frequency by 0.14 %
+GEAR_CYCLES = 16
+LOCK_CYCLES = 32                 # ref cycles with late low before the lock flag rises
 LOGIC_DELAY = 0.5e-9             # ref edge to a control line, as a ref-clocked flop and buffer give
 CORNERS = {"tt": 1.80, "ss_hot": 1.71, "ff_cold": 1.89, "ss_cold": 1.71, "ff_hot": 1.89,
            "tt_cold": 1.80, "tt_hot": 1.80}
@@ -42,7 +48,7 @@ def kit_cells(names):
     return "\n".join(found) + "\n"
 
 
-def prepare(folder, corner, behavioural):
+def prepare(folder, corner):
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     if header:
@@ -52,17 +58,12 @@ def prepare(folder, corner, behavioural):
                               capture_output=True, text=True, check=True).stdout
         (folder / "header.spice").write_text(text)
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    levels = LEVELS
-    if behavioural:
-        cells = "".join((ROOT / "behav" / f"{name}.spice").read_text() for name in LEAVES if (ROOT / "behav" / f"{name}.spice").exists())
-        cells += (ROOT / "behav/vreg.spice").read_text() + (ROOT / "behav/divider.spice").read_text()
-        levels = ["vco", "pll_analog"]
-    elif netlist:
+    if netlist:
         cells = Path(netlist).read_text()
     else:
         cells = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in LEAVES)
     (folder / "cells.spice").write_text(cells)
-    level_text = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in levels)
+    level_text = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in LEVELS)
     (folder / "levels.spice").write_text(level_text)
     used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", level_text + (ROOT / "benches/loop/loop.sp").read_text()))
     (folder / "kit.spice").write_text(kit_cells(used))
@@ -136,26 +137,15 @@ def control_sources(schedule, vdd, names):
     return "\n".join(lines)
 
 
-def reference_source(vdd, stop, step_at=None, step=0.0, first=5e-9):
-    """The 50 MHz reference as a trapezoid; after step_at every edge comes later by step."""
-    points, edge_time, k = [(0.0, 0.0)], first, 0
-    while edge_time < stop:
-        shift = step if step_at is not None and edge_time >= step_at else 0.0
-        rise = edge_time + shift
+def reference_source(vdd, stop, first):
+    """The 50 MHz reference as a trapezoid with its first rising edge (50 %) at first."""
+    points, k = [(0.0, 0.0)], 0
+    while first + k * REF_PERIOD < stop:
+        rise = first + k * REF_PERIOD
         fall = rise + REF_PERIOD / 2
         points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
         k += 1
-        edge_time = first + k * REF_PERIOD
     return "Vref refsrc 0 PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
-
-
-def ref_edges(stop, step_at=None, step=0.0, first=5e-9):
-    edges, k = [], 0
-    while first + k * REF_PERIOD < stop:
-        t = first + k * REF_PERIOD
-        edges.append(t + (step if step_at is not None and t >= step_at else 0.0))
-        k += 1
-    return edges
 
 
 # ---------------------------------------------------------------- calibration
@@ -164,33 +154,37 @@ CONTROL_NAMES = ["s0", "s1", "s2", "s3", "s4", "s5", "s6", "b0", "b1", "m0", "m1
                  "pre", "gear", "cp_en", "pfd_rst", "div_rst", "out_en"]
 
 
-def cal_trial(folder, tag, vdd, band, vctrl, divide, release=None, stop=160e-9):
-    """Ring frequency at a band and control voltage; with release, also the divider's latency."""
+def cal_trial(folder, tag, vdd, band, vctrl, divide, release=None):
+    """Ring frequency at a band and control voltage; with release, also the divider's latency.
+    Trials without a release run the regulated ring alone, which is what the search measures."""
+    stop = 160e-9 if release is not None else 100e-9
     levels = {**band_lines(band), **ratio_lines(divide), "out_en": 1, "div_rst": 1}
     schedule = [(0.0, levels)]
     if release is not None:
         schedule.append((release, {"div_rst": 0}))
-    names = [*band_lines(band), *ratio_lines(divide), "out_en", "div_rst"]
-    measures = [f"meas tran t_a when v(clk)={vdd / 2} rise=10 from={stop - 100e-9}",
-                f"meas tran t_b when v(clk)={vdd / 2} rise=30 from={stop - 100e-9}"]
+    names = [*band_lines(band)] + ([*ratio_lines(divide), "out_en", "div_rst"] if release is not None else [])
+    measures = [f"meas tran t_a when v(clk)={vdd / 2} rise=5 from={stop - 50e-9}",
+                f"meas tran t_b when v(clk)={vdd / 2} rise=15 from={stop - 50e-9}"]
     if release is not None:
         measures += [f"meas tran fb_first when v(fb)={vdd / 2} rise=1 from={release}",
                      f"meas tran ref_at when v(ref)={vdd / 2} rise=1 from=20n"]
     stimulus = "\n".join([
         f".param vctrl={vctrl:.5f}",
-        reference_source(vdd, stop),
+        reference_source(vdd, stop, 5e-9) if release is not None else "",
         control_sources(schedule, vdd, names),
+        ".ic v(xvco.xosc.r1)=0",
         ".option method=trap",
-        f".tran 20p {stop:.4e}",
+        f".tran {MAX_STEP} {stop:.4e}",
         ".control", "run",
         *measures,
-        "let f_mhz = 20 / (t_b - t_a) / 1e6", "print f_mhz",
+        "let f_mhz = 10 / (t_b - t_a) / 1e6", "print f_mhz",
         ".endc", ""])
+    deck = "cal.sp" if release is not None else "tune.sp"
     try:
-        log, _ = ngspice(folder, "cal.sp", tag, stimulus)
+        log, _ = ngspice(folder, deck, tag, stimulus)
     except BenchError:
         log = (folder / tag / "run.log").read_text()
-        if "t_a" in log and value(log, "t_a") is None or value(log, "t_b") is None:
+        if value(log, "t_a") is None or value(log, "t_b") is None:
             return 0.0, None, None
         raise
     frequency = value(log, "f_mhz")
@@ -209,7 +203,7 @@ def calibrate(folder, vdd, divide):
     code = 0
     for bit in (16, 8, 4, 2, 1):
         frequency, _, _ = cal_trial(folder, f"cal{divide}_band{code | bit}", vdd, code | bit, vpre, divide)
-        if 0 < frequency <= target:
+        if frequency <= target:          # a ring too slow to count reads 0, as the search scores it
             code |= bit
     low, _, _ = cal_trial(folder, f"cal{divide}_low", vdd, code, vpre, divide)
     high, _, _ = cal_trial(folder, f"cal{divide}_high", vdd, code, vpre + 0.1, divide)
@@ -226,20 +220,17 @@ def calibrate(folder, vdd, divide):
 
 # ---------------------------------------------------------------- loop runs
 
-def loop_stimulus(vdd, start, stop, schedule, ref_step_at=None, ref_step=0.0, window=None):
-    names = CONTROL_NAMES
-    ring_kick = ""
-    saves = "v(ref) v(fb) v(clk_out) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
+def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=None):
+    saves = saves or "v(ref) v(fb) v(late) v(out_en) v(clk_out) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
     power = ""
     if window:
         power = f"meas tran supply_a avg i(Vdd) from={window[0]:.6e} to={window[1]:.6e}"
     return "\n".join([
-        reference_source(vdd, stop, ref_step_at, ref_step),
-        control_sources(schedule, vdd, names),
-        f".ic v(xdut.vctrl)={start['vctrl']:.5f} v(xdut.vc1)={start['vctrl']:.5f}",
-        ring_kick,
+        reference_source(vdd, stop, first_edge),
+        control_sources(schedule, vdd, CONTROL_NAMES),
+        f".ic v(xdut.vctrl)={start['vctrl']:.5f} v(xdut.vc1)={start['vctrl']:.5f} v(xdut.xvco.xosc.r1)=0",
         ".option method=trap",
-        f".tran 25p {stop:.4e}",
+        f".tran {MAX_STEP} {stop:.4e}",
         ".control",
         f"save {saves} i(Vdd)",
         "run",
@@ -250,48 +241,77 @@ def loop_stimulus(vdd, start, stop, schedule, ref_step_at=None, ref_step=0.0, wi
         ".endc", ""])
 
 
+def preset(band, divide):
+    """The logic's lines while it holds a preset: band and ratio loaded, loop open, divider held."""
+    return {**band_lines(band), **ratio_lines(divide), "pre": 0, "gear": 0, "cp_en": 0,
+            "pfd_rst": 1, "div_rst": 1, "out_en": 1}
+
+
+def first_fb(folder, tag, vdd, cal, schedule, release):
+    """The first fb edge after the release, from the same deck cut short. Until the detector is
+    released nothing that the reference does reaches fb, so the main run's reference can then be
+    placed against this edge."""
+    stop = release + 40e-9
+    stimulus = loop_stimulus(vdd, cal, stop, [item for item in schedule if item[0] <= release], 5e-9,
+                             saves="v(ref) v(fb) v(refsrc)")
+    stimulus = stimulus.replace("rusage all", f"meas tran fb_first when v(fb)={vdd / 2} rise=1 from={release:.6e}\n"
+                                f"meas tran ref_src when v(refsrc)={vdd / 2} rise=1 from=20n\n"
+                                f"meas tran ref_pin when v(ref)={vdd / 2} rise=1 from=20n")
+    log, seconds = ngspice(folder, "loop.sp", tag, stimulus)
+    fb, source, pin = value(log, "fb_first"), value(log, "ref_src"), value(log, "ref_pin")
+    if None in (fb, source, pin):
+        raise BenchError(f"{tag}: no fb edge within 40 ns of the divider's release")
+    return fb, pin - source, seconds
+
+
+def aligned_first_edge(fb, receiver_delay, error):
+    """The reference's first source edge so that a reference edge reaches the detector at fb - error."""
+    first = (fb - error - receiver_delay) % REF_PERIOD
+    return first + REF_PERIOD if first < 2e-9 else first
+
+
 def run_a(folder, vdd, cal, step=1e-9):
-    """N = 12 from a preset lock, the reference stepped 1 ns late at the start."""
-    start = 5e-9
-    stop = 2.6e-6
-    edges = ref_edges(stop)
-    ref_k = edges[3] + cal["ref_delay"]
-    # release the divider so that its first fb edge would meet ref edge 3; the reference then comes 1 ns later
-    release = ref_k - cal["latency"]
-    levels = {**band_lines(cal["band"]), **ratio_lines(12), "pre": 0, "gear": 0, "cp_en": 0,
-              "pfd_rst": 1, "div_rst": 1, "out_en": 1}
-    schedule = [(0.0, levels), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
-    stimulus = loop_stimulus(vdd, cal, stop, schedule, ref_step_at=edges[2] + REF_PERIOD / 2, ref_step=step)
+    """N = 12 from a preset lock, the reference 1 ns late against the first fb edge."""
+    release = 65e-9
+    schedule = [(0.0, preset(cal["band"], 12)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
+    fb, receiver, pre_seconds = first_fb(folder, "align_a", vdd, cal, schedule, release)
+    first = aligned_first_edge(fb, receiver, -step)
+    stop = release + RUN_A_LENGTH
+    stimulus = loop_stimulus(vdd, cal, stop, schedule, first)
     log, seconds = ngspice(folder, "loop.sp", "run_a", stimulus)
-    return {"log": log, "seconds": seconds, "release": release, "stop": stop}
+    return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "stop": stop}
 
 
 def run_b(folder, vdd, cal8, cal16, off=1):
-    """Locked at N = 8, the write to N = 16 with a stored code one band above the calibrated one."""
-    stop = 3.2e-6
-    edges = ref_edges(stop)
-    delay = cal8["ref_delay"] + LOGIC_DELAY
-    release = edges[3] + cal8["ref_delay"] - cal8["latency"]
-    write = edges[14] + 3e-9                      # asynchronous register write
-    synced = edges[17] + delay                    # after the two-flop synchroniser
-    load = edges[22] + delay                      # 100 ns into the precharge
-    precharged = edges[27] + delay                # pre low at 200 ns
-    close = edges[28] + delay                     # divider and detector released on one ref edge
-    ungear = edges[28 + 16] + delay
-    settled_window = (stop - 1.0e-6, stop)
-    levels = {**band_lines(cal8["band"]), **ratio_lines(8), "pre": 0, "gear": 0, "cp_en": 0,
-              "pfd_rst": 1, "div_rst": 1, "out_en": 1}
-    schedule = [(0.0, levels),
-                (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1}),
-                (synced, {"cp_en": 0, "pfd_rst": 1, "div_rst": 1, "pre": 1}),
-                (load, {**band_lines(min(cal16["band"] + off, 31)), **ratio_lines(16)}),
-                (precharged, {"pre": 0}),
-                (close, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1, "gear": 1}),
-                (ungear, {"gear": 0})]
-    stimulus = loop_stimulus(vdd, cal8, stop, schedule, window=settled_window)
+    """Locked at N = 8, then the register write to N = 16 whose stored code is one band above the
+    calibrated one, in the logic's sequence; settle, then a locked window at 800 MHz."""
+    release = 65e-9
+    opening = [(0.0, preset(cal8["band"], 8)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
+    fb, receiver, pre_seconds = first_fb(folder, "align_b", vdd, cal8, opening, release)
+    first = aligned_first_edge(fb, receiver, 0.0)
+    edges = [first + k * REF_PERIOD + receiver for k in range(400)]
+    k0 = next(k for k, t in enumerate(edges) if t > release) + 8
+    # the logic acts on reference edges, a flop and a buffer later
+    at = [edge + LOGIC_DELAY for edge in edges]
+    write = edges[k0] + 3e-9                      # asynchronous register write
+    synced = at[k0 + 2]                           # after the two-flop synchroniser
+    band = min(cal16["band"] + off, 31)
+    gear_end = k0 + 13 + GEAR_CYCLES
+    opened = gear_end + LOCK_CYCLES
+    schedule = opening + [
+        (synced, {"cp_en": 0, "pfd_rst": 1, "div_rst": 1, "pre": 1, "out_en": 0}),
+        (at[k0 + 7], {**band_lines(band), **ratio_lines(16)}),            # 100 ns into the precharge
+        (at[k0 + 12], {"pre": 0}),                                         # precharge ends at 200 ns
+        (at[k0 + 13], {"div_rst": 0, "pfd_rst": 0, "cp_en": 1, "gear": 1}),  # loop closed on one ref edge
+        (at[gear_end], {"gear": 0}),
+        (at[opened], {"out_en": 1})]                                       # where the lock flag would rise
+    stop = write + RUN_B_LENGTH
+    window = (stop - LOCKED_WINDOW, stop)
+    stimulus = loop_stimulus(vdd, cal8, stop, schedule, first, window=window)
     log, seconds = ngspice(folder, "loop.sp", "run_b", stimulus)
-    return {"log": log, "seconds": seconds, "release": release, "write": write, "stop": stop,
-            "window": settled_window, "band": min(cal16["band"] + off, 31)}
+    return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "write": write,
+            "stop": stop, "window": window, "band": band, "lock_samples": [edges[k] for k in range(gear_end, opened)],
+            "opened": at[opened]}
 
 
 # ---------------------------------------------------------------- figures
@@ -316,11 +336,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--behavioural", action="store_true", help="close the loop on the stand-ins in behav/")
     arguments = parser.parse_args()
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS.get(arguments.corner, 1.8)))
     folder = Path(arguments.out or ROOT / "build/loop" / arguments.corner).resolve()
-    prepare(folder, arguments.corner, arguments.behavioural)
+    prepare(folder, arguments.corner)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         jobs = {divide: pool.submit(calibrate, folder, vdd, divide) for divide in (8, 12, 16)}
@@ -365,7 +384,7 @@ def main():
     print(f"settle_a_us = {lock_a['settle_us']:.3f}")
     for tag, run in (("a", a), ("b", b)):
         points = steps(run["log"])
-        print(f"run_{tag}_minutes = {run['seconds'] / 60:.2f}")
+        print(f"run_{tag}_minutes = {(run['seconds'] + run['pre_seconds']) / 60:.2f}")
         if points:
             print(f"run_{tag}_steps_per_s = {points / run['seconds']:.0f}")
     return 0

@@ -1,6 +1,6 @@
 * Analog part of Pomrel, with its pins to the logic
 .subckt pll_analog refpin ref fb late clk_out s0 s1 s2 s3 s4 s5 s6 b0 b1 m0 m1 m2 m3
-+ pre gear cp_en pfd_rst div_rst out_en vdd vss
++ pre gear cp_en pfd_rst div_rst out_en rst_n vdd vss
 
 * bias and reference
 Xbias vdd vss pb nb bias_bm
@@ -16,7 +16,7 @@ Xpre pre vctrl vc1 pb nb vdd vss prechg
 Xvco vctrl vring clk s0 s1 s2 s3 s4 s5 s6 b0 b1 pb nb vdd vss vco
 
 * output and feedback divider
-Xout clk out_en clk_out vdd vss outbuf
+Xout clk out_en rst_n clk_out vdd vss outbuf
 Xdiv clk m0 m1 m2 m3 div_rst fb vdd vss divider
 
 * wires between blocks, estimated until drawn

@@ -12,7 +12,7 @@ Cctrl vctrl 0 4p
 Xvco vctrl vring clk s0 s1 s2 s3 s4 s5 s6 b0 b1 pb nb vdd 0 vco
 
 * the ring's loads: output buffer into the next stage, and the divider
-Xout clk out_en clk_out vdd 0 outbuf
+Xout clk out_en vdd clk_out vdd 0 outbuf
 Cwire_out clk_out 0 50f
 Vload vload 0 {vdd}
 Xload clk_out 0 0 vload vload tile_clk sky130_fd_sc_hd__clkbuf_16

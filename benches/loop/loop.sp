@@ -9,7 +9,11 @@ Rsrc refsrc refpin 50
 Cpin refpin 0 0.5p
 
 Xdut refpin ref fb late clk_out s0 s1 s2 s3 s4 s5 s6 b0 b1 m0 m1 m2 m3
-+ pre gear cp_en pfd_rst div_rst out_en vdd 0 pll_analog
++ pre gear cp_en pfd_rst div_rst out_en rst_n vdd 0 pll_analog
+
+* reset released before the run
+Vrst rst_src 0 {vdd}
+Rrst rst_src rst_n 200
 
 * the logic's inputs on ref, fb and late
 Cref_logic ref 0 10f

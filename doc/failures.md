@@ -1,0 +1,119 @@
+# Design failures
+
+Each note gives the symptom, the cause and the fix, block by block. Figures are from the block's
+own bench at the corner named, schematic with estimated wire loads.
+
+## Whole loop
+
+**Output half periods of 452 ps at the start of a preset change (tt, loop run b).**
+When `pre` rose with the filter already at 0.507 V, vctrl and vc1 jumped to 0.70 V before settling
+at vpre. The ring was still on its old band, so it ran at 1.06 GHz for tens of nanoseconds. The
+precharge driver switched its 1.5 mA boost on and closed its output switches at the same moment,
+and its loop around the 120 pF load could not balance the boost in time. Fix: the boost comes on
+first and the switches close once the driver's output has settled; on release the switches open
+first.
+
+**Loop runs of 36 and 60 minutes at tt.** About 1040 transistors at 27 ms a time point, where a run
+must stay within 20 minutes. The divider's ratio retiming in standard cells (214 transistors), a
+band DAC of transmission gates with decode at every tap (158) and static sampling flip-flops in the
+detector were the largest parts. Fix: the sequencer changes the ratio only while the divider is
+held in reset, so the retiming went; the DAC uses NMOS switches onto four sub-buses; the detector's
+samplers are single-phase flip-flops; and the runs were shortened to what settling needs.
+
+## Oscillator cell
+
+**Ring stuck at its metastable point in early decks.** `.ic` with `uic` left every node equal, a
+symmetric solution. Fix: `.ic` on one ring node without `uic`, so the operating point holds r1 low.
+
+**740 to 780 MHz at ss_cold and 1.25 V once the wire loads halved the ring.** The plain pfet is weak
+when cold, and narrow fingers are slower. Fix: low-vt pull-down, plain and low-vt pull-ups in
+parallel, 5 to 6 um fingers. The loaded ring now makes 855 MHz there.
+
+**Duty cycle of 43 to 47 % at clk with one mirror-loaded shifter.** The shifter's skew added to the
+ring's own edge asymmetry. Fix: two mirror-image shifters with cross-coupled keepers, and narrower
+gates on r1 to centre the duty cycle (47.3 to 52.0 % over seven corners).
+
+**Shifter tail in triode at ss_cold.** W = 8 um at L = 1 um was too small. Fix: W = 16 um.
+
+**Bench read a 2.05 V clock swing.** Trapezoidal ringing at a step of a fiftieth of the period
+against the fast clk edges. Fix: `trtol=1` in that bench, checked against a step of a two-hundredth.
+
+## Regulator and band DAC
+
+**Amplifier DC gain of only 36 to 48 dB.** Low-vt PMOS loads near triode, and cascode current rising
+to 28 uA as the tail stepped against fixed sinks. Fix: the mirror moved to the bottom NMOS pair with
+a fixed 12 uA top (66 to 70 dB).
+
+**Loop gain down to 37 dB at ff_hot.** An L = 0.15 um pass device needs only 0.38 V of gate drive at
+the minimum load, above the amplifier's output range. Fix: pass device at L = 0.18 um, low-vt top
+sources, self-cascode bias.
+
+**Phase margin of 47 to 55 degrees at the fast corners.** Parasitic poles at the folding node, the
+mirror and the tap. Fix: nulling resistor raised to 4.7 kohm, Cc 0.32 pF, larger tap switches
+(at least 69 degrees).
+
+**Wrong-way dips of up to 11 mV on vring at segment boundaries.** Each tail step kicked the tail
+node, and the input pair's Cgs carried the kick into the high-impedance tap. Fix: the tail-step
+inverters ramp over 2.5 ns.
+
+**Tap pole near 100 MHz.** 1 um switches in front of about 150 fF. Fix: 2 um tap and 4 um segment
+switches (245 to 600 MHz).
+
+## Charge pump
+
+**Floor current leaked into the control window.** Node x sat 39 mV above vctrl at 0.35 V (I_u 12 %
+high) because the floor's auxiliary pair, in moderate inversion, conducted backwards. Fix: a
+comparator that switches the amplifier's input from vctrl to the floor voltage.
+
+**Net charge of -0.6 fC a cycle from the steering switches.** Break-before-make gate drive let the
+steering node float. Fix: the on edges lead (a wide series pull-up in the NOR, a weak series
+pull-down in the NAND).
+
+**Gear edges kicked the bias lines by 30 to 48 mV.** Drain-switched units give their gate charge
+back as they leave triode. Fix: the gear units are split 2:1 between drain and source switching.
+
+**Up current 54 % high with gear off at ss_hot.** An off bit's floating drain fed the on bits
+through reverse conduction on a shared source node. Fix: one source switch per bit.
+
+**Up side short of current at ss_cold in gear (80 instead of 106 uA).** The up-side NMOS switches
+lost overdrive near 0.8 V. Fix: low-vt switches and 4 um units.
+
+**x 57 mV above vctrl at 0.35 V at ff_hot.** A simple PMOS-pair amplifier cannot drive its output
+above its own source node. Fix: a folded cascode.
+
+**147 nA of leakage with gear off at ff_hot.** An L = 0.15 um gear source switch. Fix: L = 0.5 um.
+
+## Detector and receiver
+
+**Reset width spread 1.9 times over corners (162 to 305 ps).** Narrow devices spread more, and the
+minimum-width NAND4 stacks were slow. Fix: wider gates, 3 um stacks, first delay inverter 2/4 um
+at L = 0.39 um (spread 1.49 times).
+
+**Pulse on the last-arriving side 160 ps one way and 178 ps the other.** The stack order in the
+NAND4. Fix: two half-stacks in opposite order.
+
+**late read 1 at +-0.3 ns.** Tw of 0.64 ns was too short. Fix: a longer inverter line, centred
+between where the pulses end at 0.3 and 1.5 ns (Tw 1.39 ns at tt).
+
+**ref rise time of 120 ps at ss.** The first long-L delay inverter put 30 fF on ref. Fix: a normal
+inverter ahead of each delay line, and a tapered buffer after the receiver's Schmitt trigger.
+
+## Bias and precharge
+
+**Start-up stuck on at -40 C.** The start-up sensed nc, only 0.68 V when cold. Fix: it senses nb.
+
+**Bias current 42 % high at ff_hot.** The beta multiplier's PTAT behaviour added to the resistor's
+temperature coefficient. Fix: a K = 4 core near weak inversion, with the resistor set for 9.4 uA.
+
+**Single-stage precharge amplifier: 6.3 mV static error and 130 mV kicks on vpre.** Too little gain,
+and the boosted pair's channel charge coupled into vpre. Fix: a two-stage Miller buffer whose small
+first stage is always on.
+
+**280 mV overshoot from a 0 V start.** The first stage's output collapsed while the output slewed.
+Fix: a replica clamp on it while pre is high.
+
+**48 mV kick on nb at every pre edge.** A mirror of nb was switched directly. Fix: the switched
+mirror hangs on a local diode fed from pb.
+
+**Random offset of 6 to 9 mV.** A small low-vt pair. Fix: pair W = 16 um L = 2 um, mirror W = 5 um
+L = 3 um (3.6 mV sigma over 20 seeds at tt).
