@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by readers who had only the requirement and
-the plan, each working concrete cases through it at the worst corner. The table keeps what they
-could show, the fix now in the design, and the test or run that covers it. Severity is high where
-a binding row would fail or pass falsely, medium where a budget or a run would break. A later
-reading of the plan added DR12. Where the covering bench is still to come, the last column says
-what will bring it, and the row is on ``signoff/pending`` until then.
+The plan was reviewed before any circuit existed, in readings that had only the requirement and
+the plan and worked concrete cases through it at the worst corner. The table keeps what they could
+show, the fix now in the design, and the test or run that covers it. Severity is high where a
+binding row would fail or pass falsely, medium where a budget or a run would break. Later readings
+added DR12 to DR18. Where the covering bench is still to come, the last column says what will
+bring it, and the row is on ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -100,10 +100,65 @@ what will bring it, and the row is on ``signoff/pending`` until then.
      - Codes stored at the temperature end where the ring is slow. At the other end the same code
        gives up to 25 % more frequency, so after the precharge of a preset change the ring starts
        near 1000 MHz for an 800 MHz point: half periods of 450 to 500 ps reach the tile, and the
-       tile is overclocked until the loop pulls in. No row saw it, because loop run (b) uses a
-       code one band off and ``relock_drift`` measures only time.
+       tile is overclocked until the loop pulls in. Loop run (b) uses a code one band off and
+       ``relock_drift`` measures only time, so neither sees it.
      - high
-     - Not built yet. The rule for the sequencer: a preset change must never put a pulse under
-       500 ps on the output, whatever the drift since calibration.
-     - a model case with codes stored at one temperature end and the change at the other, with
-       the output's shortest pulse as a row (pending, with the logic and the model)
+     - The output is gated through every change, preset too: ``out_en`` falls with the
+       synchronised write and rises at lock, and the gate in ``outbuf`` stops and starts only on
+       whole pulses. The timed sources of loop run (b) already follow this sequence.
+     - loop run (b) ``pulse_min_ps`` (the gate dark from the write until the lock flag would
+       rise); the model's ``no_runt_drift`` (pending, with the model)
+   * - DR13
+     - ``wr_en`` rises 0.05 ns before a ref edge and misses it; the two-flop synchroniser and the
+       edge detector take address and data 60.05 ns later, after a writer holding them for three
+       cycles has let go. Five codes restored with ``wr_en`` low for 10 ns between writes: the low
+       can fall between two ref edges and a write is lost. RTL simulation has no setup window.
+     - high
+     - The writer holds ``wr_en``, address and data for at least 4 ref cycles (80 ns) and keeps
+       ``wr_en`` low for at least 2 (40 ns) between writes. The README's register table states it.
+     - the logic's bench, writes at exactly these minimums at 20 phases across a ref cycle
+       (pending, with the logic)
+   * - DR14
+     - The behavioural loop at tt, run (b): the phase error peaks at 1.4 ns after the loop closes
+       and is within 100 ps only 1.70 us after the write. The 16-cycle, four-times gear misses
+       ``relock_preset`` even on ideal blocks.
+     - high
+     - The gear's length, strength and end are set in the model over all 20 pairs and the
+       one-band-off case, then carried into the transistor run. Until the model exists the
+       transistor run keeps 16 cycles of four times.
+     - ``relock_preset`` (pending, with the model); loop run (b) ``relock_us``
+   * - DR15
+     - ``out_en`` comes from ref-clocked logic. In lock the ring's edges sit at a fixed offset from
+       ref, and where that offset meets the gate latch's aperture every opening or closing passes
+       a short pulse. One loop run tries one phase a corner.
+     - high
+     - ``out_en`` crosses into the ring's clock through two reset-cleared ring-clock flops ahead
+       of the gate latch. The flops are clocked four inverters behind the latch, so the latch has
+       shut before their output moves.
+     - the ``outbuf`` bench (``gate_no_runt``, ``out_en`` at 20 phases across an 800 MHz cycle),
+       and loop run (b)
+   * - DR16
+     - ``model_match`` compares only run (a)'s phase step with the gear off. A stronger gear moves
+       the crossover to where the sampling delay and the regulator pole cost tens of degrees, so a
+       model relock of 1.45 us can be 1.74 us on transistors and still pass.
+     - high
+     - The gear is tuned in the model to 1.25 us or less with 45 degrees or more while geared, run
+       (b) starts from the worst stored-code error, and its relock is compared with the model's
+       same change.
+     - ``model_match_relock`` (pending, with the model)
+   * - DR17
+     - Writes may come 120 ns apart while a change is dark for about 1.3 us. Lock has counted 25
+       cycles when point 4 is written, the new precharge holds ``pfd_rst`` high so ``late`` reads
+       0, and lock opens the gate 140 ns later on a ring up to 25 % fast.
+     - high
+     - Every DVFS write clears lock and its count and restarts the preset with the latest point;
+       lock counts only while ``pfd_rst`` and ``div_rst`` are low.
+     - the logic's bench, a write during a preset at several of its steps (pending, with the
+       logic)
+   * - DR18
+     - A preset after a search that never locks times out after 3 us, searches, presets and times
+       out again every 7.2 us, and the tile gets neither a clock nor a flag.
+     - medium
+     - The gear ends at a fixed count, and a preset after a search that does not lock within 3 us
+       is a failed calibration: ``lol`` rises and the logic waits for the next write or reset.
+     - the logic's bench, a preset that never locks (pending, with the logic)

@@ -19,9 +19,9 @@ KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 REF_PERIOD = 20e-9
 REF_EDGE = 0.5e-9 / 0.8          # 0 to 100 % time of a 0.5 ns 10-90 % edge
 CONTROL_EDGE = 100e-12
-RUN_A_LENGTH = 1.6e-6
-RUN_B_LENGTH = 2.4e-6
-LOCKED_WINDOW = 1.0e-6           # power, spur and duty are read over the last microsecond
+RUN_A_LENGTH = 1.3e-6
+RUN_B_LENGTH = 2.0e-6
+LOCKED_WINDOW = 0.5e-6           # power, spur and duty are read over the last 0.5 us
 MAX_STEP = "50p"                 # 32 points an 800 MHz cycle; 20 ps moved the frequency by 0.14 %
 GEAR_CYCLES = 16
 LOCK_CYCLES = 32                 # ref cycles with late low before the lock flag rises
@@ -214,14 +214,17 @@ def calibrate(folder, vdd, divide):
     frequency, fb_first, ref_at = cal_trial(folder, f"cal{divide}_lock", vdd, code, vctrl, divide, release)
     if fb_first is None or ref_at is None:
         raise BenchError(f"N = {divide}: the divider gave no fb edge after its release")
-    return {"band": code, "vctrl": vctrl, "frequency": frequency, "latency": fb_first - release,
-            "ref_delay": ref_at - 25e-9, "vpre": vpre}
+    # The ring alone runs about 0.5 % away from the ring with the divider and output buffer on it,
+    # so the control voltage is corrected once more on the loaded ring.
+    corrected = vctrl + 0.1 * (target - frequency) / (high - low)
+    return {"band": code, "vctrl": corrected, "frequency": frequency, "latency": fb_first - release, "vpre": vpre}
 
 
 # ---------------------------------------------------------------- loop runs
 
 def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=None):
     saves = saves or "v(ref) v(fb) v(late) v(out_en) v(clk_out) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
+    # KLU: a fifth faster here; it breaks only .noise
     power = ""
     if window:
         power = f"meas tran supply_a avg i(Vdd) from={window[0]:.6e} to={window[1]:.6e}"
@@ -229,7 +232,7 @@ def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=Non
         reference_source(vdd, stop, first_edge),
         control_sources(schedule, vdd, CONTROL_NAMES),
         f".ic v(xdut.vctrl)={start['vctrl']:.5f} v(xdut.vc1)={start['vctrl']:.5f} v(xdut.xvco.xosc.r1)=0",
-        ".option method=trap",
+        ".option method=trap klu",
         f".tran {MAX_STEP} {stop:.4e}",
         ".control",
         f"save {saves} i(Vdd)",
@@ -248,26 +251,27 @@ def preset(band, divide):
 
 
 def first_fb(folder, tag, vdd, cal, schedule, release):
-    """The first fb edge after the release, from the same deck cut short. Until the detector is
-    released nothing that the reference does reaches fb, so the main run's reference can then be
-    placed against this edge."""
-    stop = release + 40e-9
-    stimulus = loop_stimulus(vdd, cal, stop, [item for item in schedule if item[0] <= release], 5e-9,
+    """The first fb edge after the release, from the same deck cut short, and the receiver's delay.
+    The reference stays low until after that edge, in this run and in the main one, because its
+    breakpoints change ngspice's time steps and so the ring's phase by up to half a nanosecond."""
+    stop = release + 60e-9
+    stimulus = loop_stimulus(vdd, cal, stop, [item for item in schedule if item[0] <= release], release + 35e-9,
                              saves="v(ref) v(fb) v(refsrc)")
     stimulus = stimulus.replace("rusage all", f"meas tran fb_first when v(fb)={vdd / 2} rise=1 from={release:.6e}\n"
-                                f"meas tran ref_src when v(refsrc)={vdd / 2} rise=1 from=20n\n"
-                                f"meas tran ref_pin when v(ref)={vdd / 2} rise=1 from=20n")
+                                f"meas tran ref_src when v(refsrc)={vdd / 2} rise=1\n"
+                                f"meas tran ref_pin when v(ref)={vdd / 2} rise=1")
     log, seconds = ngspice(folder, "loop.sp", tag, stimulus)
     fb, source, pin = value(log, "fb_first"), value(log, "ref_src"), value(log, "ref_pin")
     if None in (fb, source, pin):
-        raise BenchError(f"{tag}: no fb edge within 40 ns of the divider's release")
+        raise BenchError(f"{tag}: no fb edge within 35 ns of the divider's release")
+    if fb > release + 35e-9:
+        raise BenchError(f"{tag}: the first fb edge came {(fb - release) * 1e9:.1f} ns after the release")
     return fb, pin - source, seconds
 
 
 def aligned_first_edge(fb, receiver_delay, error):
-    """The reference's first source edge so that a reference edge reaches the detector at fb - error."""
-    first = (fb - error - receiver_delay) % REF_PERIOD
-    return first + REF_PERIOD if first < 2e-9 else first
+    """The reference's first source edge, so that it reaches the detector at fb - error."""
+    return fb - error - receiver_delay
 
 
 def run_a(folder, vdd, cal, step=1e-9):
@@ -290,7 +294,7 @@ def run_b(folder, vdd, cal8, cal16, off=1):
     fb, receiver, pre_seconds = first_fb(folder, "align_b", vdd, cal8, opening, release)
     first = aligned_first_edge(fb, receiver, 0.0)
     edges = [first + k * REF_PERIOD + receiver for k in range(400)]
-    k0 = next(k for k, t in enumerate(edges) if t > release) + 8
+    k0 = next(k for k, t in enumerate(edges) if t > release) + 6
     # the logic acts on reference edges, a flop and a buffer later
     at = [edge + LOGIC_DELAY for edge in edges]
     write = edges[k0] + 3e-9                      # asynchronous register write
@@ -310,7 +314,7 @@ def run_b(folder, vdd, cal8, cal16, off=1):
     stimulus = loop_stimulus(vdd, cal8, stop, schedule, first, window=window)
     log, seconds = ngspice(folder, "loop.sp", "run_b", stimulus)
     return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "write": write,
-            "stop": stop, "window": window, "band": band, "lock_samples": [edges[k] for k in range(gear_end, opened)],
+            "stop": stop, "window": window, "band": band, "folder": folder / "run_b", "lock_samples": [edges[k] for k in range(gear_end, opened)],
             "opened": at[opened]}
 
 
@@ -324,6 +328,35 @@ def tool(name, *arguments):
     if done.returncode != 0:
         raise BenchError(f"{name} failed: {done.stderr.strip()}")
     return {key: float(number) for key, number in re.findall(r"(?m)^(\w+) = (\S+)", done.stdout)}
+
+
+def levels_at(wave, column, times):
+    """Values of one wrdata column at the given times, by linear interpolation."""
+    with open(wave) as handle:
+        names = handle.readline().split()
+        index = names.index(column)
+        rows = [line.split() for line in handle if line.strip()]
+    time = [float(row[0]) for row in rows]
+    data = [float(row[index]) for row in rows]
+    found, k = [], 0
+    for at in times:
+        while k + 1 < len(time) and time[k + 1] < at:
+            k += 1
+        if k + 1 >= len(time):
+            raise BenchError(f"{wave}: no sample of {column} at {at:.4e} s")
+        share = (at - time[k]) / (time[k + 1] - time[k])
+        found.append(data[k] + share * (data[k + 1] - data[k]))
+    return found
+
+
+def check_gate_timing(run, vdd):
+    """The timed out_en rose where the lock flag would: late must have read 0 at every one of the
+    ref edges the lock count needs. Otherwise the gate opened on a loop that was not locked."""
+    late = levels_at(run["folder"] / "wave.txt", "v(late)", run["lock_samples"])
+    early = [at for at, level in zip(run["lock_samples"], late) if level > vdd / 2]
+    if early:
+        raise BenchError(f"out_en opened at {run['opened'] * 1e6:.3f} us, but late read 1 at "
+                         f"{early[-1] * 1e6:.3f} us: the lock flag would not have risen by then")
 
 
 def steps(log):
@@ -345,14 +378,15 @@ def main():
         jobs = {divide: pool.submit(calibrate, folder, vdd, divide) for divide in (8, 12, 16)}
         cal = {divide: job.result() for divide, job in jobs.items()}
     for divide, found in cal.items():
-        print(f"# N = {divide}: band {found['band']}, vctrl {found['vctrl']:.4f} V, "
-              f"{found['frequency'] / 1e6:.1f} MHz, divider latency {found['latency'] * 1e9:.3f} ns")
+        print(f"# N = {divide}: band {found['band']}, {found['frequency'] / 1e6:.1f} MHz loaded before the last "
+              f"correction, vctrl {found['vctrl']:.4f} V, divider latency {found['latency'] * 1e9:.3f} ns")
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         first = pool.submit(run_a, folder, vdd, cal[12])
         second = pool.submit(run_b, folder, vdd, cal[8], cal[16])
         a, b = first.result(), second.result()
 
+    check_gate_timing(b, vdd)
     wave_a, wave_b = folder / "run_a/wave.txt", folder / "run_b/wave.txt"
     lock_a = tool("locktime", "--wave", wave_a, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", vdd / 2,
                   "--from", a["release"], "--series", folder / "run_a/phase.csv")

@@ -18,6 +18,17 @@ def wave(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def envelope(time, signal, width):
+    """Lowest and highest value in each bin of the given width, so a gated clock shows as dark."""
+    bins = np.floor((time - time[0]) / width).astype(int)
+    count = bins[-1] + 1
+    low = np.full(count, np.inf)
+    high = np.full(count, -np.inf)
+    np.minimum.at(low, bins, signal)
+    np.maximum.at(high, bins, signal)
+    return low, high, time[0] + (np.arange(count) + 0.5) * width
+
+
 def phase(path):
     data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
     return data[:, 0], data[:, 1]
@@ -31,7 +42,7 @@ def main():
     arguments = parser.parse_args()
     folder = Path(arguments.run)
 
-    figure, axes = plt.subplots(3, 2, figsize=(10, 7), sharex="col", dpi=90)
+    figure, axes = plt.subplots(4, 2, figsize=(10, 8.5), sharex="col", dpi=90)
     captions = {"run_a": "N = 12, reference stepped 1 ns late", "run_b": "N = 8 to 16 by preset, code one band high"}
     for column, run in enumerate(("run_a", "run_b")):
         signals = wave(folder / run / "wave.txt")
@@ -49,8 +60,13 @@ def main():
         axes[2, column].plot(edges * 1e6, error, ".-", ms=2, lw=0.6, color="C3")
         axes[2, column].axhline(0, color="0.5", lw=0.5)
         axes[2, column].set_ylabel("fb - ref (ps)")
-        axes[2, column].set_xlabel("time (us)")
-        for row in range(3):
+        low, high, middle = envelope(signals["time"], signals["v(clk_out)"], 2e-9)
+        axes[3, column].fill_between(middle * 1e6, low, high, color="C0", lw=0)
+        axes[3, column].plot(time[::step], signals["v(out_en)"][::step], lw=0.8, color="C1", label="out_en")
+        axes[3, column].set_ylabel("clk_out (V)")
+        axes[3, column].legend(loc="upper right", fontsize=8)
+        axes[3, column].set_xlabel("time (us)")
+        for row in range(4):
             axes[row, column].grid(True, lw=0.3)
     if arguments.title:
         figure.suptitle(arguments.title, fontsize=11)

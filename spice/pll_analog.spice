@@ -9,7 +9,7 @@ Xrx refpin ref vdd vss ref_rx
 * detector, pump and filter
 Xpfd ref fb pfd_rst up upb dn dnb late vdd vss pfd
 Xcp up upb dn dnb cp_en gear m0 m1 m2 m3 vctrl pb nb vdd vss cp
-Xlf vctrl vc1 gear vss lf
+Xlf vctrl vc1 gear vdd vss lf
 Xpre pre vctrl vc1 pb nb vdd vss prechg
 
 * regulated ring

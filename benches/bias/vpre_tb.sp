@@ -19,7 +19,7 @@ Vpre pre_src 0 pulse(0 {vdd} 20n 80p 80p 240n 1u)
 Rpre pre_src pre 100
 
 * loop filter, gear low
-Xlf vctrl vc1 0 0 lf
+Xlf vctrl vc1 0 vdd 0 lf
 .ic v(vc1)={vstart} v(vctrl)={vstart}
 
 * second copy with pre low and its outputs held, for the leakage

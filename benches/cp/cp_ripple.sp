@@ -29,7 +29,7 @@ Vm3 m3s 0 {vdd}
 Rm3 m3s m3 100
 
 XCP up upb dn dnb en gear 0 0 0 m3 vctrl pb nb vdd 0 cp
-XLF vctrl vc1 gear 0 lf
+XLF vctrl vc1 gear vdd 0 lf
 
 .ic v(vctrl)={v0} v(vc1)={v0}
 .option method=trap

@@ -3,6 +3,8 @@ Oscillator cell osc_core: clk frequency, duty cycle, swing and supply currents a
 
 .include ../../spice/osc_core.spice
 .include ../../spice/div2_tspc.spice
+.include ../../spice/outbuf.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdd vdd 0 {vdd}
 
@@ -20,8 +22,12 @@ Xdiv clk rstb q vddiv 0 div2_tspc
 * divider output into the first mmd23 cell and its wire, estimated
 Cq q 0 5f
 
-* output buffer input until spice/outbuf.spice exists, and the wire to both
-Cbuf clk 0 13f
+* output buffer into the next stage, on its own supply, and the wire to both
+Vob vob 0 {vdd}
+Xout clk vob vob out vob 0 outbuf
+Cout out 0 50f
+Xnext out 0 0 vob vob tile_clk sky130_fd_sc_hd__clkbuf_16
+Ctile tile_clk 0 500f
 Cwire clk 0 20f
 
 * ring starts from this node held low in the operating point

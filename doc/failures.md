@@ -20,6 +20,25 @@ detector were the largest parts. Fix: the sequencer changes the ratio only while
 held in reset, so the retiming went; the DAC uses NMOS switches onto four sub-buses; the detector's
 samplers are single-phase flip-flops; and the runs were shortened to what settling needs.
 
+**Run (a)'s 1 ns phase step read -661 ps at the first edge, and run (b) started 0.72 ns off lock
+(tt).** The bench placed the reference against the first fb edge of a short run of the same deck,
+but the reference's breakpoints change ngspice's time steps, and with them the ring's phase by
+about 0.5 ns over the 80 ns before the divider's first edge. Fix: the reference stays low until
+after the divider's release in the short run and in the main run alike, so both are the same
+deck up to that point.
+
+**Loop runs of 17.5 and 33.7 minutes at tt, against a budget of 10.** About 1000 transistors at
+19 ms a time point, 51 points a second. A maximum step of 40 or 100 ps instead of 50 ps gave
+more points, not fewer (100 ps doubled the rejected steps). Fix so far: KLU, a fifth faster on
+the same deck, and the locked window of run (b) cut from 1 us to the specification's 0.5 us. The
+runs are still over budget; see the README's cost table.
+
+**A 350 ps phase kick when the gear ended (tt, loop run b).** The gear switch across half of R
+(40 um, L = 0.15) gave its channel and overlap charge to vc1 and, through R/2, to vctrl at each
+edge, 46 to 82 mV ns of vctrl over three corners, which the ring turns into 300 to 400 ps.
+Fix: a dummy on gearb on each side of the switch, 18 um each (0.9 of half the switch), now 12 to
+17 mV ns (`benches/cp/gear_kick.sp`). The filter gained a vdd pin for the dummies' inverter.
+
 ## Oscillator cell
 
 **Ring stuck at its metastable point in early decks.** `.ic` with `uic` left every node equal, a
