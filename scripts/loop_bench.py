@@ -174,7 +174,7 @@ def cal_trial(folder, tag, vdd, band, vctrl, divide, release=None):
         control_sources(schedule, vdd, names),
         ".ic v(xvco.xosc.r1)=0",
         ".option method=trap",
-        f".tran {MAX_STEP} {stop:.4e}",
+        f".tran {MAX_STEP} {stop:.6e}",
         ".control", "run",
         *measures,
         "let f_mhz = 10 / (t_b - t_a) / 1e6", "print f_mhz",
@@ -233,7 +233,7 @@ def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=Non
         control_sources(schedule, vdd, CONTROL_NAMES),
         f".ic v(xdut.vctrl)={start['vctrl']:.5f} v(xdut.vc1)={start['vctrl']:.5f} v(xdut.xvco.xosc.r1)=0",
         ".option method=trap klu",
-        f".tran {MAX_STEP} {stop:.4e}",
+        f".tran {MAX_STEP} {stop:.6e}",
         ".control",
         f"save {saves} i(Vdd)",
         "run",
@@ -310,7 +310,7 @@ def run_b(folder, vdd, cal8, cal16, off=1):
         (at[gear_end], {"gear": 0}),
         (at[opened], {"out_en": 1})]                                       # where the lock flag would rise
     stop = write + RUN_B_LENGTH
-    window = (stop - LOCKED_WINDOW, stop)
+    window = (stop - LOCKED_WINDOW, stop - 1e-12)
     stimulus = loop_stimulus(vdd, cal8, stop, schedule, first, window=window)
     log, seconds = ngspice(folder, "loop.sp", "run_b", stimulus)
     return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "write": write,
