@@ -19,7 +19,7 @@ KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 REF_PERIOD = 20e-9
 REF_EDGE = 0.5e-9 / 0.8          # 0 to 100 % time of a 0.5 ns 10-90 % edge
 CONTROL_EDGE = 100e-12
-RUN_A_LENGTH = 1.3e-6
+RUN_A_LENGTH = 1.6e-6
 RUN_B_LENGTH = 2.0e-6
 LOCKED_WINDOW = 0.5e-6           # power, spur and duty are read over the last 0.5 us
 MAX_STEP = "50p"                 # 32 points an 800 MHz cycle; 20 ps moved the frequency by 0.14 %
@@ -288,34 +288,52 @@ def run_a(folder, vdd, cal, step=1e-9):
 
 def run_b(folder, vdd, cal8, cal16, off=1):
     """Locked at N = 8, then the register write to N = 16 whose stored code is one band above the
-    calibrated one, in the logic's sequence; settle, then a locked window at 800 MHz."""
+    calibrated one, in the logic's sequence; settle, then a locked window at 800 MHz. out_en first
+    rises at the earliest ref edge the lock count allows. Where late shows that the flag would
+    rise later, the run is made again with out_en rising there."""
     release = 65e-9
     opening = [(0.0, preset(cal8["band"], 8)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
     fb, receiver, pre_seconds = first_fb(folder, "align_b", vdd, cal8, opening, release)
     first = aligned_first_edge(fb, receiver, 0.0)
     edges = [first + k * REF_PERIOD + receiver for k in range(400)]
     k0 = next(k for k, t in enumerate(edges) if t > release) + 6
+    plan = {"opening": opening, "first": first, "edges": edges, "k0": k0, "gear_end": k0 + 13 + GEAR_CYCLES,
+            "band": min(cal16["band"] + off, 31), "release": release, "write": edges[k0] + 3e-9}
+    run = run_b_pass(folder, vdd, cal8, plan, plan["gear_end"] + LOCK_CYCLES)
+    passes = [run]
+    flag = lock_flag_edge(run, vdd)
+    if flag > run["opened_edge"]:
+        run = run_b_pass(folder, vdd, cal8, plan, flag)
+        passes.append(run)
+        if lock_flag_edge(run, vdd) > flag:
+            raise BenchError("in the second pass of run b the lock flag would have risen later still")
+    run["seconds"] = sum(item["seconds"] for item in passes)
+    run["pre_seconds"] = pre_seconds
+    run["passes"] = len(passes)
+    run["flag_edge"] = flag
+    return run
+
+
+def run_b_pass(folder, vdd, cal8, plan, opened):
+    """One pass of run b with out_en rising after ref edge number opened."""
+    edges, k0 = plan["edges"], plan["k0"]
     # the logic acts on reference edges, a flop and a buffer later
     at = [edge + LOGIC_DELAY for edge in edges]
-    write = edges[k0] + 3e-9                      # asynchronous register write
     synced = at[k0 + 2]                           # after the two-flop synchroniser
-    band = min(cal16["band"] + off, 31)
-    gear_end = k0 + 13 + GEAR_CYCLES
-    opened = gear_end + LOCK_CYCLES
-    schedule = opening + [
+    schedule = plan["opening"] + [
         (synced, {"cp_en": 0, "pfd_rst": 1, "div_rst": 1, "pre": 1, "out_en": 0}),
-        (at[k0 + 7], {**band_lines(band), **ratio_lines(16)}),            # 100 ns into the precharge
+        (at[k0 + 7], {**band_lines(plan["band"]), **ratio_lines(16)}),     # 100 ns into the precharge
         (at[k0 + 12], {"pre": 0}),                                         # precharge ends at 200 ns
         (at[k0 + 13], {"div_rst": 0, "pfd_rst": 0, "cp_en": 1, "gear": 1}),  # loop closed on one ref edge
-        (at[gear_end], {"gear": 0}),
+        (at[plan["gear_end"]], {"gear": 0}),
         (at[opened], {"out_en": 1})]                                       # where the lock flag would rise
-    stop = write + RUN_B_LENGTH
+    stop = max(plan["write"] + RUN_B_LENGTH, at[opened] + LOCKED_WINDOW + 0.1e-6)
     window = (stop - LOCKED_WINDOW, stop - 1e-12)
-    stimulus = loop_stimulus(vdd, cal8, stop, schedule, first, window=window)
+    stimulus = loop_stimulus(vdd, cal8, stop, schedule, plan["first"], window=window)
     log, seconds = ngspice(folder, "loop.sp", "run_b", stimulus)
-    return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "write": write,
-            "stop": stop, "window": window, "band": band, "folder": folder / "run_b", "lock_samples": [edges[k] for k in range(gear_end, opened)],
-            "opened": at[opened]}
+    return {"log": log, "seconds": seconds, "release": plan["release"], "write": plan["write"], "stop": stop,
+            "window": window, "band": plan["band"], "folder": folder / "run_b", "edges": edges,
+            "gear_end": plan["gear_end"], "opened_edge": opened, "opened": at[opened]}
 
 
 # ---------------------------------------------------------------- figures
@@ -349,14 +367,17 @@ def levels_at(wave, column, times):
     return found
 
 
-def check_gate_timing(run, vdd):
-    """The timed out_en rose where the lock flag would: late must have read 0 at every one of the
-    ref edges the lock count needs. Otherwise the gate opened on a loop that was not locked."""
-    late = levels_at(run["folder"] / "wave.txt", "v(late)", run["lock_samples"])
-    early = [at for at, level in zip(run["lock_samples"], late) if level > vdd / 2]
-    if early:
-        raise BenchError(f"out_en opened at {run['opened'] * 1e6:.3f} us, but late read 1 at "
-                         f"{early[-1] * 1e6:.3f} us: the lock flag would not have risen by then")
+def lock_flag_edge(run, vdd):
+    """The ref edge after which the lock flag would rise: the first at which late has read 0 at
+    the 32 ref edges before it, counting from the gear's end, as the lock detector counts."""
+    samples = [k for k in range(run["gear_end"], len(run["edges"])) if run["edges"][k] < run["stop"] - 1e-9]
+    late = levels_at(run["folder"] / "wave.txt", "v(late)", [run["edges"][k] for k in samples])
+    count = 0
+    for k, level in zip(samples, late):
+        count = 0 if level > vdd / 2 else count + 1
+        if count == LOCK_CYCLES:
+            return k + 1
+    raise BenchError("late never read 0 for 32 ref cycles after the gear: the lock flag would not have risen in run b")
 
 
 def steps(log):
@@ -386,7 +407,6 @@ def main():
         second = pool.submit(run_b, folder, vdd, cal[8], cal[16])
         a, b = first.result(), second.result()
 
-    check_gate_timing(b, vdd)
     wave_a, wave_b = folder / "run_a/wave.txt", folder / "run_b/wave.txt"
     lock_a = tool("locktime", "--wave", wave_a, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", vdd / 2,
                   "--from", a["release"], "--series", folder / "run_a/phase.csv")
@@ -402,6 +422,8 @@ def main():
         raise BenchError("the supply current over the locked window was not measured")
 
     print(f"# run a: N = 12, band {cal[12]['band']}, 1 ns reference step; run b: N = 8 to 16, band {b['band']}")
+    print(f"# run b: out_en rose {(b['opened'] - b['write']) * 1e6:.3f} us after the write, where the lock flag "
+          f"would rise; {b['passes']} pass{'es' if b['passes'] > 1 else ''}")
     print(f"lock_error_ps = {lock_a['lock_error_ps']:.2f}")
     print(f"lock_error_ps = {lock_b['lock_error_ps']:.2f}")
     print(f"pulse_min_ps = {pulses_a['pulse_min_ps']:.1f}")

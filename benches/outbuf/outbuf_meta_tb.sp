@@ -15,7 +15,7 @@ Rclk src ck0 100
 Xck1 ck0 0 0 vdd vdd ck1 sky130_fd_sc_hd__inv_2
 Xck2 ck1 0 0 vdd vdd in sky130_fd_sc_hd__inv_4
 
-* en from the logic rises once, near the clock fall at 6.625 ns
+* en from the logic rises once, swept across the rise of ckd near 7.5 ns
 Ven ens 0 pwl(0 0 {6.5n + offset_ps*1p - 50p} 0 {6.5n + offset_ps*1p + 50p} {vdd})
 Ren ens en 100
 
@@ -33,7 +33,7 @@ Ctile tile_clk 0 500f
 * between the two until the step is below 1 fs, the precision of the offset as printed,
 * and keep the narrowest first pulse and the lowest first peak seen on the way.
 set early = 0
-set late = 700
+set late = 1250
 set pulse_min = 1
 set peak_min = 200
 let step = 0
@@ -47,7 +47,7 @@ while step lt 40
   let x = v(out) gt vd/2
   let n = length(x)
   let d = x[1,n-1] - x[0,n-2]
-  let w = time[1,n-1] lt 9.5e-9
+  let w = time[1,n-1] lt 10.4e-9
   let rises = mean((d gt 0.5) and w)*(n-1)
 
   * first excursion above a tenth of the supply, wherever it ends
@@ -69,7 +69,7 @@ while step lt 40
     set pulse_min = "$&narrowest"
   end
 
-  * An early en is through the four latches for the clock rise at 8.5 ns, a late one waits for 9.75 ns.
+  * An early en is through both flops and the gate latch for one clock rise, a late one waits a cycle more.
   if rises ge 1
     set early = "$&middle"
   else
