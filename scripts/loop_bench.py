@@ -20,11 +20,10 @@ REF_PERIOD = 20e-9
 REF_EDGE = 0.5e-9 / 0.8          # 0 to 100 % time of a 0.5 ns 10-90 % edge
 CONTROL_EDGE = 100e-12
 RUN_A_LENGTH = 1.6e-6
-RUN_B_LENGTH = 2.0e-6
+RUN_B_LENGTH = 3.0e-6           # the longest run b may take; it stops 0.6 us after out_en rises
 LOCKED_WINDOW = 0.5e-6           # power, spur and duty are read over the last 0.5 us
 MAX_STEP = "50p"                 # 32 points an 800 MHz cycle; 20 ps moved the frequency by 0.14 %
 GEAR_CYCLES = 16
-LOCK_CYCLES = 32                 # ref cycles with late low before the lock flag rises
 LOGIC_DELAY = 0.5e-9             # ref edge to a control line, as a ref-clocked flop and buffer give
 CORNERS = {"tt": 1.80, "ss_hot": 1.71, "ff_cold": 1.89, "ss_cold": 1.71, "ff_hot": 1.89,
            "tt_cold": 1.80, "tt_hot": 1.80}
@@ -148,6 +147,39 @@ def reference_source(vdd, stop, first):
     return "Vref refsrc 0 PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
+def lock_count(vdd):
+    """XSPICE gates that stand in for the logic's lock detector and drive out_en: a 6-bit count of
+    ref edges at which late reads 0, cleared while late is 1, the gear is on or the detector is
+    held in reset, and held at 32. out_en is the full count while the detector is out of reset, so
+    it falls with the synchronised write and rises with lock. The count starts full, as in a
+    settled lock."""
+    delay = "rise_delay=50e-12 fall_delay=50e-12 input_load=1e-15"
+    lines = [
+        f".model lock_adc adc_bridge(in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=10e-12 fall_delay=10e-12)",
+        f".model lock_dac dac_bridge(out_low=0 out_high={vdd:.3f} out_undef={vdd / 2:.3f} input_load=1e-15 "
+        "t_rise=100e-12 t_fall=100e-12)",
+        f".model lock_and d_and({delay})",
+        f".model lock_xor d_xor({delay})",
+        f".model lock_nor d_nor({delay})",
+        f".model lock_inv d_inverter({delay})",
+        ".model lock_ff0 d_dff(clk_delay=300e-12 set_delay=100e-12 reset_delay=100e-12 ic=0 "
+        "rise_delay=50e-12 fall_delay=50e-12 clk_load=1e-15 data_load=1e-15)",
+        ".model lock_ff1 d_dff(clk_delay=300e-12 set_delay=100e-12 reset_delay=100e-12 ic=1 "
+        "rise_delay=50e-12 fall_delay=50e-12 clk_load=1e-15 data_load=1e-15)",
+        "Alk_in [ref late gear pfd_rst] [lk_ref lk_late lk_gear lk_rst] lock_adc",
+        "Alk_clear [lk_late lk_gear lk_rst] lk_run lock_nor",
+        "Alk_full lk_q5 lk_c0 lock_inv"]
+    for bit in range(6):
+        lines += [f"Alk_t{bit} [lk_q{bit} lk_c{bit}] lk_t{bit} lock_xor",
+                  f"Alk_d{bit} [lk_t{bit} lk_run] lk_d{bit} lock_and",
+                  f"Alk_c{bit + 1} [lk_c{bit} lk_q{bit}] lk_c{bit + 1} lock_and",
+                  f"Alk_q{bit} lk_d{bit} lk_ref null null lk_q{bit} lk_qb{bit} {'lock_ff1' if bit == 5 else 'lock_ff0'}"]
+    lines += ["Alk_run lk_rst lk_open lock_inv",
+              "Alk_lock [lk_q5 lk_open] lk_out lock_and",
+              "Alk_out [lk_out] [out_en_drive] lock_dac", "Rc_out_en out_en_drive out_en 200"]
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------- calibration
 
 CONTROL_NAMES = ["s0", "s1", "s2", "s3", "s4", "s5", "s6", "b0", "b1", "m0", "m1", "m2", "m3",
@@ -222,22 +254,40 @@ def calibrate(folder, vdd, divide):
 
 # ---------------------------------------------------------------- loop runs
 
-def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=None):
+def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=None, counted=False,
+                  gated_from=None):
+    """The run's sources and analysis. With counted, out_en comes from the lock count stand-in.
+    With gated_from as well, the run stops LOCKED_WINDOW and 0.1 us after out_en rises again past
+    that time, with the supply current read over the last LOCKED_WINDOW; stop is then only the
+    longest it may run."""
     saves = saves or "v(ref) v(fb) v(late) v(out_en) v(clk_out) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
-    # KLU: a fifth faster here; it breaks only .noise
-    power = ""
-    if window:
-        power = f"meas tran supply_a avg i(Vdd) from={window[0]:.6e} to={window[1]:.6e}"
+    names = [name for name in CONTROL_NAMES if not (counted and name == "out_en")]
+    if gated_from is None:
+        analysis = ["run"]
+        if window:
+            analysis.append(f"meas tran supply_a avg i(Vdd) from={window[0]:.6e} to={window[1]:.6e}")
+    else:
+        analysis = [f"stop when time > {gated_from:.6e}", "run", "delete all",
+                    f"stop when v(out_en) > {vdd / 2:.4f}", "resume", "delete all",
+                    "let t_open = time[length(time) - 1]",
+                    f"let t_end = t_open + {LOCKED_WINDOW + 0.1e-6:.4e}",
+                    f"let t_window = t_end - {LOCKED_WINDOW:.4e}",
+                    "stop when time > $&t_end", "resume",
+                    "print t_open t_end",
+                    "meas tran supply_a avg i(Vdd) from=$&t_window to=$&t_end"]
+    # KLU is a fifth faster on these decks, but with it the XSPICE dac_bridge drives nothing.
     return "\n".join([
         reference_source(vdd, stop, first_edge),
-        control_sources(schedule, vdd, CONTROL_NAMES),
+        control_sources(schedule, vdd, names),
+        lock_count(vdd) if counted else "",
         f".ic v(xdut.vctrl)={start['vctrl']:.5f} v(xdut.vc1)={start['vctrl']:.5f} v(xdut.xvco.xosc.r1)=0",
-        ".option method=trap klu",
+        ".option method=trap" if counted else ".option method=trap klu",
         f".tran {MAX_STEP} {stop:.6e}",
         ".control",
+        # The gates would bring trtol down to 1 and double the time points; xtrtol keeps 7.
+        "set xtrtol=7" if counted else "",
         f"save {saves} i(Vdd)",
-        "run",
-        power,
+        *analysis,
         "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
         f"wrdata wave.txt {saves}",
         "rusage all",
@@ -250,13 +300,13 @@ def preset(band, divide):
             "pfd_rst": 1, "div_rst": 1, "out_en": 1}
 
 
-def first_fb(folder, tag, vdd, cal, schedule, release):
+def first_fb(folder, tag, vdd, cal, schedule, release, counted=False):
     """The first fb edge after the release, from the same deck cut short, and the receiver's delay.
     The reference stays low until after that edge, in this run and in the main one, because its
     breakpoints change ngspice's time steps and so the ring's phase by up to half a nanosecond."""
     stop = release + 60e-9
     stimulus = loop_stimulus(vdd, cal, stop, [item for item in schedule if item[0] <= release], release + 35e-9,
-                             saves="v(ref) v(fb) v(refsrc)")
+                             saves="v(ref) v(fb) v(refsrc)", counted=counted)
     stimulus = stimulus.replace("rusage all", f"meas tran fb_first when v(fb)={vdd / 2} rise=1 from={release:.6e}\n"
                                 f"meas tran ref_src when v(refsrc)={vdd / 2} rise=1\n"
                                 f"meas tran ref_pin when v(ref)={vdd / 2} rise=1")
@@ -288,52 +338,58 @@ def run_a(folder, vdd, cal, step=1e-9):
 
 def run_b(folder, vdd, cal8, cal16, off=1):
     """Locked at N = 8, then the register write to N = 16 whose stored code is one band above the
-    calibrated one, in the logic's sequence; settle, then a locked window at 800 MHz. out_en first
-    rises at the earliest ref edge the lock count allows. Where late shows that the flag would
-    rise later, the run is made again with out_en rising there."""
+    calibrated one, in the logic's sequence; settle, then a locked window at 800 MHz. out_en falls
+    with the synchronised write and rises with the lock count."""
     release = 65e-9
     opening = [(0.0, preset(cal8["band"], 8)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
-    fb, receiver, pre_seconds = first_fb(folder, "align_b", vdd, cal8, opening, release)
+    fb, receiver, pre_seconds = first_fb(folder, "align_b", vdd, cal8, opening, release, counted=True)
     first = aligned_first_edge(fb, receiver, 0.0)
     edges = [first + k * REF_PERIOD + receiver for k in range(400)]
     k0 = next(k for k, t in enumerate(edges) if t > release) + 6
-    plan = {"opening": opening, "first": first, "edges": edges, "k0": k0, "gear_end": k0 + 13 + GEAR_CYCLES,
-            "band": min(cal16["band"] + off, 31), "release": release, "write": edges[k0] + 3e-9}
-    run = run_b_pass(folder, vdd, cal8, plan, plan["gear_end"] + LOCK_CYCLES)
-    passes = [run]
-    flag = lock_flag_edge(run, vdd)
-    if flag > run["opened_edge"]:
-        run = run_b_pass(folder, vdd, cal8, plan, flag)
-        passes.append(run)
-        if lock_flag_edge(run, vdd) > flag:
-            raise BenchError("in the second pass of run b the lock flag would have risen later still")
-    run["seconds"] = sum(item["seconds"] for item in passes)
-    run["pre_seconds"] = pre_seconds
-    run["passes"] = len(passes)
-    run["flag_edge"] = flag
-    return run
-
-
-def run_b_pass(folder, vdd, cal8, plan, opened):
-    """One pass of run b with out_en rising after ref edge number opened."""
-    edges, k0 = plan["edges"], plan["k0"]
     # the logic acts on reference edges, a flop and a buffer later
     at = [edge + LOGIC_DELAY for edge in edges]
+    write = edges[k0] + 3e-9                      # asynchronous register write
     synced = at[k0 + 2]                           # after the two-flop synchroniser
-    schedule = plan["opening"] + [
-        (synced, {"cp_en": 0, "pfd_rst": 1, "div_rst": 1, "pre": 1, "out_en": 0}),
-        (at[k0 + 7], {**band_lines(plan["band"]), **ratio_lines(16)}),     # 100 ns into the precharge
+    band = min(cal16["band"] + off, 31)
+    schedule = opening + [
+        (synced, {"cp_en": 0, "pfd_rst": 1, "div_rst": 1, "pre": 1}),
+        (at[k0 + 7], {**band_lines(band), **ratio_lines(16)}),            # 100 ns into the precharge
         (at[k0 + 12], {"pre": 0}),                                         # precharge ends at 200 ns
         (at[k0 + 13], {"div_rst": 0, "pfd_rst": 0, "cp_en": 1, "gear": 1}),  # loop closed on one ref edge
-        (at[plan["gear_end"]], {"gear": 0}),
-        (at[opened], {"out_en": 1})]                                       # where the lock flag would rise
-    stop = max(plan["write"] + RUN_B_LENGTH, at[opened] + LOCKED_WINDOW + 0.1e-6)
-    window = (stop - LOCKED_WINDOW, stop - 1e-12)
-    stimulus = loop_stimulus(vdd, cal8, stop, schedule, plan["first"], window=window)
+        (at[k0 + 13 + GEAR_CYCLES], {"gear": 0})]
+    stimulus = loop_stimulus(vdd, cal8, write + RUN_B_LENGTH, schedule, first, counted=True,
+                             gated_from=synced + 10e-9)
     log, seconds = ngspice(folder, "loop.sp", "run_b", stimulus)
-    return {"log": log, "seconds": seconds, "release": plan["release"], "write": plan["write"], "stop": stop,
-            "window": window, "band": plan["band"], "folder": folder / "run_b", "edges": edges,
-            "gear_end": plan["gear_end"], "opened_edge": opened, "opened": at[opened]}
+    opened, stop = value(log, "t_open"), value(log, "t_end")
+    if opened is None or stop is None:
+        raise BenchError("run b did not report where out_en rose")
+    return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "write": write,
+            "stop": stop, "window": (stop - LOCKED_WINDOW, stop), "band": band, "folder": folder / "run_b"}
+
+
+def gate_opening(run, vdd):
+    """Where out_en rose after the write, which must be before the locked window starts."""
+    times = []
+    with open(run["folder"] / "wave.txt") as handle:
+        names = handle.readline().split()
+        column = names.index("v(out_en)")
+        level = None
+        for line in handle:
+            values = line.split()
+            if not values:
+                continue
+            high = float(values[column]) > vdd / 2
+            if level is not None and high and not level and float(values[0]) > run["write"]:
+                times.append(float(values[0]))
+            level = high
+    if not times:
+        raise BenchError("out_en never rose after the write: the lock count never reached 32 in run b")
+    if times[0] > run["window"][0]:
+        raise BenchError(f"out_en rose only {(times[0] - run['write']) * 1e6:.3f} us after the write, "
+                         "inside the locked window of run b")
+    if len(times) > 1:
+        raise BenchError(f"out_en rose {len(times)} times after the write: lock was lost in run b")
+    return times[0]
 
 
 # ---------------------------------------------------------------- figures
@@ -346,38 +402,6 @@ def tool(name, *arguments):
     if done.returncode != 0:
         raise BenchError(f"{name} failed: {done.stderr.strip()}")
     return {key: float(number) for key, number in re.findall(r"(?m)^(\w+) = (\S+)", done.stdout)}
-
-
-def levels_at(wave, column, times):
-    """Values of one wrdata column at the given times, by linear interpolation."""
-    with open(wave) as handle:
-        names = handle.readline().split()
-        index = names.index(column)
-        rows = [line.split() for line in handle if line.strip()]
-    time = [float(row[0]) for row in rows]
-    data = [float(row[index]) for row in rows]
-    found, k = [], 0
-    for at in times:
-        while k + 1 < len(time) and time[k + 1] < at:
-            k += 1
-        if k + 1 >= len(time):
-            raise BenchError(f"{wave}: no sample of {column} at {at:.4e} s")
-        share = (at - time[k]) / (time[k + 1] - time[k])
-        found.append(data[k] + share * (data[k + 1] - data[k]))
-    return found
-
-
-def lock_flag_edge(run, vdd):
-    """The ref edge after which the lock flag would rise: the first at which late has read 0 at
-    the 32 ref edges before it, counting from the gear's end, as the lock detector counts."""
-    samples = [k for k in range(run["gear_end"], len(run["edges"])) if run["edges"][k] < run["stop"] - 1e-9]
-    late = levels_at(run["folder"] / "wave.txt", "v(late)", [run["edges"][k] for k in samples])
-    count = 0
-    for k, level in zip(samples, late):
-        count = 0 if level > vdd / 2 else count + 1
-        if count == LOCK_CYCLES:
-            return k + 1
-    raise BenchError("late never read 0 for 32 ref cycles after the gear: the lock flag would not have risen in run b")
 
 
 def steps(log):
@@ -407,6 +431,7 @@ def main():
         second = pool.submit(run_b, folder, vdd, cal[8], cal[16])
         a, b = first.result(), second.result()
 
+    opened = gate_opening(b, vdd)
     wave_a, wave_b = folder / "run_a/wave.txt", folder / "run_b/wave.txt"
     lock_a = tool("locktime", "--wave", wave_a, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", vdd / 2,
                   "--from", a["release"], "--series", folder / "run_a/phase.csv")
@@ -422,8 +447,7 @@ def main():
         raise BenchError("the supply current over the locked window was not measured")
 
     print(f"# run a: N = 12, band {cal[12]['band']}, 1 ns reference step; run b: N = 8 to 16, band {b['band']}")
-    print(f"# run b: out_en rose {(b['opened'] - b['write']) * 1e6:.3f} us after the write, where the lock flag "
-          f"would rise; {b['passes']} pass{'es' if b['passes'] > 1 else ''}")
+    print(f"# run b: out_en rose {(opened - b['write']) * 1e6:.3f} us after the write, from the lock count")
     print(f"lock_error_ps = {lock_a['lock_error_ps']:.2f}")
     print(f"lock_error_ps = {lock_b['lock_error_ps']:.2f}")
     print(f"pulse_min_ps = {pulses_a['pulse_min_ps']:.1f}")

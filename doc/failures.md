@@ -39,6 +39,11 @@ edge, 46 to 82 mV ns of vctrl over three corners, which the ring turns into 300 
 Fix: a dummy on gearb on each side of the switch, 18 um each (0.9 of half the switch), now 12 to
 17 mV ns (`benches/cp/gear_kick.sp`). The filter gained a vdd pin for the dummies' inverter.
 
+**out_en stuck high in run (b) with the lock count in XSPICE gates.** The count toggled (its
+digital nodes were right), but the dac_bridge left `out_en` at vdd. With `.option klu` ngspice 45
+does not load the bridge's output. Fix: run (b) uses the default sparse solver; run (a) and the
+calibration keep KLU.
+
 ## Oscillator cell
 
 **Ring stuck at its metastable point in early decks.** `.ic` with `uic` left every node equal, a
