@@ -38,8 +38,8 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - ``gear`` input on ``cp`` and ``lf``: Icp x 4 and R / 2 for the first 16 reference cycles
        after the loop closes.
-     - loop run (b), the write from N = 8 to 16 with a code one band high (``relock_us``); the
-       model's relock rows (pending)
+     - loop run (b), the write from N = 8 to 16 with a code one band high (``relock_us``: 1.20,
+       1.60 and 1.06 us at tt, ss_hot and ff_cold); the model's relock rows (pending)
    * - DR4
      - With a fixed pump current the loop gain follows Kvco = vring K_ring / vctrl, so the -3 dB
        bandwidth spans about 1.8 to 6.8 MHz over bands and corners.
@@ -95,7 +95,8 @@ bring it, and the row is on ``signoff/pending`` until then.
      - medium
      - One ngspice process a bench, loop runs started from preset codes and voltages, the two
        runs side by side, the two-run form where a run would pass 30 minutes.
-     - the README's cost table, from the loop runs
+     - the README's cost table, from the loop runs: 14 to 43 minutes a run, over the budget of
+       10, on ``signoff/pending``
    * - DR12
      - Codes stored at the temperature end where the ring is slow. At the other end the same code
        gives up to 25 % more frequency, so after the precharge of a preset change the ring starts
@@ -105,9 +106,10 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - The output is gated through every change, preset too: ``out_en`` falls with the
        synchronised write and rises at lock, and the gate in ``outbuf`` stops and starts only on
-       whole pulses. The timed sources of loop run (b) already follow this sequence.
-     - loop run (b) ``pulse_min_ps`` (the gate dark from the write until the lock flag would
-       rise); the model's ``no_runt_drift`` (pending, with the model)
+       whole pulses. Loop run (b) follows this sequence, with a lock count of XSPICE gates standing
+       in for the logic's lock detector.
+     - loop run (b) ``pulse_min_ps`` (597 to 613 ps over the three corners, the gate dark from the
+       write until lock); the model's ``no_runt_drift`` (pending, with the model)
    * - DR13
      - ``wr_en`` rises 0.05 ns before a ref edge and misses it; the two-flop synchroniser and the
        edge detector take address and data 60.05 ns later, after a writer holding them for three
@@ -135,8 +137,9 @@ bring it, and the row is on ``signoff/pending`` until then.
      - ``out_en`` crosses into the ring's clock through two reset-cleared ring-clock flops ahead
        of the gate latch. The flops are clocked four inverters behind the latch, so the latch has
        shut before their output moves.
-     - the ``outbuf`` bench (``gate_no_runt``, ``out_en`` at 20 phases across an 800 MHz cycle),
-       and loop run (b)
+     - the ``outbuf`` bench (``gate_no_runt``, ``out_en`` at 20 phases across an 800 MHz cycle:
+       601 to 607 ps), ``benches/outbuf/outbuf_meta_tb.sp`` (``out_en`` walked onto the sampling
+       instant, first pulse 644 ps at tt), and loop run (b)
    * - DR16
      - ``model_match`` compares only run (a)'s phase step with the gear off. A stronger gear moves
        the crossover to where the sampling delay and the regulator pole cost tens of degrees, so a

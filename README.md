@@ -25,7 +25,28 @@ loads), made by the loop bench `python3 scripts/loop_bench.py` in the run named 
 column. Nothing here comes from the model or from an extracted layout yet, because neither
 exists. The limits are the specification's.
 
-RESULTS_TABLE
+Runs: the loop bench (`python3 scripts/loop_bench.py --corner C`) at each corner, from commit
+c887cf7 on 2026-12-22, the three corners side by side; the `outbuf` bench by `signoff sim
+signoff/pomrel.toml outbuf --corner C` on the same circuits. Where a row has two figures they are
+runs (a) and (b).
+
+| row | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| locks_typical, locks_all_corners (ps) | at most 100 | 26.5, 11.0 | 27.5, 39.9 | 28.6, 42.2 | loop |
+| no_runt (ps) | at least 500 | 792, 600 | 797, 597 | 808, 613 | loop |
+| full_swing (%) | at least 90 | 100, 100 | 100, 100 | 100, 100 | loop |
+| spur_loop (dBc) | at most -35 | -57.6 | -54.4 | -47.9 | loop, run (b) |
+| power (mW) | at most 13, tt only | 3.37 | 3.13 | 3.75 | loop, run (b) |
+| gate_no_runt (ps) | at least 500 | 605 | 607 | 601 | outbuf |
+| static_phase (ps), stretch | reported | -17.4 | -148.7 | 19.9 | loop, run (b) |
+| duty_low, duty_high (%), stretch | 45 to 55 | 48.1 to 49.5 | 47.7 to 48.4 | 49.1 to 50.5 | loop, run (b) |
+| relock_transistors (us), stretch | at most 1.5 | 1.20 | 1.60, missed | 1.06 | loop, run (b) |
+
+Other figures of the same runs: run (a)'s peak phase error is 1010, 938 and 1142 ps, and it
+settles within 100 ps 0.83, 0.23 and 0.81 us after the step (tt, ss_hot, ff_cold). In run (b)
+`out_en` rose 1.22, 1.60 and 1.42 us after the register write. The transistor relock misses the
+stretch row at ss_hot, where the phase error is kicked back out by about 0.7 ns when the gear ends;
+the gear's length and strength are to be set in the model.
 
 Rows not in this table are open: `signoff/pending` lists each with its reason. The logic is not
 written yet, so the loop runs on timed control sources that stand in for the sequencer, and the
@@ -56,13 +77,14 @@ then runs two transistor runs side by side, each started from those codes and vo
 - Run (b): locked at N = 8, then the register write to N = 16 with a stored code one band
   above the calibrated one, in the sequencer's order: write synchronised, loop opened and
   `out_en` low, precharge, band and ratio loaded 100 ns into the precharge, loop closed on a ref
-  edge with the gear on for 16 ref cycles, `out_en` high where the lock flag would rise (32 ref
-  cycles of `late` low after the gear ends). The bench checks from `late` that the gate did not
-  open early. It then runs 0.5 us locked at 800 MHz for power, spur and duty.
+  edge with the gear on for 16 ref cycles, and `out_en` high again at lock, after 32 ref cycles
+  of `late` low. The run stops 0.6 us after that, and its last 0.5 us, locked at 800 MHz, give
+  power, spur and duty.
 
 Until the logic exists, the control lines are timed PWL sources behind 200 ohm with 100 ps edges,
-written by the bench. The waveforms of the tt run are in `plots/lock_tt.png`, made by
-`scripts/plot_lock.py` from the run folder:
+written by the bench, and a lock count of XSPICE gates (clocked by ref, cleared by `late`, the
+gear or the detector's reset) drives `out_en` in run (b). The waveforms of the tt run are in
+`plots/lock_tt.png`, made by `scripts/plot_lock.py` from the run folder:
 
 ![lock transient at tt](plots/lock_tt.png)
 
@@ -70,7 +92,23 @@ written by the bench. The waveforms of the tt run are in `plots/lock_tt.png`, ma
 
 Measured on this machine, one ngspice thread a run.
 
-COST_TABLE
+Measured on this machine (8 cores) with the three corners of the loop bench side by side, one
+ngspice thread a run, in the runs named under Results. A loop run of about 1000 transistors makes
+36 to 59 time points a second.
+
+| run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop run (a), minutes (points a second) | 16.1 (58) | 14.2 (59) | 21.2 (49) |
+| loop run (b), minutes (points a second) | 29.6 (44) | 28.6 (47) | 42.8 (36) |
+| loop bench whole, wall minutes / core-minutes | 32.5 / 52 | 31.2 / 49 | 46.7 / 73 |
+| outbuf bench, minutes | 0.5 | 0.5 | 0.5 |
+
+The loop runs are two to four times over their budget of 10 minutes a run, and the loop bench
+alone takes about 175 core-minutes a CI run (about 47 minutes on 8 cores, about 90 on 2). That is
+on `signoff/pending`. The benches that run by hand took, at tt: `benches/osc/osc_core_tb.sp`
+5.6 minutes, `benches/div/div_tb.sp` 15.8, `benches/div/div_switch_tb.sp` 15.5,
+`benches/outbuf/outbuf_meta_tb.sp` 3.0, `benches/outbuf/outbuf_tb.sp` 0.25 and
+`benches/cp/gear_kick.sp` 0.2 (each while loop runs shared the machine).
 
 ## Blocks
 
