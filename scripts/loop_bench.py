@@ -51,17 +51,19 @@ def prepare(folder, corner):
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     if header:
-        shutil.copy(header, folder / "header.spice")
+        if Path(header).resolve() != (folder / "header.spice").resolve():
+            shutil.copy(header, folder / "header.spice")
     else:
         text = subprocess.run([sys.executable, str(ROOT / "scripts/spice_at"), corner, "-", "--header-only"],
                               capture_output=True, text=True, check=True).stdout
         (folder / "header.spice").write_text(text)
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
-        cells = Path(netlist).read_text()
+        if Path(netlist).resolve() != (folder / "cells.spice").resolve():
+            shutil.copy(netlist, folder / "cells.spice")
     else:
         cells = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in LEAVES)
-    (folder / "cells.spice").write_text(cells)
+        (folder / "cells.spice").write_text(cells)
     level_text = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in LEVELS)
     (folder / "levels.spice").write_text(level_text)
     used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", level_text + (ROOT / "benches/loop/loop.sp").read_text()))
@@ -209,22 +211,26 @@ def cal_trial(folder, tag, vdd, band, vctrl, divide, release=None):
         f".tran {MAX_STEP} {stop:.6e}",
         ".control", "run",
         *measures,
-        "let f_mhz = 10 / (t_b - t_a) / 1e6", "print f_mhz",
         ".endc", ""])
     deck = "cal.sp" if release is not None else "tune.sp"
     try:
         log, _ = ngspice(folder, deck, tag, stimulus)
     except BenchError:
+        # A ring too slow to give the measured edges reads 0, as the search scores it. Any other
+        # error stands.
         log = (folder / tag / "run.log").read_text()
-        if value(log, "t_a") is None or value(log, "t_b") is None:
+        errors = [line for line in log.split("\n")
+                  if re.match(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+        if errors and all(line.strip().startswith("Error: measure") for line in errors) and value(log, "t_b") is None:
             return 0.0, None, None
         raise
-    frequency = value(log, "f_mhz")
-    if frequency is None:
-        return 0.0, None, None
+    start, end = value(log, "t_a"), value(log, "t_b")
+    if start is None or end is None or end <= start:
+        raise BenchError(f"{tag}: the ring's edges were not measured")
+    frequency = 10 / (end - start)
     if release is None:
-        return frequency * 1e6, None, None
-    return frequency * 1e6, value(log, "fb_first"), value(log, "ref_at")
+        return frequency, None, None
+    return frequency, value(log, "fb_first"), value(log, "ref_at")
 
 
 def calibrate(folder, vdd, divide):
