@@ -21,14 +21,12 @@ no stored code it falls back to a binary band search, meant to relock within 10 
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads), made by the loop bench `python3 scripts/loop_bench.py` in the run named in the last
-column. Nothing here comes from the model or from an extracted layout yet, because neither
-exists. The limits are the specification's.
-
-Runs: the loop bench (`python3 scripts/loop_bench.py --corner C`) at each corner, from commit
-c887cf7 on 2026-12-22, the three corners side by side; the `outbuf` bench by `signoff sim
-signoff/pomrel.toml outbuf --corner C` on the same circuits. Where a row has two figures they are
-runs (a) and (b).
+loads). Nothing here comes from the model or from an extracted layout yet, because neither
+exists. The limits are the specification's. The loop figures were made by the loop bench
+(`python3 scripts/loop_bench.py --corner C`) at commit c887cf7 on 2026-12-22, the three corners
+side by side; later commits changed only how the bench handles its files. The `gate_no_runt`
+figures were made by `signoff sim signoff/pomrel.toml outbuf --corner C` on the same circuits.
+Where a row has two figures they are runs (a) and (b).
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
@@ -73,7 +71,8 @@ The loop bench calibrates the bands it needs the way the band search will (the h
 vpre whose ring is at or below N x 50 MHz, then the control voltage that gives N x 50 MHz), and
 then runs two transistor runs side by side, each started from those codes and voltages.
 
-- Run (a): N = 12, the reference 1 ns late against the first fb edge after the loop closes.
+- Run (a): N = 12, the reference 1 ns late against the first fb edge after the loop closes,
+  run for 1.6 us.
 - Run (b): locked at N = 8, then the register write to N = 16 with a stored code one band
   above the calibrated one, in the sequencer's order: write synchronised, loop opened and
   `out_en` low, precharge, band and ratio loaded 100 ns into the precharge, loop closed on a ref
@@ -89,8 +88,6 @@ gear or the detector's reset) drives `out_en` in run (b). The waveforms of the t
 ![lock transient at tt](plots/lock_tt.png)
 
 ## Run cost
-
-Measured on this machine, one ngspice thread a run.
 
 Measured on this machine (8 cores) with the three corners of the loop bench side by side, one
 ngspice thread a run, in the runs named under Results. A loop run of about 1000 transistors makes
@@ -127,7 +124,7 @@ One subcircuit a file in `spice/`, sizes explained beside each device. The level
 | reg_pass | PMOS pass device, Miller capacitor with nulling resistor, minimum load |
 | band_dac | 5-bit segmented resistor-string feedback divider (3 thermometer MSBs, 2 binary LSBs) |
 | osc_core | five-stage ring on vring, level shifter to 1.8 V, first clock buffer |
-| outbuf | output driver with a glitch-free gate: `out_en` through two reset-cleared ring-clock flops, then a latch open while the clock is low |
+| outbuf | output driver with a glitch-free gate: `out_en` through two ring-clock flops cleared by the IP's reset (`rstb`), then a latch open while the clock is low |
 | div2_tspc | TSPC divide-by-2 |
 | mmd23 | 2/3 cell; three in a chain with range extension give N/2 = 4 to 8 |
 
