@@ -106,8 +106,8 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - The output is gated through every change, preset too: ``out_en`` falls with the
        synchronised write and rises at lock, and the gate in ``outbuf`` stops and starts only on
-       whole pulses. Loop run (b) follows this sequence, with a lock count of XSPICE gates standing
-       in for the logic's lock detector.
+       whole pulses. Loop run (b) follows this sequence, with a lock count in the deck's ngspice
+       commands standing in for the logic's lock detector.
      - loop run (b) ``pulse_min_ps`` (597 to 613 ps over the three corners, the gate dark from the
        write until lock); the model's ``no_runt_drift`` (pending, with the model)
    * - DR13

@@ -20,7 +20,7 @@ REF_PERIOD = 20e-9
 REF_EDGE = 0.5e-9 / 0.8          # 0 to 100 % time of a 0.5 ns 10-90 % edge
 CONTROL_EDGE = 100e-12
 RUN_A_LENGTH = 1.6e-6
-RUN_B_LENGTH = 3.0e-6           # the longest run b may take; it stops 0.6 us after out_en rises
+RUN_B_LENGTH = 3.0e-6           # the longest run b may take; it stops 0.55 us after out_en rises
 LOCKED_WINDOW = 0.5e-6           # power, spur and duty are read over the last 0.5 us
 MAX_STEP = "50p"                 # 32 points an 800 MHz cycle; 20 ps moved the frequency by 0.14 %
 GEAR_CYCLES = 16
@@ -149,38 +149,6 @@ def reference_source(vdd, stop, first):
     return "Vref refsrc 0 PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def lock_count(vdd):
-    """XSPICE gates that stand in for the logic's lock detector and drive out_en: a 6-bit count of
-    ref edges at which late reads 0, cleared while late is 1, the gear is on or the detector is
-    held in reset, and held at 32. out_en is the full count while the detector is out of reset, so
-    it falls with the synchronised write and rises with lock. The count starts full, as in a
-    settled lock."""
-    delay = "rise_delay=50e-12 fall_delay=50e-12 input_load=1e-15"
-    lines = [
-        f".model lock_adc adc_bridge(in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=10e-12 fall_delay=10e-12)",
-        f".model lock_dac dac_bridge(out_low=0 out_high={vdd:.3f} out_undef={vdd / 2:.3f} input_load=1e-15 "
-        "t_rise=100e-12 t_fall=100e-12)",
-        f".model lock_and d_and({delay})",
-        f".model lock_xor d_xor({delay})",
-        f".model lock_nor d_nor({delay})",
-        f".model lock_inv d_inverter({delay})",
-        ".model lock_ff0 d_dff(clk_delay=300e-12 set_delay=100e-12 reset_delay=100e-12 ic=0 "
-        "rise_delay=50e-12 fall_delay=50e-12 clk_load=1e-15 data_load=1e-15)",
-        ".model lock_ff1 d_dff(clk_delay=300e-12 set_delay=100e-12 reset_delay=100e-12 ic=1 "
-        "rise_delay=50e-12 fall_delay=50e-12 clk_load=1e-15 data_load=1e-15)",
-        "Alk_in [ref late gear pfd_rst] [lk_ref lk_late lk_gear lk_rst] lock_adc",
-        "Alk_clear [lk_late lk_gear lk_rst] lk_run lock_nor",
-        "Alk_full lk_q5 lk_c0 lock_inv"]
-    for bit in range(6):
-        lines += [f"Alk_t{bit} [lk_q{bit} lk_c{bit}] lk_t{bit} lock_xor",
-                  f"Alk_d{bit} [lk_t{bit} lk_run] lk_d{bit} lock_and",
-                  f"Alk_c{bit + 1} [lk_c{bit} lk_q{bit}] lk_c{bit + 1} lock_and",
-                  f"Alk_q{bit} lk_d{bit} lk_ref null null lk_q{bit} lk_qb{bit} {'lock_ff1' if bit == 5 else 'lock_ff0'}"]
-    lines += ["Alk_run lk_rst lk_open lock_inv",
-              "Alk_lock [lk_q5 lk_open] lk_out lock_and",
-              "Alk_out [lk_out] [out_en_drive] lock_dac", "Rc_out_en out_en_drive out_en 200"]
-    return "\n".join(lines)
-
 
 # ---------------------------------------------------------------- calibration
 
@@ -260,38 +228,51 @@ def calibrate(folder, vdd, divide):
 
 # ---------------------------------------------------------------- loop runs
 
-def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=None, counted=False,
-                  gated_from=None):
-    """The run's sources and analysis. With counted, out_en comes from the lock count stand-in.
-    With gated_from as well, the run stops LOCKED_WINDOW and 0.1 us after out_en rises again past
-    that time, with the supply current read over the last LOCKED_WINDOW; stop is then only the
-    longest it may run."""
+def lock_count(vdd, samples, tail):
+    """ngspice commands that stand in for the logic's lock detector: the run stops at each ref edge
+    in samples, counts the edges at which late reads 0 (a 1 clears the count), and at 32 raises
+    out_en through the series source Vopen. The run then goes on for tail more and stops."""
+    return ["compose samples values " + " ".join(f"{at:.6e}" for at in samples),
+            f"stop when time > {samples[0] - 1e-9:.6e}", "run",
+            "let count = 0", "let k = 0", "let found = 0",
+            "while k < length(samples)",
+            "  let at = samples[k]", "  delete all", "  stop when time > $&at", "  resume",
+            "  let level = v(late)[length(time) - 1]",
+            f"  if level > {vdd / 2:.4f}", "    let count = 0", "  else", "    let count = count + 1", "  end",
+            "  if count = 32", "    let found = 1", "    break", "  end",
+            "  let k = k + 1",
+            "end",
+            "if found = 0", "  echo \"Error: late never read 0 at 32 ref edges in a row\"", "  quit 1", "end",
+            f"alter vopen dc = {vdd:.4f}",
+            "let t_open = time[length(time) - 1]",
+            f"let t_end = t_open + {tail:.4e}",
+            f"let t_window = t_end - {LOCKED_WINDOW:.4e}",
+            "delete all", "stop when time > $&t_end", "resume",
+            "print t_open t_end",
+            "meas tran supply_a avg i(Vdd) from=$&t_window to=$&t_end"]
+
+
+def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=None, lock_samples=None):
+    """The run's sources and analysis. out_en is the schedule's line in series with Vopen, which
+    only the lock count raises. With lock_samples the lock count runs, and stop is only the
+    longest the run may take."""
     saves = saves or "v(ref) v(fb) v(late) v(out_en) v(clk_out) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
-    names = [name for name in CONTROL_NAMES if not (counted and name == "out_en")]
-    if gated_from is None:
+    sources = control_sources(schedule, vdd, CONTROL_NAMES).replace(
+        "Vc_out_en out_en_drive 0", "Vopen out_en_drive out_en_held dc 0\nVc_out_en out_en_held 0")
+    if lock_samples is None:
         analysis = ["run"]
         if window:
             analysis.append(f"meas tran supply_a avg i(Vdd) from={window[0]:.6e} to={window[1]:.6e}")
     else:
-        analysis = [f"stop when time > {gated_from:.6e}", "run", "delete all",
-                    f"stop when v(out_en) > {vdd / 2:.4f}", "resume", "delete all",
-                    "let t_open = time[length(time) - 1]",
-                    f"let t_end = t_open + {LOCKED_WINDOW + 0.1e-6:.4e}",
-                    f"let t_window = t_end - {LOCKED_WINDOW:.4e}",
-                    "stop when time > $&t_end", "resume",
-                    "print t_open t_end",
-                    "meas tran supply_a avg i(Vdd) from=$&t_window to=$&t_end"]
-    # KLU is a fifth faster on these decks, but with it the XSPICE dac_bridge drives nothing.
+        analysis = lock_count(vdd, lock_samples, LOCKED_WINDOW + 0.05e-6)
+    # KLU is a fifth faster on these decks; it would break .noise
     return "\n".join([
         reference_source(vdd, stop, first_edge),
-        control_sources(schedule, vdd, names),
-        lock_count(vdd) if counted else "",
+        sources,
         f".ic v(xdut.vctrl)={start['vctrl']:.5f} v(xdut.vc1)={start['vctrl']:.5f} v(xdut.xvco.xosc.r1)=0",
-        ".option method=trap" if counted else ".option method=trap klu",
+        ".option method=trap klu",
         f".tran {MAX_STEP} {stop:.6e}",
         ".control",
-        # The gates would bring trtol down to 1 and double the time points; xtrtol keeps 7.
-        "set xtrtol=7" if counted else "",
         f"save {saves} i(Vdd)",
         *analysis,
         "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -306,13 +287,13 @@ def preset(band, divide):
             "pfd_rst": 1, "div_rst": 1, "out_en": 1}
 
 
-def first_fb(folder, tag, vdd, cal, schedule, release, counted=False):
+def first_fb(folder, tag, vdd, cal, schedule, release):
     """The first fb edge after the release, from the same deck cut short, and the receiver's delay.
     The reference stays low until after that edge, in this run and in the main one, because its
     breakpoints change ngspice's time steps and so the ring's phase by up to half a nanosecond."""
     stop = release + 60e-9
     stimulus = loop_stimulus(vdd, cal, stop, [item for item in schedule if item[0] <= release], release + 35e-9,
-                             saves="v(ref) v(fb) v(refsrc)", counted=counted)
+                             saves="v(ref) v(fb) v(refsrc)")
     stimulus = stimulus.replace("rusage all", f"meas tran fb_first when v(fb)={vdd / 2} rise=1 from={release:.6e}\n"
                                 f"meas tran ref_src when v(refsrc)={vdd / 2} rise=1\n"
                                 f"meas tran ref_pin when v(ref)={vdd / 2} rise=1")
@@ -348,7 +329,7 @@ def run_b(folder, vdd, cal8, cal16, off=1):
     with the synchronised write and rises with the lock count."""
     release = 65e-9
     opening = [(0.0, preset(cal8["band"], 8)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
-    fb, receiver, pre_seconds = first_fb(folder, "align_b", vdd, cal8, opening, release, counted=True)
+    fb, receiver, pre_seconds = first_fb(folder, "align_b", vdd, cal8, opening, release)
     first = aligned_first_edge(fb, receiver, 0.0)
     edges = [first + k * REF_PERIOD + receiver for k in range(400)]
     k0 = next(k for k, t in enumerate(edges) if t > release) + 6
@@ -358,13 +339,14 @@ def run_b(folder, vdd, cal8, cal16, off=1):
     synced = at[k0 + 2]                           # after the two-flop synchroniser
     band = min(cal16["band"] + off, 31)
     schedule = opening + [
-        (synced, {"cp_en": 0, "pfd_rst": 1, "div_rst": 1, "pre": 1}),
+        (synced, {"cp_en": 0, "pfd_rst": 1, "div_rst": 1, "pre": 1, "out_en": 0}),
         (at[k0 + 7], {**band_lines(band), **ratio_lines(16)}),            # 100 ns into the precharge
         (at[k0 + 12], {"pre": 0}),                                         # precharge ends at 200 ns
         (at[k0 + 13], {"div_rst": 0, "pfd_rst": 0, "cp_en": 1, "gear": 1}),  # loop closed on one ref edge
         (at[k0 + 13 + GEAR_CYCLES], {"gear": 0})]
-    stimulus = loop_stimulus(vdd, cal8, write + RUN_B_LENGTH, schedule, first, counted=True,
-                             gated_from=synced + 10e-9)
+    # the lock count starts at the first ref edge after the gear has ended
+    samples = [edge for edge in edges[k0 + 14 + GEAR_CYCLES:] if edge < write + RUN_B_LENGTH - 0.6e-6]
+    stimulus = loop_stimulus(vdd, cal8, write + RUN_B_LENGTH, schedule, first, lock_samples=samples)
     log, seconds = ngspice(folder, "loop.sp", "run_b", stimulus)
     opened, stop = value(log, "t_open"), value(log, "t_end")
     if opened is None or stop is None:

@@ -77,13 +77,15 @@ then runs two transistor runs side by side, each started from those codes and vo
   above the calibrated one, in the sequencer's order: write synchronised, loop opened and
   `out_en` low, precharge, band and ratio loaded 100 ns into the precharge, loop closed on a ref
   edge with the gear on for 16 ref cycles, and `out_en` high again at lock, after 32 ref cycles
-  of `late` low. The run stops 0.6 us after that, and its last 0.5 us, locked at 800 MHz, give
+  of `late` low. The run stops 0.55 us after that, and its last 0.5 us, locked at 800 MHz, give
   power, spur and duty.
 
 Until the logic exists, the control lines are timed PWL sources behind 200 ohm with 100 ps edges,
-written by the bench, and a lock count of XSPICE gates (clocked by ref, cleared by `late`, the
-gear or the detector's reset) drives `out_en` in run (b). The waveforms of the tt run are in
-`plots/lock_tt.png`, made by `scripts/plot_lock.py` from the run folder:
+written by the bench. In run (b) a lock count in the deck's own ngspice commands stands in for the
+logic's lock detector: the run stops at every ref edge after the gear has ended, counts the edges
+at which `late` reads 0 (a 1 clears the count), and at 32 raises `out_en` through a series source.
+The waveforms of the tt run are in `plots/lock_tt.png`, made by `scripts/plot_lock.py` from the
+run folder:
 
 ![lock transient at tt](plots/lock_tt.png)
 

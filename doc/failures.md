@@ -41,8 +41,9 @@ Fix: a dummy on gearb on each side of the switch, 18 um each (0.9 of half the sw
 
 **out_en stuck high in run (b) with the lock count in XSPICE gates.** The count toggled (its
 digital nodes were right), but the dac_bridge left `out_en` at vdd. With `.option klu` ngspice 45
-does not load the bridge's output. Fix: run (b) uses the default sparse solver; run (a) and the
-calibration keep KLU.
+does not load the bridge's output, and without KLU run (b) took a fifth longer. Fix: the lock
+count moved into the deck's ngspice commands (a stop at every ref edge, `alter` of a series
+source at lock), so the deck has no XSPICE element and keeps KLU.
 
 ## Oscillator cell
 
