@@ -351,8 +351,25 @@ def run_b(folder, vdd, cal8, cal16, off=1):
     opened, stop = value(log, "t_open"), value(log, "t_end")
     if opened is None or stop is None:
         raise BenchError("run b did not report where out_en rose")
+    # t_end is printed to 7 digits, and the wave may end a few fs before it
+    last = last_time(folder / "run_b/wave.txt")
+    if last < stop - 1e-12:
+        raise BenchError(f"run b's wave ends at {last:.6e} s, before the run's end at {stop:.6e} s")
+    stop = min(stop, last)
     return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "write": write,
             "stop": stop, "window": (stop - LOCKED_WINDOW, stop), "band": band, "folder": folder / "run_b"}
+
+
+def last_time(wave):
+    """The time of the last point of a wrdata file."""
+    with open(wave, "rb") as handle:
+        handle.seek(0, os.SEEK_END)
+        handle.seek(max(0, handle.tell() - 4096))
+        lines = [line for line in handle.read().split(b"\n") if line.strip()]
+    try:
+        return float(lines[-1].split()[0])
+    except (IndexError, ValueError):
+        raise BenchError(f"{wave} has no readable last line") from None
 
 
 def gate_opening(run, vdd):
