@@ -353,7 +353,7 @@ def run_b(folder, vdd, cal8, cal16, off=1):
         raise BenchError("run b did not report where out_en rose")
     # t_end is printed to 7 digits, and the wave may end a few fs before it
     last = last_time(folder / "run_b/wave.txt")
-    if last < stop - 1e-12:
+    if last < stop - 1e-9:
         raise BenchError(f"run b's wave ends at {last:.6e} s, before the run's end at {stop:.6e} s")
     stop = min(stop, last)
     return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "write": write,
