@@ -1,6 +1,6 @@
 # Measurement tools
 
-The whole-loop bench runs ngspice and then hands its waveforms to three small C++ programs: `locktime` for the phase error at the detector inputs, `spur` for the reference spur at the output and `pulses` for runts, swing and duty cycle. Each one prints its figures on stdout as `name = number` lines and exits 0. On any error it prints a single line starting with `error:` on stderr, prints no figure and exits 1. A figure that cannot be computed is never replaced by 0. Remarks that do not stop the measurement (for example a reference frequency that falls between FFT bins) go to stderr as `note:` lines.
+The whole-loop bench runs ngspice and then hands its waveforms to three small C++ programs: `locktime` for the phase error at the detector inputs, `spur` for the reference spur at the output and `pulses` for runts, swing and duty cycle. `dnl` works on the band DAC instead and takes the feedback fraction at each code. Each one prints its figures on stdout as `name = number` lines and exits 0. On any error it prints a single line starting with `error:` on stderr, prints no figure and exits 1. A figure that cannot be computed is never replaced by 0. Remarks that do not stop the measurement (for example a reference frequency that falls between FFT bins) go to stderr as `note:` lines.
 
 ## Building
 
@@ -71,6 +71,23 @@ Crossings are taken at vdd/2 inside the window (default the whole record). Each 
 
 A glitch that crosses vdd/2 by less than 5 % of vdd and returns is not a pulse. It only lengthens the pulse around it and does not show in `swing_min_pct`.
 
+## dnl
+
+```
+dnl --codes FILE [--bits B]
+```
+
+The file has one `code fraction` line for each of the 2^B codes (B defaults to 5), in any order, with blank lines and `#` comments allowed. Every code must appear exactly once with a finite fraction. We measure each step against the straight line through the two end codes, with the average step a = (f(2^B - 1) - f(0)) / (2^B - 1). The sign of a follows the transfer, so a falling DAC gives the same figures as its rising mirror image. Codes 0 and 2^B - 1 must give different fractions.
+
+| Figure | Meaning |
+| --- | --- |
+| `dnl_max_lsb` | largest \|DNL_k\| with DNL_k = (f(k+1) - f(k)) / a - 1 |
+| `dnl_worst_code` | lower code k of that step (the lowest k on a tie) |
+| `inl_max_lsb` | largest \|INL_k\| with INL_k = (f(k) - f(0)) / a - k |
+| `codes` | 2^B |
+
+Because the line runs through the end points, the DNL of all steps sums to zero. A single step 1.4 a wide therefore takes 0.4 LSB from the others.
+
 ## Tests
 
 The cases in `tests/cases/` are written by `tests/cases/make_cases.py`, and the expected values follow from how that script builds them. Each test checks one figure against a range narrow enough to catch a factor of 2, the wrong edge or the wrong sign of the phase error. A failing case must exit non-zero with a single `error:` line and nothing on stdout.
@@ -98,5 +115,20 @@ The cases in `tests/cases/` are written by `tests/cases/make_cases.py`, and the 
 | `pulses_duty_max` | same: `duty_max_pct` 54.9 to 55.1 |
 | `pulses_too_few_crossings` | two crossings in the window: fails |
 | `pulses_window_outside` | `--to` past the data: fails |
+| `dnl_wide_step` | falling 0.83 to 0.33, step 12 is 1.4 a wide: `dnl_max_lsb` 0.399 to 0.401, `dnl_worst_code` 12, `inl_max_lsb` 0.239 to 0.241, `codes` 32 |
+| `dnl_wide_step_rising` | the same transfer mirrored to rise: the same figures |
+| `dnl_narrow_step` | step 25 is 0.5 a wide: `dnl_max_lsb` 0.499 to 0.501, `dnl_worst_code` 25, `inl_max_lsb` 0.416 to 0.418 |
+| `dnl_pair_small_first` | step 6 is 1.3 a and step 22 is 0.4 a wide: `dnl_max_lsb` 0.599 to 0.601, `dnl_worst_code` 22, `inl_max_lsb` 0.516 to 0.518 |
+| `dnl_pair_large_first` | steps 6 and 22 swapped: `dnl_max_lsb` 0.599 to 0.601, `dnl_worst_code` 6, `inl_max_lsb` 0.537 to 0.539 |
+| `dnl_three_bits` | 8 codes, step 3 is 1.7 a wide, `--bits 3`: `dnl_max_lsb` 0.699 to 0.701, `dnl_worst_code` 3, `inl_max_lsb` 0.349 to 0.351, `codes` 8 |
+| `dnl_three_bits_as_five` | the 8-code file read as 5 bits: fails |
+| `dnl_five_bits_as_four` | a 32-code file with `--bits 4`: fails |
+| `dnl_missing_file` | no such file: fails |
+| `dnl_garbled_line` | a non-number for code 9: fails |
+| `dnl_missing_code` | code 17 left out: fails |
+| `dnl_duplicate_code` | code 17 given twice: fails |
+| `dnl_code_outside` | code 32 in a 5-bit file: fails |
+| `dnl_not_finite` | `nan` for code 4: fails |
+| `dnl_zero_span` | every code at 0.5: fails |
 | `wave_garbled_line` | a non-number in a row: fails |
 | `wave_time_backwards` | time steps back: fails |
