@@ -21,30 +21,32 @@ no stored code it falls back to a binary band search, meant to relock within 10 
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads). Nothing here comes from the model or from an extracted layout yet, because neither
-exists. The limits are the specification's. The loop figures were made by the loop bench
-(`python3 scripts/loop_bench.py --corner C`) at commit c887cf7 on 2026-12-22, the three corners
-side by side; later commits changed only how the bench handles its files. The `gate_no_runt`
-figures were made by `signoff sim signoff/pomrel.toml outbuf --corner C` on the same circuits.
-Where a row has two figures they are runs (a) and (b).
+loads). Nothing here comes from the model or from an extracted layout yet. The limits are the
+specification's. The loop figures were made by the loop bench in a clean-clone CI run of commit
+b24259c on 2026-12-22, the three corners side by side. That run's bench stopped at ss_hot and
+ff_cold on a check of run (b)'s window end that was too strict (fixed in afad14b), so the
+ss_hot and ff_cold figures of run (b) were computed with the same tools from that run's own
+waves. The `gate_no_runt` figures were made by `signoff sim signoff/pomrel.toml outbuf --corner C`
+on the same circuits. Where a row has two figures they are runs (a) and (b).
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| locks_typical, locks_all_corners (ps) | at most 100 | 26.5, 11.0 | 27.5, 39.9 | 28.6, 42.2 | loop |
-| no_runt (ps) | at least 500 | 792, 600 | 797, 597 | 808, 613 | loop |
+| locks_typical, locks_all_corners (ps) | at most 100 | 26.5, 31.1 | 27.5, 59.9 | 28.6, 42.9 | loop |
+| no_runt (ps) | at least 500 | 792, 603 | 797, 595 | 808, 612 | loop |
 | full_swing (%) | at least 90 | 100, 100 | 100, 100 | 100, 100 | loop |
-| spur_loop (dBc) | at most -35 | -57.6 | -54.4 | -47.9 | loop, run (b) |
+| spur_loop (dBc) | at most -35 | -52.4 | -52.3 | -44.9 | loop, run (b) |
 | power (mW) | at most 13, tt only | 3.37 | 3.13 | 3.75 | loop, run (b) |
 | gate_no_runt (ps) | at least 500 | 605 | 607 | 601 | outbuf |
-| static_phase (ps), stretch | reported | -17.4 | -148.7 | 19.9 | loop, run (b) |
-| duty_low, duty_high (%), stretch | 45 to 55 | 48.1 to 49.5 | 47.7 to 48.4 | 49.1 to 50.5 | loop, run (b) |
-| relock_transistors (us), stretch | at most 1.5 | 1.20 | 1.60, missed | 1.06 | loop, run (b) |
+| static_phase (ps), stretch | reported | 11.7 | -158 | 137 | loop, run (b) |
+| duty_low, duty_high (%), stretch | 45 to 55 | 48.2 to 49.6 | 47.6 to 48.4 | 49.1 to 50.5 | loop, run (b) |
+| relock_transistors (us), stretch | at most 1.5 | 1.16 | about 1.58, missed | 1.06 | loop, run (b) |
 
 Other figures of the same runs: run (a)'s peak phase error is 1010, 938 and 1142 ps, and it
 settles within 100 ps 0.83, 0.23 and 0.81 us after the step (tt, ss_hot, ff_cold). In run (b)
-`out_en` rose 1.22, 1.60 and 1.42 us after the register write. The transistor relock misses the
-stretch row at ss_hot, where the phase error is kicked back out by about 0.7 ns when the gear ends;
-the gear's length and strength are to be set in the model.
+`out_en` rose 1.42, 1.80 and 1.62 us into the run. At ss_hot the write time was taken as two ref
+cycles before `out_en` fell, so its relock figure is approximate. The transistor relock misses the
+stretch row at ss_hot, where the phase error is kicked back out when the gear ends; the gear's
+length and strength are to be set in the model.
 
 Rows not in this table are open: `signoff/pending` lists each with its reason. The logic is not
 written yet, so the loop runs on timed control sources that stand in for the sequencer, and the
@@ -92,19 +94,21 @@ run folder:
 ## Run cost
 
 Measured on this machine (8 cores) with the three corners of the loop bench side by side, one
-ngspice thread a run, in the runs named under Results. A loop run of about 1000 transistors makes
-36 to 59 time points a second.
+ngspice thread a run, in the CI run named under Results.
 
 | run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| loop run (a), minutes (points a second) | 16.1 (58) | 14.2 (59) | 21.2 (49) |
-| loop run (b), minutes (points a second) | 29.6 (44) | 28.6 (47) | 42.8 (36) |
-| loop bench whole, wall minutes / core-minutes | 32.5 / 52 | 31.2 / 49 | 46.7 / 73 |
+| loop run (a), minutes | 19.2 | not logged | 24.1 |
+| loop run (b), minutes | 25.7 | not logged | 30.9 |
 | outbuf bench, minutes | 0.5 | 0.5 | 0.5 |
 
-The loop runs are two to four times over their budget of 10 minutes a run, and the loop bench
-alone takes about 175 core-minutes a CI run (about 47 minutes on 8 cores, about 90 on 2). That is
-on `signoff/pending`. The benches that run by hand took, at tt: `benches/osc/osc_core_tb.sp`
+The whole CI run of b24259c took 35.2 minutes and 166 core-minutes on 8 cores (`time` of
+`.ci/run`), nearly all of it the loop bench. The ss_hot bench stopped before it logged its
+minutes.
+
+The loop runs are two to three times over their budget of 10 minutes a run, which is on
+`signoff/pending`; the specification's two-run form (a settling run with a fitted behavioural ring
+and divider, and ten reference cycles on transistors) is the way back into the budget. The benches that run by hand took, at tt: `benches/osc/osc_core_tb.sp`
 5.6 minutes, `benches/div/div_tb.sp` 15.8, `benches/div/div_switch_tb.sp` 15.5,
 `benches/outbuf/outbuf_meta_tb.sp` 3.0, `benches/outbuf/outbuf_tb.sp` 0.25 and
 `benches/cp/gear_kick.sp` 0.2 (each while loop runs shared the machine).
@@ -132,7 +136,7 @@ One subcircuit a file in `spice/`, sizes explained beside each device. The level
 
 ## Registers
 
-The logic that holds these is not written yet; this is the interface it will have. Writes are
+The logic that holds these is `pomrel_ctrl` in `rtl/`; it is not in the loop yet. Writes are
 asynchronous to ref: `wr_en` is synchronised by two ref flops and its synchronised rising edge
 takes address and data. The writer must hold `wr_en` high and address and data steady for at
 least 4 ref cycles (80 ns), and keep `wr_en` low for at least 2 ref cycles (40 ns) between
