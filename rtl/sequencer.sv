@@ -187,11 +187,8 @@ module sequencer #(
       endcase
     end
 
-    // change entries
-    if (go_preset) begin
-      state_d   = PRESET;
-      timer_d   = TIMER_WIDTH'(1);
-      code_d    = preset_code;
+    // every change starts with the loop open and the output gated
+    if (go_preset || go_search || go_fail) begin
       pre_d     = 1'b1;
       gear_d    = 1'b0;
       cp_en_d   = 1'b0;
@@ -199,31 +196,24 @@ module sequencer #(
       div_rst_d = 1'b1;
       out_en_d  = 1'b0;
       settled_d = 1'b0;
+    end
+
+    if (go_preset) begin
+      state_d = PRESET;
+      timer_d = TIMER_WIDTH'(1);
+      code_d  = preset_code;
     end
 
     // the search runs the divider with the point's ratio
     if (go_search) begin
       state_d   = SEARCH;
       m_d       = 4'(point_d) + 4'd4;
-      pre_d     = 1'b1;
-      gear_d    = 1'b0;
-      cp_en_d   = 1'b0;
-      pfd_rst_d = 1'b1;
       div_rst_d = 1'b0;
-      out_en_d  = 1'b0;
-      settled_d = 1'b0;
     end
 
     if (go_fail) begin
-      state_d   = FAILED;
-      lol_d     = 1'b1;
-      pre_d     = 1'b1;
-      gear_d    = 1'b0;
-      cp_en_d   = 1'b0;
-      pfd_rst_d = 1'b1;
-      div_rst_d = 1'b1;
-      out_en_d  = 1'b0;
-      settled_d = 1'b0;
+      state_d = FAILED;
+      lol_d   = 1'b1;
     end
   end
 
