@@ -23,13 +23,6 @@ bool parse_code(const std::string& word, long& code)
     return !word.empty() && end == word.c_str() + word.size() && errno == 0;
 }
 
-bool parse_fraction(const std::string& word, double& fraction)
-{
-    char* end = nullptr;
-    fraction = std::strtod(word.c_str(), &end);
-    return !word.empty() && end == word.c_str() + word.size();
-}
-
 std::vector<double> read_codes(const std::string& path, long count)
 {
     std::ifstream file(path);
@@ -55,7 +48,7 @@ std::vector<double> read_codes(const std::string& path, long count)
         std::string where = path + ":" + std::to_string(number);
         long code;
         double fraction;
-        if (words.size() != 2 || !parse_code(words[0], code) || !parse_fraction(words[1], fraction))
+        if (words.size() != 2 || !parse_code(words[0], code) || !parse_number(words[1], fraction))
             throw Error(where + ": expected 'code fraction', found '" + line + "'");
         if (code < 0 || code >= count)
             throw Error(where + ": code " + words[0] + " lies outside 0.."
@@ -63,8 +56,6 @@ std::vector<double> read_codes(const std::string& path, long count)
         if (seen_on[code])
             throw Error(where + ": code " + std::to_string(code) + " already given on line "
                         + std::to_string(seen_on[code]));
-        if (!std::isfinite(fraction))
-            throw Error(where + ": fraction '" + words[1] + "' is not finite");
         seen_on[code] = number;
         fractions[code] = fraction;
     }

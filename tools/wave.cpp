@@ -24,6 +24,13 @@ std::vector<std::string> split(const std::string& line)
     return words;
 }
 
+std::string where(const std::string& path, long line)
+{
+    return path + ":" + std::to_string(line);
+}
+
+}  // namespace
+
 bool parse_number(const std::string& word, double& value)
 {
     if (word.empty())
@@ -33,13 +40,6 @@ bool parse_number(const std::string& word, double& value)
     value = std::strtod(word.c_str(), &end);
     return end == word.c_str() + word.size() && errno != ERANGE && std::isfinite(value);
 }
-
-std::string where(const std::string& path, long line)
-{
-    return path + ":" + std::to_string(line);
-}
-
-}  // namespace
 
 const std::vector<double>& Wave::column(const std::string& name) const
 {

@@ -29,6 +29,9 @@ struct Wave {
 
 Wave read_wave(const std::string& path);
 
+// The whole word as one finite number
+bool parse_number(const std::string& word, double& value);
+
 enum class Edge { rising, falling };
 
 struct Crossing {
