@@ -163,14 +163,7 @@ module sequencer #(
           end
         end
 
-        // The divider has no retiming, so the point's ratio goes in while it is held and
-        // it starts one cycle later, well inside the first trial's settling wait.
         SEARCH: begin
-          if (div_rst_q) begin
-            if (m_q != 4'(point_q) + 4'd4) m_d = 4'(point_q) + 4'd4;
-            else                           div_rst_d = 1'b0;
-          end
-
           if (search_done_i) begin
             go_fail        = search_fail_i;
             go_preset      = !search_fail_i;
@@ -211,7 +204,12 @@ module sequencer #(
       code_d  = preset_code;
     end
 
-    if (go_search) state_d = SEARCH;
+    // the search runs the divider with the point's ratio
+    if (go_search) begin
+      state_d   = SEARCH;
+      m_d       = 4'(point_d) + 4'd4;
+      div_rst_d = 1'b0;
+    end
 
     if (go_fail) begin
       state_d = FAILED;

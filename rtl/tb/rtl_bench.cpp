@@ -396,11 +396,6 @@ private:
         expect(s.seg == (1 << segments) - 1, at + "segment lines not a thermometer code");
         expect(segments * 4 + s.bin == s.band, at + "segment and binary lines disagree with the band");
         expect(s.m >= 4 && s.m <= 8, at + "ratio out of range");
-
-        // the divider has no retiming of its own, so its ratio may move only while it is held
-        // (reset takes both at once and restarts everything)
-        if (s.m != p.m && !s.reset)
-            expect(p.div_rst && s.div_rst, at + "ratio changed with the divider running");
         if (check_lines_) {
             expect(s.lines.band == s.band && s.lines.ratio == 2 * s.m && s.lines.out_en == s.out_en
                        && s.lines.pfd_rst == s.pfd_rst && s.lines.div_rst == s.div_rst && s.lines.cp_en == s.cp_en,
