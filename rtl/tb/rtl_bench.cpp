@@ -134,6 +134,7 @@ public:
     Simulation sim;
 
     int searches = 0;
+    int closures = 0;                         // cp_en rises, one for every preset that reaches release
     int draws = 0;                            // wr_en changes inside the first flop's window
     std::vector<std::vector<int>> trials;     // trial bands of every search
     std::vector<long> lock_rises;
@@ -422,6 +423,9 @@ private:
             expect(counted, at + "lock rose without 32 cycles of running detector and divider behind it");
         }
 
+        if (s.cp_en && !p.cp_en)
+            ++closures;
+
         // searches and their trial bands
         if (s.searching()) {
             bool restarted = false;
@@ -529,7 +533,7 @@ void search_point(Bench& bench, int point, Report& report)
     if (!run.wait_lock(200, "the return to point " + std::to_string(point)))
         return;
     run.check_locked(point, code, "back at the searched point");
-    run.expect(run.searches == 2, "the stored code was not used on return");
+    run.expect(run.searches == 2 && run.closures == 3, "the stored code was not used on return");
 }
 
 void preset_pair(Bench& bench, int from, int to, Report& report)
@@ -775,11 +779,12 @@ void reset_during_power_up(Bench& bench, Report& report)
     run.restore(bench.codes, 1);
     run.cycles(5);
     run.pulse_reset();
+    int closed = run.closures;
     run.cycles(10);
     run.write_next(0, 1);
     if (!run.wait_lock(1000, "power-up after the reset"))
         return;
-    run.expect(run.searches == 1, "codes written before the reset were kept");
+    run.expect(run.searches == 1 && run.closures == closed + 1, "codes written before the reset were kept");
     run.check_locked(1, run.last().band, "after the reset");
     run.expect(acceptable(bench.blocks, 1, run.last().band), "the search kept an unusable band");
 }
@@ -792,9 +797,10 @@ void reset_during_search(Bench& bench, Report& report)
                   "the third trial"))
         return;
     run.pulse_reset();
+    int closed = run.closures;
     if (!run.wait_lock(1000, "power-up after the reset"))
         return;
-    run.expect(run.searches == 2, "expected a new search at point 0");
+    run.expect(run.searches == 2 && run.closures == closed + 1, "expected a new search at point 0 and its preset");
     run.check_locked(0, run.last().band, "after the reset");
 }
 
@@ -807,9 +813,10 @@ void reset_during_preset(Bench& bench, Report& report)
     long capture = run.write_next(0, 4);
     run.until_edge(capture + 15);
     run.pulse_reset();
+    int closed = run.closures;
     if (!run.wait_lock(1000, "power-up after the reset"))
         return;
-    run.expect(run.searches == 1, "the table was not cleared by reset");
+    run.expect(run.searches == 1 && run.closures == closed + 1, "the table was not cleared by reset");
     run.check_locked(0, run.last().band, "after the reset");
 }
 
@@ -821,9 +828,10 @@ void reset_while_locked(Bench& bench, Report& report)
         return;
     run.cycles(30);
     run.pulse_reset(1);
+    int closed = run.closures;
     if (!run.wait_lock(1000, "power-up after the reset"))
         return;
-    run.expect(run.searches == 1, "the table was not cleared by reset");
+    run.expect(run.searches == 1 && run.closures == closed + 1, "the table was not cleared by reset");
     run.check_locked(0, run.last().band, "after the reset");
 }
 
