@@ -110,6 +110,7 @@ struct Report {
     std::vector<std::string> misses;
     std::vector<std::string> notes;
     double simulated = 0;
+    bool cut_short = false;      // a wait ran out, so the scenario did not reach its end
 };
 
 // One simulation: the loop model with the logic, the bench's writer, and the checks that hold
@@ -195,6 +196,7 @@ public:
                 return true;
         }
         miss(what + " did not come within " + std::to_string(limit) + " ref cycles");
+        report_.cut_short = true;
         return false;
     }
 
@@ -720,6 +722,7 @@ void write_during_preset(Bench& bench, long step, bool from_lock, Report& report
         long capture = start(first);
         if (!first.wait_lock(300, "the first change")) {
             report.misses.push_back("the run without the second write did not lock");
+            report.cut_short = true;
             return;
         }
         step += first.edge() - capture;
@@ -1018,7 +1021,7 @@ int main(int argc, char** argv)
             report.misses.push_back(std::string("stopped: ") + error.what());
             ended = false;
         }
-        finished += ended;
+        finished += ended && !report.cut_short;
         failures += static_cast<long>(report.misses.size());
         if (report.misses.empty()) {
             std::printf("# %-36s pass (%.1f us simulated)\n", name.c_str(), report.simulated * 1e6);
