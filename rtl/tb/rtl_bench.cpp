@@ -246,7 +246,7 @@ public:
         return capture;
     }
 
-    // codes 1 to 5 as stored, then the point, during the power-up wait
+    // the stored codes to addresses 1 to 5, then the point, all during the power-up wait
     void restore(const int* codes, int point, bool search_on_loss = false)
     {
         std::vector<std::pair<int, int>> list;
