@@ -1,9 +1,15 @@
 * Feedback divider, fb = clk / 2M with M = 4 to 8 from m[3:0]
 .subckt divider clk m0 m1 m2 m3 rst fb vdd vss
 
-* reset, the prescaler released last
+* reset
 Xrstinv rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
-Xrstbuf rstb vss vss vdd vdd rstb2 sky130_fd_sc_hd__buf_1
+
+* The prescaler's reset ends only while clk is low. The whole divider rests as it is just
+* after an fb rise (fb high), so the first fb rise comes N clk periods after the last
+* clk rise before the release.
+XMRP1 rsa rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRP2 rstb2 clk rsa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRN rstb2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * divide by 2 ahead of the cells
 Xpre clk rstb2 f1 vdd vss div2_tspc
@@ -25,11 +31,12 @@ Xs3 m3 sample vss vss vdd vdd s3 sky130_fd_sc_hd__dlxtp_1
 Xeq0 s0 m0 vss vss vdd vdd e0 sky130_fd_sc_hd__xnor2_1
 Xeq1 s1 m1 vss vss vdd vdd e1 sky130_fd_sc_hd__xnor2_1
 Xeq3 s3 m3 vss vss vdd vdd e3 sky130_fd_sc_hd__xnor2_1
-Xeq e0 e1 e3 vss vss vdd vdd same sky130_fd_sc_hd__and3_1
+Xeq e0 e1 e3 vss vss vdd vdd differ sky130_fd_sc_hd__nand3_1
 
-* program latches, open while mo2 is low, the compare agrees and fb fell at least 0.3 ns ago
+* program latches, open in reset, or while mo2 is low, the compare agrees and fb fell
+* at least 0.3 ns ago. The cells rest with modout high in reset, so reset must open them.
 Xfb_delay fb vss vss vdd vdd fbd sky130_fd_sc_hd__dlygate4sd3_1
-Xhold mo2 fbd same vss vss vdd vdd hold sky130_fd_sc_hd__or3b_1
+Xhold mo2 fbd differ rstb vss vss vdd vdd hold sky130_fd_sc_hd__o31a_1
 Xp0 s0 hold vss vss vdd vdd p0 sky130_fd_sc_hd__dlxtn_1
 Xp1 s1 hold vss vss vdd vdd p1 sky130_fd_sc_hd__dlxtn_1
 Xp3 s3 hold vss vss vdd vdd p3 sky130_fd_sc_hd__dlxtn_1
@@ -54,6 +61,6 @@ Crstb rstb vss 3f
 Crstb2 rstb2 vss 1f
 Csample sample vss 3f
 Chold hold vss 3f
-Csame same vss 2f
+Cdiffer differ vss 2f
 
 .ends divider

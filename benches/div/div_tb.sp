@@ -43,10 +43,7 @@ Cfb fb 0 45f
 set ratio_error = 0
 set high_min = 100
 set high_min_ps = 1e6
-set short_min = 100
-set short_max = 0
-set long_min = 100
-set long_max = 0
+set first_error = 0
 set delay_max = 0
 
 * ratio runs, release mid clk low, then five fb periods after the first
@@ -84,7 +81,8 @@ foreach f 400e6 800e6 50e6
         meas tran tfb1 when v(fb)=vd/2 rise=1 > /dev/null
         meas tran tfb2 when v(fb)=vd/2 rise=2 > /dev/null
         meas tran tfb6 when v(fb)=vd/2 rise=6 > /dev/null
-        meas tran tfall2 when v(fb)=vd/2 fall=2 > /dev/null
+        * fb rests high in reset, so its first fall comes before its first rise
+        meas tran tfall2 when v(fb)=vd/2 fall=3 > /dev/null
         let tpin = trel + 50e-12
         meas tran tclk1 when v(clk)=vd/2 rise=1 td=$&tpin > /dev/null
         let ratio = (tfb6 - tfb2)/(4*period)
@@ -100,17 +98,8 @@ foreach f 400e6 800e6 50e6
           let high_ps = min($high_min_ps, (tfall2 - tfb2)*1e12)
           set high_min_ps = "$&high_ps"
         end
-        if $m = 8
-          let lo = min($long_min, edges)
-          let hi = max($long_max, edges)
-          set long_min = "$&lo"
-          set long_max = "$&hi"
-        else
-          let lo = min($short_min, edges)
-          let hi = max($short_max, edges)
-          set short_min = "$&lo"
-          set short_max = "$&hi"
-        end
+        let error = max($first_error, abs(edges - nratio))
+        set first_error = "$&error"
         let ratio_print = floor(ratio*1000 + 0.5)/1000
         let mhz = $f/1e6
         echo "n_{$&nratio}_{$&mhz}mhz = $&ratio_print"
@@ -137,10 +126,8 @@ end
 echo "ratio_error_max = $ratio_error"
 echo "fb_high_min_clk = $high_min"
 echo "fb_high_min_800mhz_ps = $high_min_ps"
-echo "rst_latency_edges = $short_max"
-echo "rst_latency_n16_edges = $long_max"
-let spread = $short_max - $short_min + $long_max - $long_min
-echo "rst_latency_spread = $&spread"
+* first fb rise on clk rise N after the release, counted from the first after it
+echo "first_cycle_error_max = $first_error"
 let delay_ps = $delay_max*1e12
 echo "fb_delay_800mhz_ps = $&delay_ps"
 

@@ -142,3 +142,17 @@ mirror hangs on a local diode fed from pb.
 
 **Random offset of 6 to 9 mV.** A small low-vt pair. Fix: pair W = 16 um L = 2 um, mirror W = 5 um
 L = 3 um (3.6 mV sigma over 20 seeds at tt).
+
+## Divider
+
+**The first fb rise 7 clk periods after the release at N = 8 to 14, and 15 at N = 16 (tt,
+`benches/div/div_first_tb.sp`).** The loop closed with its first fb edge up to about 9 ns early
+at N = 12. The program latches were not the cause: they were open in reset and held the new
+ratio (p read 0, 1, 2, 3 and 8 before the release). Every cell rested with fout and modout low,
+a state that comes mid-cycle, where no cell swallows before the next fb, so the first cycle was
+2 or 4 prescaler periods whatever the ratio. Fix: the divider now rests as it does just after an
+fb rise, with fb high. The 2/3 cells hold modout high and the TSPC stage holds q high in reset,
+each through its keeper or a cut in one stack (five transistors fewer in the divider). The prescaler's
+reset ends only while clk is low, and the program latches are opened by reset, since modout is
+now high there. The first fb rise comes exactly N clk periods after the last clk rise before the
+release, for releases in the clock's high and low phases.
