@@ -1,0 +1,121 @@
+"""ngspice helpers shared by the Python benches: run folders, decks and their printed figures."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["bias_bm", "ref_rx", "pfd", "cp", "lf", "prechg", "reg_ea", "reg_pass", "band_dac",
+          "osc_core", "outbuf", "div2_tspc", "mmd23"]
+KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+FOLDER_PARTS = ("header.spice", "cells.spice", "levels.spice", "kit.spice", ".spiceinit")
+FAILURE = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted")
+
+
+class BenchError(Exception):
+    pass
+
+
+def kit_cells(names):
+    """The named standard cells, copied out of the kit's netlist."""
+    text = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_NETLIST).read_text()
+    found = []
+    for name in sorted(names):
+        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
+        if not match:
+            raise BenchError(f"the kit has no cell {name}")
+        found.append(match[0])
+    return "\n".join(found) + "\n"
+
+
+def prepare(folder, corner, levels, kit=()):
+    """Header, cells, levels and kit cells in a run folder. The header and cells are signoff's
+    where it gives them, else the corner's header from spice_at and the leaves from spice/."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        if Path(header).resolve() != (folder / "header.spice").resolve():
+            shutil.copy(header, folder / "header.spice")
+    else:
+        text = subprocess.run([sys.executable, str(ROOT / "scripts/spice_at"), corner, "-", "--header-only"],
+                              capture_output=True, text=True, check=True).stdout
+        (folder / "header.spice").write_text(text)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        if Path(netlist).resolve() != (folder / "cells.spice").resolve():
+            shutil.copy(netlist, folder / "cells.spice")
+    else:
+        (folder / "cells.spice").write_text("".join((ROOT / "spice" / f"{name}.spice").read_text()
+                                                    for name in LEAVES))
+    text = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in levels)
+    (folder / "levels.spice").write_text(text)
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)) | set(kit)
+    (folder / "kit.spice").write_text(kit_cells(used))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+
+class Runner:
+    """Runs decks in their own folders under a prepared folder and keeps each run's cost."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.times = []
+
+    def run(self, deck, name, stimulus):
+        """The deck's title line, the folder's includes, the deck's body, and stimulus.spice
+        (which the deck includes) in FOLDER/NAME. Returns the log, seconds and time points."""
+        run = self.folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        for part in FOLDER_PARTS:
+            target = run / part
+            if not target.exists():
+                target.symlink_to(self.folder / part)
+        body = Path(deck).read_text().split("\n")
+        text = "\n".join([body[0], *(f".include {part}" for part in FOLDER_PARTS[:4]), *body[1:]])
+        (run / "run.sp").write_text(text)
+        (run / "stimulus.spice").write_text(stimulus)
+        started = time.time()
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
+        log = done.stdout + done.stderr
+        (run / "run.log").write_text(log)
+        errors = [line for line in log.split("\n") if FAILURE.match(line)]
+        if done.returncode != 0 or errors:
+            raise BenchError(f"ngspice failed in {run}: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
+        points = sum(int(found) for found in re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", log))
+        seconds = time.time() - started
+        self.times.append((name, seconds, points))
+        return log, seconds, points
+
+
+def numbers(log, name):
+    """Every value printed as 'name = number', in order."""
+    return [float(found) for found in re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", log)]
+
+
+def number(log, name):
+    """The last value printed for name; a figure that was never printed fails the bench."""
+    found = numbers(log, name)
+    if not found:
+        raise BenchError(f"the run printed no {name}")
+    return found[-1]
+
+
+def read_table(path):
+    """Columns of a wrdata file by name."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        columns = [[] for _ in names]
+        for line in handle:
+            values = line.split()
+            if len(values) != len(names):
+                continue
+            for column, value in zip(columns, values):
+                column.append(float(value))
+    return dict(zip(names, columns))
