@@ -4,25 +4,44 @@ CORNER ?= tt
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 TOOLS := build/tools
+RTL := $(sort $(wildcard rtl/*.sv))
+COSIM := build/cosim/pomrel_cosim.so
+# ngspice's own glue between d_cosim and a Verilated model
+SHIM := $(firstword $(wildcard /usr/local/share/ngspice/scripts/src /usr/share/ngspice/scripts/src))
 
-.PHONY: all tools test run sizing clean
+.PHONY: all tools cosim test run sizing clean
 
-all: tools
+all: tools cosim
+
+# the logic for ngspice's d_cosim: Verilated with ngspice's shim, linked as a shared library
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	test -n "$(SHIM)" || { echo "ngspice's verilator_shim.cpp was not found"; exit 1; }
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && verilator --Mdir obj --prefix Vlng --cc --top-module pomrel_cosim $(addprefix ../../,$(RTL))
+	cd build/cosim/obj && for port in IN:inputs OUT:outputs INOUT:inouts; do \
+	  echo "/* generated from Vlng.h */" > $${port#*:}.h; \
+	  sed -n "s/^ *VL_$${port%%:*}[0-9]*(&\([a-z_]*\),\([0-9]*\),\([0-9]*\));.*/VL_DATA(0,\1,\2,\3)/p" Vlng.h >> $${port#*:}.h; done
+	cd build/cosim && verilator --Mdir obj --prefix Vlng --CFLAGS -fpic --CFLAGS -I$(SHIM) --cc --build --exe \
+	  -j $$(nproc) --top-module pomrel_cosim $(SHIM)/verilator_main.cpp $(SHIM)/verilator_shim.cpp $(addprefix ../../,$(RTL)) > build.log
+	g++ --shared build/cosim/obj/verilator_shim.o build/cosim/obj/verilated.o build/cosim/obj/verilated_threads.o \
+	  build/cosim/obj/Vlng__ALL.a -pthread -o $@
 
 tools:
 	cmake -S tools -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(TOOLS) -j $$(nproc)
 
 # the tests: the tools' own, then the whole sign-off, then the list of what is open
-test: tools
+test: tools cosim
 	ctest --test-dir $(TOOLS) --output-on-failure
 	signoff run signoff/pomrel.toml; status=$$?; echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # the main job: the transistor loop at one corner, its figures and its plot
-run: tools
+run: tools cosim
 	mkdir -p build/loop plots
 	$(PYTHON) scripts/loop_bench.py --corner $(CORNER) --out build/loop/$(CORNER) | tee build/loop/$(CORNER).txt
-	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) plots/lock_$(CORNER).png --title "Pomrel transistor loop, $(CORNER) (schematic)"
+	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) plots/lock_$(CORNER).png --title "Pomrel loop, $(CORNER) (schematic, two-run form)"
 
 # the sizing sweeps behind the device sizes
 sizing:
