@@ -78,7 +78,7 @@ foreach g 0 1
     end
     if $n = 16
       if $g = 0
-        * unit current per volt of vctrl (2.75 uA/V by design) and the floor below the window
+        * unit current per volt of vctrl (1.38 uA/V measured at tt, 1 / (8 R_b)) and the floor below the window
         let iu035 = up035 / (16 * 0.35)
         let iu050 = up050 / (16 * 0.50)
         let iu065 = up065 / (16 * 0.65)

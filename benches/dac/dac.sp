@@ -1,4 +1,4 @@
-Band DAC tap fraction against code, DNL and INL in LSB of the ideal 31-step span
+Pomrel dac bench: band DAC feedback fraction at each of the 32 codes, for the dnl tool
 .include ../../spice/band_dac.spice
 
 * top held at 1.0 V through 1 ohm, as the regulator holds vring
@@ -34,7 +34,7 @@ Cin fb 0 70f
 .control
 op
 set hi = $&v(vdd)
-set betas = ""
+echo "# code fraction" > dac_codes.txt
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let seg = floor($k/4)
   let l0 = $hi*(seg gt 0)
@@ -56,21 +56,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter vb0 dc = $&b0
   alter vb1 dc = $&b1
   op
-  let b = v(fb)/v(top)
-  echo "band $k beta $&b"
-  set betas = "$betas $&b"
+  let fraction = v(fb)/v(top)
+  echo "$k $&fraction" >> dac_codes.txt
 end
-compose beta values $betas
-let lsb = (beta[0] - beta[31])/31
-let dnl = (beta[0,30] - beta[1,31])/lsb - 1
-let inl = (beta[0] - beta)/lsb - vector(32)
-let dnl_max = vecmax(abs(dnl))
-let inl_max = vecmax(abs(inl))
-let b0v = beta[0]
-let b31v = beta[31]
-echo "beta_band0 = $&b0v"
-echo "beta_band31 = $&b31v"
-echo "dnl_max_lsb = $&dnl_max"
-echo "inl_max_lsb = $&inl_max"
 .endc
 .end
