@@ -1,98 +1,71 @@
 #!/usr/bin/env python3
-"""Whole-loop transistor runs of Pomrel at one corner, and the figures measured on them."""
+"""Closed-loop runs of Pomrel at one corner, and the figures measured on them.
+
+Run (b) with the logic co-simulated starts at reset: the logic waits 64 ref cycles while the
+writer restores two stored codes, presets point 0 and counts 32 cycles to lock, and only then can
+point 4 be written. That is about 5.8 us of simulated time. On the whole transistor loop a tt run
+of it was stopped unfinished after 49 minutes, against the specification's 30 minutes a corner,
+so run (b) takes the specification's two-run form:
+
+- settle_b, the settling run: every analog block in transistors except the ring and the feedback
+  divider, which follow ring_fit's curves at the corner and the divider's measured first-edge
+  latency, with the logic co-simulated through d_cosim from reset to the relock at point 4
+  (5.4 minutes at tt);
+- run_t, transistors alone: N = 16 at the calibrated code and voltage, started in lock with fb
+  0.15 ns late. Its first ten ref cycles show 16 ring cycles in every fb period and a pump charge
+  that follows each cycle's phase error, and its last 25 give the locked figures at 800 MHz
+  (6.9 minutes).
+
+Run (a), the 1 ns reference step at N = 12 that model_match compares with the model, stays on the
+whole transistor loop (9.5 minutes), its logic lines held by sources as they stand after a
+preset, because that is the model's own step. The comment lines printed ahead of the figures
+name the run that makes each one.
+"""
 
 import argparse
 import concurrent.futures
+import json
+import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+import benchlib
+from benchlib import BenchError
+
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias_bm", "ref_rx", "pfd", "cp", "lf", "prechg", "reg_ea", "reg_pass", "band_dac",
-          "osc_core", "outbuf", "div2_tspc", "mmd23"]
 LEVELS = ["vreg", "vco", "divider", "pll_analog"]
-KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 REF_PERIOD = 20e-9
 REF_EDGE = 0.5e-9 / 0.8          # 0 to 100 % time of a 0.5 ns 10-90 % edge
 CONTROL_EDGE = 100e-12
 RUN_A_LENGTH = 1.6e-6
-RUN_B_LENGTH = 3.0e-6           # the longest run b may take; it stops 0.55 us after out_en rises
 LOCKED_WINDOW = 0.5e-6           # power, spur and duty are read over the last 0.5 us
 MAX_STEP = "50p"                 # 32 points an 800 MHz cycle; 20 ps moved the frequency by 0.14 %
-GEAR_CYCLES = 16
-LOGIC_DELAY = 0.5e-9             # ref edge to a control line, as a ref-clocked flop and buffer give
 CORNERS = {"tt": 1.80, "ss_hot": 1.71, "ff_cold": 1.89, "ss_cold": 1.71, "ff_hot": 1.89,
            "tt_cold": 1.80, "tt_hot": 1.80}
 
 
-class BenchError(Exception):
-    pass
-
-
 # ---------------------------------------------------------------- run folder
 
-def kit_cells(names):
-    """The kit's standard cells that the levels and benches use, copied out of the kit's netlist."""
-    text = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_NETLIST).read_text()
-    found = []
-    for name in sorted(names):
-        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
-        if not match:
-            raise BenchError(f"the kit has no cell {name}")
-        found.append(match[0])
-    return "\n".join(found) + "\n"
-
-
 def prepare(folder, corner):
-    folder.mkdir(parents=True, exist_ok=True)
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header:
-        if Path(header).resolve() != (folder / "header.spice").resolve():
-            shutil.copy(header, folder / "header.spice")
-    else:
-        text = subprocess.run([sys.executable, str(ROOT / "scripts/spice_at"), corner, "-", "--header-only"],
-                              capture_output=True, text=True, check=True).stdout
-        (folder / "header.spice").write_text(text)
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        if Path(netlist).resolve() != (folder / "cells.spice").resolve():
-            shutil.copy(netlist, folder / "cells.spice")
-    else:
-        cells = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in LEAVES)
-        (folder / "cells.spice").write_text(cells)
-    level_text = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in LEVELS)
-    (folder / "levels.spice").write_text(level_text)
-    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", level_text + (ROOT / "benches/loop/loop.sp").read_text()))
-    (folder / "kit.spice").write_text(kit_cells(used))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    decks = "".join(path.read_text() for path in sorted((ROOT / "benches/loop").glob("*.sp")))
+    benchlib.prepare(folder, corner, LEVELS, set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", decks)))
 
 
 def ngspice(folder, deck, name, stimulus):
-    """Run benches/loop/DECK in its own folder with the given stimulus; return the log."""
+    """Run benches/loop/DECK in FOLDER/NAME with the given stimulus; return the log and seconds."""
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
-    for part in ("header.spice", "cells.spice", "levels.spice", "kit.spice", ".spiceinit"):
-        target = run / part
-        if not target.exists():
-            target.symlink_to(folder / part)
-    body = (ROOT / "benches/loop" / deck).read_text().split("\n")
-    text = "\n".join([body[0], ".include header.spice", ".include cells.spice", ".include levels.spice",
-                      ".include kit.spice", *body[1:]])
-    (run / "run.sp").write_text(text)
-    (run / "stimulus.spice").write_text(stimulus)
-    started = time.time()
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
-    log = done.stdout + done.stderr
-    (run / "run.log").write_text(log)
-    errors = [line for line in log.split("\n") if re.match(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {run}: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
-    return log, time.time() - started
+    logic = run / "logic.spice"
+    if not logic.exists():
+        logic.symlink_to(ROOT / "benches/loop/logic.spice")
+    log, seconds, _ = benchlib.Runner(folder).run(ROOT / "benches/loop" / deck, name, stimulus)
+    if (run / "wave.txt").exists():
+        flush_subnormals(run / "wave.txt")
+    return log, seconds
 
 
 def value(log, name):
@@ -187,8 +160,7 @@ def cal_trial(folder, tag, vdd, band, vctrl, divide, release=None):
         # A ring too slow to give the measured edges reads 0, as the search scores it. Any other
         # error stands.
         log = (folder / tag / "run.log").read_text()
-        errors = [line for line in log.split("\n")
-                  if re.match(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
+        errors = [line for line in log.split("\n") if benchlib.FAILURE.match(line)]
         if errors and all(line.strip().startswith("Error: measure") for line in errors) and value(log, "t_b") is None:
             return 0.0, None, None
         raise
@@ -206,11 +178,21 @@ def calibrate(folder, vdd, divide):
     frequency is at most N x 50 MHz, then the control voltage that gives N x 50 MHz there."""
     vpre = 0.5 * vdd / 1.8
     target = divide / REF_PERIOD
-    code = 0
+    code, trials = 0, {}
     for bit in (16, 8, 4, 2, 1):
         frequency, _, _ = cal_trial(folder, f"cal{divide}_band{code | bit}", vdd, code | bit, vpre, divide)
+        trials[code | bit] = frequency
         if frequency <= target:          # a ring too slow to count reads 0, as the search scores it
             code |= bit
+    # The search counts fb edges over 32 ref cycles, so it may keep the band above when that band
+    # runs within one count (1/32) of the target.
+    kept = code
+    if code < 31:
+        above = trials.get(code + 1)
+        if above is None:
+            above, _, _ = cal_trial(folder, f"cal{divide}_band{code + 1}", vdd, code + 1, vpre, divide)
+        if above <= target * (1 + 1 / 32):
+            kept = code + 1
     low, _, _ = cal_trial(folder, f"cal{divide}_low", vdd, code, vpre, divide)
     high, _, _ = cal_trial(folder, f"cal{divide}_high", vdd, code, vpre + 0.1, divide)
     if not (0 < low < high):
@@ -223,52 +205,22 @@ def calibrate(folder, vdd, divide):
     # The ring alone runs about 0.5 % away from the ring with the divider and output buffer on it,
     # so the control voltage is corrected once more on the loaded ring.
     corrected = vctrl + 0.1 * (target - frequency) / (high - low)
-    return {"band": code, "vctrl": corrected, "frequency": frequency, "latency": fb_first - release, "vpre": vpre}
+    return {"band": code, "kept": kept, "vctrl": corrected, "frequency": frequency, "latency": fb_first - release,
+            "vpre": vpre}
 
 
 # ---------------------------------------------------------------- loop runs
 
-def lock_count(vdd, samples, tail):
-    """ngspice commands that stand in for the logic's lock detector: the run stops at each ref edge
-    in samples, counts the edges at which late reads 0 (a 1 clears the count), and at 32 raises
-    out_en through the series source Vopen. The run then goes on for tail more and stops."""
-    return ["compose samples values " + " ".join(f"{at:.6e}" for at in samples),
-            f"stop when time > {samples[0] - 1e-9:.6e}", "run",
-            "let count = 0", "let k = 0", "let found = 0",
-            "while k < length(samples)",
-            "  let at = samples[k]", "  delete all", "  stop when time > $&at", "  resume",
-            "  let level = v(late)[length(time) - 1]",
-            f"  if level > {vdd / 2:.4f}", "    let count = 0", "  else", "    let count = count + 1", "  end",
-            "  if count = 32", "    let found = 1", "    break", "  end",
-            "  let k = k + 1",
-            "end",
-            "if found = 0", "  echo \"Error: late never read 0 at 32 ref edges in a row\"", "  quit 1", "end",
-            f"alter vopen dc = {vdd:.4f}",
-            "let t_open = time[length(time) - 1]",
-            f"let t_end = t_open + {tail:.4e}",
-            f"let t_window = t_end - {LOCKED_WINDOW:.4e}",
-            "delete all", "stop when time > $&t_end", "resume",
-            "print t_open t_end",
-            "meas tran supply_a avg i(Vdd) from=$&t_window to=$&t_end"]
-
-
-def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=None, lock_samples=None):
-    """The run's sources and analysis. out_en is the schedule's line in series with Vopen, which
-    only the lock count raises. With lock_samples the lock count runs, and stop is only the
-    longest the run may take."""
+def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=None):
+    """The run's sources and analysis, with the logic's lines held by the schedule's sources."""
     saves = saves or "v(ref) v(fb) v(late) v(out_en) v(clk_out) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
-    sources = control_sources(schedule, vdd, CONTROL_NAMES).replace(
-        "Vc_out_en out_en_drive 0", "Vopen out_en_drive out_en_held dc 0\nVc_out_en out_en_held 0")
-    if lock_samples is None:
-        analysis = ["run"]
-        if window:
-            analysis.append(f"meas tran supply_a avg i(Vdd) from={window[0]:.6e} to={window[1]:.6e}")
-    else:
-        analysis = lock_count(vdd, lock_samples, LOCKED_WINDOW + 0.05e-6)
+    analysis = ["run"]
+    if window:
+        analysis.append(f"meas tran supply_a avg i(Vdd) from={window[0]:.6e} to={window[1]:.6e}")
     # KLU is a fifth faster on these decks; it would break .noise
     return "\n".join([
         reference_source(vdd, stop, first_edge),
-        sources,
+        control_sources(schedule, vdd, CONTROL_NAMES),
         f".ic v(xdut.vctrl)={start['vctrl']:.5f} v(xdut.vc1)={start['vctrl']:.5f} v(xdut.xvco.xosc.r1)=0",
         ".option method=trap klu",
         f".tran {MAX_STEP} {stop:.6e}",
@@ -323,41 +275,13 @@ def run_a(folder, vdd, cal, step=1e-9):
     return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "stop": stop}
 
 
-def run_b(folder, vdd, cal8, cal16, off=1):
-    """Locked at N = 8, then the register write to N = 16 whose stored code is one band above the
-    calibrated one, in the logic's sequence; settle, then a locked window at 800 MHz. out_en falls
-    with the synchronised write and rises with the lock count."""
-    release = 65e-9
-    opening = [(0.0, preset(cal8["band"], 8)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
-    fb, receiver, pre_seconds = first_fb(folder, "align_b", vdd, cal8, opening, release)
-    first = aligned_first_edge(fb, receiver, 0.0)
-    edges = [first + k * REF_PERIOD + receiver for k in range(400)]
-    k0 = next(k for k, t in enumerate(edges) if t > release) + 6
-    # the logic acts on reference edges, a flop and a buffer later
-    at = [edge + LOGIC_DELAY for edge in edges]
-    write = edges[k0] + 3e-9                      # asynchronous register write
-    synced = at[k0 + 2]                           # after the two-flop synchroniser
-    band = min(cal16["band"] + off, 31)
-    schedule = opening + [
-        (synced, {"cp_en": 0, "pfd_rst": 1, "div_rst": 1, "pre": 1, "out_en": 0}),
-        (at[k0 + 7], {**band_lines(band), **ratio_lines(16)}),            # 100 ns into the precharge
-        (at[k0 + 12], {"pre": 0}),                                         # precharge ends at 200 ns
-        (at[k0 + 13], {"div_rst": 0, "pfd_rst": 0, "cp_en": 1, "gear": 1}),  # loop closed on one ref edge
-        (at[k0 + 13 + GEAR_CYCLES], {"gear": 0})]
-    # the lock count starts at the first ref edge after the gear has ended
-    samples = [edge for edge in edges[k0 + 14 + GEAR_CYCLES:] if edge < write + RUN_B_LENGTH - 0.6e-6]
-    stimulus = loop_stimulus(vdd, cal8, write + RUN_B_LENGTH, schedule, first, lock_samples=samples)
-    log, seconds = ngspice(folder, "loop.sp", "run_b", stimulus)
-    opened, stop = value(log, "t_open"), value(log, "t_end")
-    if opened is None or stop is None:
-        raise BenchError("run b did not report where out_en rose")
-    # t_end is printed to 7 digits, and the wave may end a few fs before it
-    last = last_time(folder / "run_b/wave.txt")
-    if last < stop - 1e-9:
-        raise BenchError(f"run b's wave ends at {last:.6e} s, before the run's end at {stop:.6e} s")
-    stop = min(stop, last)
-    return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "write": write,
-            "stop": stop, "window": (stop - LOCKED_WINDOW, stop), "band": band, "folder": folder / "run_b"}
+def flush_subnormals(wave):
+    """Write 0 for the subnormal numbers that a node decaying through its driver's resistor
+    reaches, because the measurement tools reject them as unreadable."""
+    text = wave.read_text()
+    cleaned = re.sub(r"-?\d\.\d+e-3[0-9]{2}\b", "0.000000000000e+00", text)
+    if cleaned != text:
+        wave.write_text(cleaned)
 
 
 def last_time(wave):
@@ -397,6 +321,311 @@ def gate_opening(run, vdd):
     return times[0]
 
 
+# ---------------------------------------------------------------- logic co-simulated
+
+COSIM = Path(os.environ.get("POMREL_COSIM", ROOT / "build/cosim/pomrel_cosim.so"))
+COSIM_DELAY = 0.4e-9             # ref edge to a line is about 0.5 ns with the bridge's 100 ps edge
+RESET_RELEASE = 40e-9
+WRITE_HOLD = 4 * REF_PERIOD
+WRITE_GAP = 2 * REF_PERIOD
+WRITE_PHASE = 7.3e-9             # writes land this long after a reference edge at the source
+POINT_WRITE_AFTER_LOCK = 43e-9
+RELOCK_LIMIT = 4.0e-6            # longest the relock may take before the run gives up
+
+
+def logic_models(vdd):
+    if not COSIM.exists():
+        raise BenchError(f"{COSIM} is not built (make cosim)")
+    stale = [path.name for path in (ROOT / "rtl").glob("*.sv") if path.stat().st_mtime > COSIM.stat().st_mtime]
+    if stale:
+        raise BenchError(f"{COSIM} is older than {', '.join(sorted(stale))} (make cosim)")
+    return "\n".join([
+        f".model logic d_cosim(simulation=\"{COSIM}\" delay={COSIM_DELAY:.3e})",
+        f".model logic_in adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4f} t_rise={CONTROL_EDGE:.3e} t_fall={CONTROL_EDGE:.3e})",
+        ".model writes d_source(input_file=\"writes.txt\")",
+        "Awrites [d_a2 d_a1 d_a0 d_d7 d_d6 d_d5 d_d4 d_d3 d_d2 d_d1 d_d0] writes"])
+
+
+def write_port(first_edge, writes, vdd):
+    """Register writes at the minimum timing that the writer must keep: wr_en high for 4 ref cycles
+    and low for 2 between writes, address and data held while wr_en is high. Returns the d_source
+    table for address and data, the wr_en source and the time after the last write."""
+    start = first_edge + math.ceil((RESET_RELEASE + 2 * REF_PERIOD - first_edge) / REF_PERIOD) * REF_PERIOD
+    at = start + WRITE_PHASE
+    table, rises = [], []
+    for address, data in writes:
+        bits = [(address >> i) & 1 for i in (2, 1, 0)] + [(data >> i) & 1 for i in range(7, -1, -1)]
+        table.append(f"{at:.6e} " + " ".join(f"{bit}s" for bit in bits))
+        rises.append(at)
+        at += WRITE_HOLD + WRITE_GAP
+    # address and data of the point write, set long before its wr_en rises
+    table.append(f"{at:.6e} " + " ".join(f"{bit}s" for bit in [0, 0, 0] + [(4 >> i) & 1 for i in range(7, -1, -1)]))
+    points = [(0.0, 0)]
+    for rise in rises:
+        points += [(rise, 1), (rise + WRITE_HOLD, 0)]
+    source = pwl(points[1:], 0, vdd)
+    return "0 " + " ".join(["0s"] * 11) + "\n" + "\n".join(table) + "\n", \
+        f"Vwrite wr_en_held 0 {source}\nVpoint wr_en wr_en_held dc 0", at
+
+
+def relock_control(vdd, saves, stop):
+    """ngspice commands for run (b) with the logic: run to the lock flag at point 0, write point 4
+    a little later, and run to 0.55 us after the lock flag rises again."""
+    half = vdd / 2
+    tail = LOCKED_WINDOW + 0.05e-6
+    lines = [
+        f"save {saves}",
+        f"stop when v(lock) > {half:.4f}", "run",
+        "let t_lock_a = time[length(time) - 1]",
+        f"if t_lock_a > {stop - 1e-9:.4e}", "  echo \"Error: the lock flag never rose at point 0\"", "  quit 1", "end",
+        f"let t_write = t_lock_a + {POINT_WRITE_AFTER_LOCK:.4e}",
+        "delete all", "stop when time > $&t_write", "resume",
+        f"alter vpoint dc = {vdd:.4f}",
+        f"let t_release = t_write + {WRITE_HOLD:.4e}",
+        "delete all", "stop when time > $&t_release", "resume",
+        "alter vpoint dc = 0",
+        f"let t_cleared = t_write + {8 * REF_PERIOD:.4e}",
+        "delete all", "stop when time > $&t_cleared", "resume",
+        f"if v(lock)[length(time) - 1] > {half:.4f}",
+        "  echo \"Error: the lock flag did not fall after the point write\"", "  quit 1", "end",
+        f"let t_limit = t_write + {RELOCK_LIMIT:.4e}",
+        "delete all", f"stop when v(lock) > {half:.4f}", "stop when time > $&t_limit", "resume",
+        "let t_lock_b = time[length(time) - 1]",
+        f"if v(lock)[length(time) - 1] < {half:.4f}",
+        "  echo \"Error: the lock flag did not rise after the point write\"", "  quit 1", "end",
+        f"let t_end = t_lock_b + {tail:.4e}",
+        "delete all", "stop when time > $&t_end", "resume",
+        "print t_lock_a t_write t_lock_b t_end",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        f"wrdata wave.txt {saves}", "rusage all"]
+    return lines
+
+
+def logic_run(folder, deck, tag, vdd, codes, saves, extra, max_step):
+    """Run (b) with the logic co-simulated: reset, the stored codes written during the power-up
+    wait, the logic's own preset at point 0 up to its lock flag, then the write to point 4 and
+    the relock."""
+    first = 5e-9
+    port, wr_en, _ = write_port(first, codes, vdd)
+    stop = 12e-6
+    stimulus = "\n".join([
+        reference_source(vdd, stop, first),
+        f"Vrst rst_src 0 PWL(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + CONTROL_EDGE:.4e} {vdd:.4f})",
+        wr_en,
+        logic_models(vdd),
+        *extra,
+        ".option method=trap klu",
+        f".tran {max_step} {stop:.6e}",
+        ".control", *relock_control(vdd, saves, stop), ".endc", ""])
+    run = folder / tag
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "writes.txt").write_text(port)
+    log, seconds = ngspice(folder, deck, tag, stimulus)
+    found = {name: value(log, name) for name in ("t_lock_a", "t_write", "t_lock_b", "t_end")}
+    if None in found.values():
+        raise BenchError(f"{tag} did not report its lock and write times")
+    last = last_time(run / "wave.txt")
+    if last < found["t_end"] - 1e-9:
+        raise BenchError(f"{tag}'s wave ends at {last:.6e} s, before the run's end at {found['t_end']:.6e} s")
+    end = min(found["t_end"], last)
+    return {"log": log, "seconds": seconds, "pre_seconds": 0.0, "write": found["t_write"],
+            "lock_a": found["t_lock_a"], "lock_b": found["t_lock_b"], "stop": end,
+            "window": (end - LOCKED_WINDOW, end), "folder": run}
+
+
+def settle_b(folder, vdd, cal, band16, fit):
+    """Run (b)'s settling run: the same sequence with the ring and divider behavioural."""
+    vpre = 0.5 * vdd / 1.8
+    saves = "v(ref) v(fb) v(late) v(out_en) v(vctrl) v(vc1) v(vring) v(lock) v(pre) v(gear) v(div_rst) v(wr_en)"
+    latencies = {divide: cal[divide]["latency"] for divide in cal}
+    frequencies = {divide: cal[divide]["frequency"] for divide in cal}
+    extra = [behaviour(vdd, fit, latencies, frequencies),
+             f".ic v(vctrl)={vpre:.5f} v(vc1)={vpre:.5f} v(psi)={-latencies[8] * frequencies[8] / 8:.5f}"]
+    found = logic_run(folder, "settle.sp", "settle_b", vdd, [(1, 0x80 | cal[8]["band"]), (5, 0x80 | band16)],
+                      saves, extra, SETTLE_STEP)
+    found["band"] = band16
+    return found
+
+
+# ---------------------------------------------------------------- two-run form
+
+RING_FIT_HOLD = 30e-9
+RING_FIT_SETTLE = 10e-9
+RING_FIT_STEP = 0.04
+SETTLE_STEP = "0.25n"
+START_ERROR = 0.15e-9
+FILTER_C1 = 120e-12
+FILTER_C2 = 4e-12
+CHECK_CYCLES = 10
+
+
+def rising_edges(times, values, level):
+    found = []
+    for i in range(1, len(values)):
+        if values[i - 1] < level <= values[i]:
+            found.append(times[i - 1] + (level - values[i - 1]) / (values[i] - values[i - 1]) * (times[i] - times[i - 1]))
+    return found
+
+
+def ring_fit(folder, vdd):
+    """The loaded ring's frequency and supply current at vring steps from the top of the
+    regulator's range down to where it stops."""
+    levels = []
+    level = round(vdd - 0.15, 3)
+    while level >= 0.3:
+        levels.append(level)
+        level = round(level - RING_FIT_STEP, 3)
+    points, at = [(0.0, levels[0])], 0.0
+    for k, level in enumerate(levels):
+        if k:
+            points += [(at, levels[k - 1]), (at + 0.1e-9, level)]
+        at += RING_FIT_HOLD
+    stop = at
+    source = "Vring vring 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+    stimulus = "\n".join([source, f".tran 20p {stop:.6e} 0 25p", ".control", "run",
+                          "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                          "wrdata ring.txt v(clk) i(Vring)", ".endc", ""])
+    log, seconds = ngspice(folder, "ring_fit.sp", "ring_fit", stimulus)
+    table = benchlib.read_table(folder / "ring_fit/ring.txt")
+    times, clk, current = table["time"], table["v(clk)"], table["i(Vring)"]
+    edges = rising_edges(times, clk, vdd / 2)
+    freq, supply = [], []
+    for k, level in enumerate(levels):
+        start, end = k * RING_FIT_HOLD + RING_FIT_SETTLE, (k + 1) * RING_FIT_HOLD
+        inside = [t for t in edges if start <= t <= end]
+        freq.append((len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) >= 4 else 0.0)
+        charge, span = 0.0, 0.0
+        for i in range(1, len(times)):
+            if times[i - 1] >= start and times[i] <= end:
+                step = times[i] - times[i - 1]
+                charge += 0.5 * (current[i] + current[i - 1]) * step
+                span += step
+        supply.append(-charge / span)
+    pairs = sorted(zip(levels, freq, supply))
+    if sum(1 for _, f, _ in pairs if f > 0) < 5:
+        raise BenchError("the ring ran at fewer than 5 supply steps in its fit")
+    # above the first stopped step the curve is the ring's own; below it, stopped
+    return {"vring": [p[0] for p in pairs], "freq": [p[1] for p in pairs], "current": [p[2] for p in pairs],
+            "seconds": seconds}
+
+
+def table_function(name, xs, ys, scale=1.0):
+    pairs = ", ".join(f"{x:.4f}, {y * scale:.6e}" for x, y in zip(xs, ys))
+    return f".func {name}(v) = pwl(v, {pairs})"
+
+
+def behaviour(vdd, fit, latencies, frequencies):
+    """The fitted ring and divider as ngspice functions. The divider's phase restarts at
+    -latency x f / N, so that its first fb edge comes the measured latency after the release."""
+    half = vdd / 2
+    ratio = (f"2*max(u(a - {half:.4f}) + 2*u(b - {half:.4f}) + 4*u(c - {half:.4f}) + 8*u(d - {half:.4f}), 1)")
+    first = {divide: latencies[divide] * frequencies[divide] / divide for divide in latencies}
+    choice = f"{first[max(first)]:.6f}"
+    for divide in sorted(first, reverse=True)[1:]:
+        choice = f"(ratio(a, b, c, d) < {divide + 1} ? {first[divide]:.6f} : {choice})"
+    return "\n".join([
+        table_function("ring_freq", fit["vring"], fit["freq"]),
+        table_function("ring_current", fit["vring"], fit["current"]),
+        f".func ratio(a, b, c, d) = {ratio}",
+        f".func first_phase(a, b, c, d) = -{choice}"])
+
+
+def run_t(folder, vdd, cal16):
+    """Transistors alone at N = 16, started in lock with the calibrated code and voltage and fb
+    late by START_ERROR: the ring cycles in each of the first ten fb periods, the change of vc1 over
+    them against the sign of their phase error, then 25 locked cycles for the figures."""
+    release = 65e-9
+    schedule = [(0.0, preset(cal16["band"], 16)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
+    fb, receiver, pre_seconds = first_fb(folder, "align_t", vdd, cal16, schedule, release)
+    first = aligned_first_edge(fb, receiver, START_ERROR)
+    stop = fb + (CHECK_CYCLES + 25 + 0.6) * REF_PERIOD
+    saves = "v(ref) v(fb) v(late) v(out_en) v(clk_out) v(xdut.clk) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
+    window = (stop - LOCKED_WINDOW, stop)
+    stimulus = loop_stimulus(vdd, cal16, stop, schedule, first, window=window, saves=saves)
+    log, seconds = ngspice(folder, "loop.sp", "run_t", stimulus)
+    return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "fb": fb,
+            "stop": stop, "window": window, "band": cal16["band"], "folder": folder / "run_t"}
+
+
+def first_cycles(run, vdd, divide):
+    """Ring cycles in each of the first CHECK_CYCLES fb periods after the release, and the pump's
+    charge in each of those ref cycles against its phase error: the slope of that line is the pump
+    current, positive when each cycle's correction has the right sign, with its correlation."""
+    table = benchlib.read_table(run["folder"] / "wave.txt")
+    times = table["time"]
+    fb = [t for t in rising_edges(times, table["v(fb)"], vdd / 2) if t > run["release"]]
+    ring = rising_edges(times, table["v(xdut.clk)"], vdd / 2)
+    if len(fb) < CHECK_CYCLES + 1:
+        raise BenchError(f"run t gave only {len(fb)} fb edges after the release")
+    counts = [sum(1 for t in ring if a <= t < b) for a, b in zip(fb[:CHECK_CYCLES], fb[1:CHECK_CYCLES + 1])]
+
+    # filter charge, from the drawn C1 and C2, half a ref period either side of each sample
+    def charge(at):
+        i = min(range(len(times)), key=lambda k: abs(times[k] - at))
+        return FILTER_C1 * table["v(xdut.vc1)"][i] + FILTER_C2 * table["v(xdut.vctrl)"][i]
+    with open(run["folder"] / "phase.csv") as handle:
+        handle.readline()
+        samples = [tuple(map(float, line.split(","))) for line in handle if line.strip()]
+    samples = [(t, e * 1e-12) for t, e in samples if t >= fb[0] - REF_PERIOD / 2][:CHECK_CYCLES]
+    if len(samples) < CHECK_CYCLES:
+        raise BenchError(f"run t paired only {len(samples)} of its first {CHECK_CYCLES} fb edges")
+    errors = [e for _, e in samples]
+    charges = [charge(t + REF_PERIOD / 2) - charge(t - REF_PERIOD / 2) for t, _ in samples]
+    mean_e, mean_q = sum(errors) / len(errors), sum(charges) / len(charges)
+    see = sum((e - mean_e) ** 2 for e in errors)
+    sqq = sum((q - mean_q) ** 2 for q in charges)
+    seq = sum((e - mean_e) * (q - mean_q) for e, q in zip(errors, charges))
+    if see == 0 or sqq == 0:
+        raise BenchError("run t's first cycles show no phase error or no pump charge to compare")
+    return counts, seq / see, seq / math.sqrt(see * sqq)
+
+
+def first_error(run, vdd):
+    """The phase error at the first fb edge after the divider's release in a relock (the first
+    after a gap of five ref periods), paired with its nearest ref edge."""
+    table = benchlib.read_table(run["folder"] / "wave.txt")
+    times = table["time"]
+    fb = rising_edges(times, table["v(fb)"], vdd / 2)
+    ref = rising_edges(times, table["v(ref)"], vdd / 2)
+    for previous, edge in zip(fb, fb[1:]):
+        if edge > run["write"] and edge - previous >= 5 * REF_PERIOD:
+            nearest = min(ref, key=lambda t: abs(t - edge))
+            return edge - nearest
+    raise BenchError("no fb edge after the divider's release in run b")
+
+
+# ---------------------------------------------------------------- model
+
+def model_binary():
+    return Path(os.environ.get("POMREL_MODEL", ROOT / "build/model/pomrel_model"))
+
+
+def model_blocks(folder, vdd, corner):
+    """The model's block figures, measured by the model bench's own decks in this run."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import model_bench
+    place = folder / "model"
+    model_bench.prepare(place, corner)
+    temperature = int(round(float(os.environ.get("SIGNOFF_TEMP", model_bench.CORNERS.get(corner, (vdd, 27))[1]))))
+    blocks, _, _ = model_bench.measure(place, vdd, temperature)
+    blocks["corner"] = corner
+    path = place / "blocks.json"
+    path.write_text(json.dumps(blocks, indent=1))
+    return path
+
+
+def model_run(blocks, *arguments):
+    started = time.time()
+    done = subprocess.run([str(model_binary()), "--blocks", str(blocks), *map(str, arguments)],
+                          capture_output=True, text=True)
+    seconds = time.time() - started
+    if done.returncode != 0:
+        raise BenchError(f"the model failed: {(done.stderr.strip() or done.stdout.strip())[-1000:]}")
+    found = {key: float(number) for key, number in re.findall(r"(?m)^(\w+) = (\S+)", done.stdout)}
+    return found, seconds
+
+
 # ---------------------------------------------------------------- figures
 
 def tool(name, *arguments):
@@ -423,51 +652,115 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS.get(arguments.corner, 1.8)))
     folder = Path(arguments.out or ROOT / "build/loop" / arguments.corner).resolve()
     prepare(folder, arguments.corner)
+    with_model = model_binary().exists() and (ROOT / "scripts/model_bench.py").exists()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    # calibration
+    workers = int(os.environ.get("POMREL_LOOP_WORKERS", "3"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {divide: pool.submit(calibrate, folder, vdd, divide) for divide in (8, 12, 16)}
         cal = {divide: job.result() for divide, job in jobs.items()}
     for divide, found in cal.items():
-        print(f"# N = {divide}: band {found['band']}, {found['frequency'] / 1e6:.1f} MHz loaded before the last "
-              f"correction, vctrl {found['vctrl']:.4f} V, divider latency {found['latency'] * 1e9:.3f} ns")
+        print(f"# N = {divide}: band {found['band']} (the search may keep {found['kept']}), "
+              f"{found['frequency'] / 1e6:.1f} MHz loaded before the last correction, vctrl {found['vctrl']:.4f} V, "
+              f"divider latency {found['latency'] * 1e9:.3f} ns")
+    band16 = min(cal[16]["kept"] + 1, 31)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(run_a, folder, vdd, cal[12])
-        second = pool.submit(run_b, folder, vdd, cal[8], cal[16])
-        a, b = first.result(), second.result()
+    # run (a) and the model's blocks, beside the two-run form of run (b)
+    def first_runs():
+        found = run_a(folder, vdd, cal[12])
+        return found, model_blocks(folder, vdd, arguments.corner) if with_model else None
 
-    opened = gate_opening(b, vdd)
-    wave_a, wave_b = folder / "run_a/wave.txt", folder / "run_b/wave.txt"
+    def settling_runs():
+        fit = ring_fit(folder, vdd)
+        return fit, settle_b(folder, vdd, {8: cal[8], 16: cal[16]}, band16, fit)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        second = pool.submit(settling_runs)
+        third = pool.submit(run_t, folder, vdd, cal[16])
+        first = pool.submit(first_runs)
+        a, blocks = first.result()
+        fit, b = second.result()
+        t = third.result()
+
+    # run (a): phase step on the whole transistor loop
+    wave_a = folder / "run_a/wave.txt"
     lock_a = tool("locktime", "--wave", wave_a, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", vdd / 2,
                   "--from", a["release"], "--series", folder / "run_a/phase.csv")
-    lock_b = tool("locktime", "--wave", wave_b, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", vdd / 2,
-                  "--from", b["write"], "--series", folder / "run_b/phase.csv")
     pulses_a = tool("pulses", "--wave", wave_a, "--node", "v(clk_out)", "--vdd", vdd, "--from", a["release"])
-    pulses_b = tool("pulses", "--wave", wave_b, "--node", "v(clk_out)", "--vdd", vdd, "--from", 10e-9,
-                    "--duty-from", b["window"][0])
-    spur = tool("spur", "--wave", wave_b, "--node", "v(clk_out)", "--vth", vdd / 2, "--fref", 1 / REF_PERIOD,
-                "--from", b["window"][0], "--to", b["window"][1])
-    supply = value(b["log"], "supply_a")
-    if supply is None:
-        raise BenchError("the supply current over the locked window was not measured")
 
-    print(f"# run a: N = 12, band {cal[12]['band']}, 1 ns reference step; run b: N = 8 to 16, band {b['band']}")
-    print(f"# run b: out_en rose {(opened - b['write']) * 1e6:.3f} us after the write, from the lock count")
+    # run (b): settling run with the logic
+    opened = gate_opening(b, vdd)
+    wave_b = b["folder"] / "wave.txt"
+    lock_b = tool("locktime", "--wave", wave_b, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", vdd / 2,
+                  "--from", b["write"], "--series", b["folder"] / "phase.csv")
+
+    # run (t): transistors alone from lock
+    wave_t = t["folder"] / "wave.txt"
+    lock_t = tool("locktime", "--wave", wave_t, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", vdd / 2,
+                  "--from", t["release"], "--series", t["folder"] / "phase.csv")
+    counts, pump, correlation = first_cycles(t, vdd, 16)
+    if any(count != 16 for count in counts):
+        raise BenchError(f"run t counted {counts} ring cycles in its first fb periods, not 16 each")
+    if pump <= 0 or correlation < 0.8:
+        raise BenchError(f"run t's pump charge follows its phase error with a slope of {pump * 1e6:.2f} uA "
+                         f"(correlation {correlation:.2f}): no correction of the right sign")
+    pulses_t = tool("pulses", "--wave", wave_t, "--node", "v(clk_out)", "--vdd", vdd, "--from", t["release"],
+                    "--duty-from", t["window"][0])
+    spur = tool("spur", "--wave", wave_t, "--node", "v(clk_out)", "--vth", vdd / 2, "--fref", 1 / REF_PERIOD,
+                "--from", t["window"][0], "--to", t["window"][1])
+    supply = value(t["log"], "supply_a")
+    if supply is None:
+        raise BenchError("the supply current over run t's locked window was not measured")
+
+    print(f"# run a: whole transistor loop, N = 12, band {cal[12]['band']}, reference 1 ns late at the first fb edge")
+    print(f"# run b: settling run (behavioural ring and divider, logic co-simulated), N = 8 to 16, "
+          f"stored code {band16} against the calibrated {cal[16]['band']}")
+    print(f"# run b: lock at point 0 {b['lock_a'] * 1e6:.3f} us into the run, point 4 written at "
+          f"{b['write'] * 1e6:.3f} us, out_en rose {(opened - b['write']) * 1e6:.3f} us after the write")
+    print(f"# run t: transistors alone, N = 16, band {t['band']}, ring cycles in its first {CHECK_CYCLES} fb periods "
+          f"{counts}; pump charge against phase error over them {pump * 1e6:.2f} uA (correlation {correlation:.3f})")
     print(f"lock_error_ps = {lock_a['lock_error_ps']:.2f}")
     print(f"lock_error_ps = {lock_b['lock_error_ps']:.2f}")
+    print(f"lock_error_ps = {lock_t['lock_error_ps']:.2f}")
+    print(f"lock_flag_us = {(b['lock_b'] - b['write']) * 1e6:.3f}")
+    print(f"relock_us = {lock_b['settle_us']:.3f}")
     print(f"pulse_min_ps = {pulses_a['pulse_min_ps']:.1f}")
-    print(f"pulse_min_ps = {pulses_b['pulse_min_ps']:.1f}")
+    print(f"pulse_min_ps = {pulses_t['pulse_min_ps']:.1f}")
     print(f"swing_min_pct = {pulses_a['swing_min_pct']:.1f}")
-    print(f"swing_min_pct = {pulses_b['swing_min_pct']:.1f}")
+    print(f"swing_min_pct = {pulses_t['swing_min_pct']:.1f}")
     print(f"power_mw = {-supply * vdd * 1e3:.3f}")
     print(f"spur_dbc = {spur['spur_dbc']:.2f}")
-    print(f"static_phase_ps = {lock_b['static_phase_ps']:.2f}")
-    print(f"duty_min_pct = {pulses_b['duty_min_pct']:.2f}")
-    print(f"duty_max_pct = {pulses_b['duty_max_pct']:.2f}")
-    print(f"relock_us = {lock_b['settle_us']:.3f}")
+    print(f"static_phase_ps = {lock_t['static_phase_ps']:.2f}")
+    print(f"duty_min_pct = {pulses_t['duty_min_pct']:.2f}")
+    print(f"duty_max_pct = {pulses_t['duty_max_pct']:.2f}")
     print(f"peak_error_a_ps = {lock_a['peak_error_ps']:.1f}")
     print(f"settle_a_us = {lock_a['settle_us']:.3f}")
-    for tag, run in (("a", a), ("b", b)):
+
+    # the model against run (a) and run (b)
+    if blocks is None:
+        print(f"# model: {model_binary()} or scripts/model_bench.py is missing, so model_error_pct and "
+              "relock_match_pct are not measured")
+    else:
+        step, step_seconds = model_run(blocks, "step")
+        error = first_error(b, vdd)
+        relock, _ = model_run(blocks, "relock", "--from", 0, "--to", 4, "--code", band16,
+                              "--first-error", f"{error * 1e12:.1f}")
+        for name in ("peak_error_ps", "settle_us"):
+            if name not in step:
+                raise BenchError(f"the model's step printed no {name}")
+        if "relock_us" not in relock:
+            raise BenchError("the model's relock printed no relock_us")
+        peak = abs(step["peak_error_ps"] - lock_a["peak_error_ps"]) / lock_a["peak_error_ps"]
+        settle = abs(step["settle_us"] - lock_a["settle_us"]) / lock_a["settle_us"]
+        print(f"# model step: peak {step['peak_error_ps']:.1f} ps, settles in {step['settle_us']:.3f} us; "
+              f"relock from a first error of {error * 1e12:.0f} ps: {relock['relock_us']:.3f} us")
+        print(f"model_error_pct = {100 * max(peak, settle):.2f}")
+        print(f"relock_match_pct = {100 * abs(relock['relock_us'] - lock_b['settle_us']) / lock_b['settle_us']:.2f}")
+        print(f"model_speed_ratio = {a['seconds'] / step_seconds:.0f}")
+
+    # run cost
+    print(f"# ring fit: {fit['seconds'] / 60:.2f} minutes")
+    for tag, run in (("a", a), ("b", b), ("t", t)):
         points = steps(run["log"])
         print(f"run_{tag}_minutes = {(run['seconds'] + run['pre_seconds']) / 60:.2f}")
         if points:

@@ -36,34 +36,40 @@ def phase(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the loop bench's run folder (holding run_a and run_b)")
+    parser.add_argument("run", help="the loop bench's run folder (holding run_a, settle_b and run_t)")
     parser.add_argument("png")
     parser.add_argument("--title", default="")
     arguments = parser.parse_args()
     folder = Path(arguments.run)
 
-    figure, axes = plt.subplots(4, 2, figsize=(10, 8.5), sharex="col", dpi=90)
-    captions = {"run_a": "N = 12, reference stepped 1 ns late", "run_b": "N = 8 to 16 by preset, code one band high"}
-    for column, run in enumerate(("run_a", "run_b")):
+    runs = [("run_a", "run (a): whole transistor loop, N = 12, reference 1 ns late", "xdut."),
+            ("settle_b", "run (b), settling run: N = 8 to 16 by preset, logic in the loop", ""),
+            ("run_t", "run (t): transistors alone from lock, N = 16", "xdut.")]
+    figure, axes = plt.subplots(4, len(runs), figsize=(14, 8.5), sharex="col", dpi=90)
+    for column, (run, caption, prefix) in enumerate(runs):
         signals = wave(folder / run / "wave.txt")
         time = signals["time"] * 1e6
         step = max(1, len(time) // 20000)
-        axes[0, column].plot(time[::step], signals["v(xdut.vctrl)"][::step], lw=0.8, label="vctrl")
-        axes[0, column].plot(time[::step], signals["v(xdut.vc1)"][::step], lw=0.8, label="vc1")
+        axes[0, column].plot(time[::step], signals[f"v({prefix}vctrl)"][::step], lw=0.8, label="vctrl")
+        axes[0, column].plot(time[::step], signals[f"v({prefix}vc1)"][::step], lw=0.8, label="vc1")
         axes[0, column].axhspan(0.40, 0.60, color="0.92", zorder=0)
         axes[0, column].set_ylabel("V")
         axes[0, column].legend(loc="upper right", fontsize=8)
-        axes[0, column].set_title(captions[run], fontsize=10)
-        axes[1, column].plot(time[::step], signals["v(xdut.vring)"][::step], lw=0.6, color="C2")
+        axes[0, column].set_title(caption, fontsize=9)
+        axes[1, column].plot(time[::step], signals[f"v({prefix}vring)"][::step], lw=0.6, color="C2")
         axes[1, column].set_ylabel("vring (V)")
         edges, error = phase(folder / run / "phase.csv")
         axes[2, column].plot(edges * 1e6, error, ".-", ms=2, lw=0.6, color="C3")
         axes[2, column].axhline(0, color="0.5", lw=0.5)
         axes[2, column].set_ylabel("fb - ref (ps)")
-        low, high, middle = envelope(signals["time"], signals["v(clk_out)"], 2e-9)
-        axes[3, column].fill_between(middle * 1e6, low, high, color="C0", lw=0)
+        if "v(clk_out)" in signals:
+            low, high, middle = envelope(signals["time"], signals["v(clk_out)"], 2e-9)
+            axes[3, column].fill_between(middle * 1e6, low, high, color="C0", lw=0)
+            axes[3, column].set_ylabel("clk_out (V)")
+        else:
+            axes[3, column].plot(time[::step], signals["v(lock)"][::step], lw=0.8, color="C0", label="lock")
+            axes[3, column].set_ylabel("V")
         axes[3, column].plot(time[::step], signals["v(out_en)"][::step], lw=0.8, color="C1", label="out_en")
-        axes[3, column].set_ylabel("clk_out (V)")
         axes[3, column].legend(loc="upper right", fontsize=8)
         axes[3, column].set_xlabel("time (us)")
         for row in range(4):
