@@ -2,7 +2,7 @@
 
 // Pomrel control logic. Everything runs on the received reference except the fb counter.
 module pomrel_ctrl #(
-  parameter int GEAR_CYCLES   = 16,
+  parameter int GEAR_CYCLES   = 48,
   parameter int PRE_LOAD      = 5,
   parameter int PRE_END       = 10,
   parameter int LOCK_COUNT    = 32,

@@ -6,7 +6,7 @@
 // band search and presets the code found. A search that fails, or a preset after a search that
 // does not lock, leaves everything open with lol set until the next point write or reset.
 module sequencer #(
-  parameter int GEAR_CYCLES   = 16,
+  parameter int GEAR_CYCLES   = 48,
   parameter int PRE_LOAD      = 5,
   parameter int PRE_END       = 10,
   parameter int LOCK_TIMEOUT  = 150,

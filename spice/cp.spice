@@ -63,59 +63,60 @@ XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XIGp gearb gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIGn gearb gear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* up dac, bit i has 2^i units and gear adds 3 x 2^i. Two thirds of the gear units are switched at
-* the drain and one third at the source. The first hand gate charge back as they leave triode and
-* the second take twice as much per unit as they turn on, so a gear edge barely moves pref or t.
+* up dac, bit i has 2^i units and gear adds 5 x 2^i (Icp x 6, sized in the loop model for relock
+* time against the margin while geared). Two thirds of the gear units are switched at the drain and
+* one third at the source. The first hand gate charge back as they leave triode and the second take
+* twice as much per unit as they turn on, so a gear edge barely moves pref or t.
 XU0 du0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit 4/2, 0.7 uA/um, Vdsat 0.2 V
-XUA0 dua0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-XUB0 du0 pref sgu0 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSGU0 sgu0 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
-XSUA0 dua0 gear du0 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XUA0 dua0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=13.33 l=2 nf=4 ad=1.933 as=2.9 pd=14.49 ps=21.74
+XUB0 du0 pref sgu0 vdd sky130_fd_pr__pfet_01v8 w=6.667 l=2 nf=2 ad=0.9667 as=1.933 pd=7.247 ps=14.49
+XSGU0 sgu0 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=33.33 l=0.5 nf=4 ad=4.833 as=7.25 pd=34.49 ps=51.74
+XSUA0 dua0 gear du0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSU0 du0 m0 sup vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 0.6 um per unit, under 20 mV in gear
 XU1 du1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-XUA1 dua1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XUB1 du1 pref sgu1 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-XSGU1 sgu1 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
-XSUA1 dua1 gear du1 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=4 ad=0.348 as=0.522 pd=3.56 ps=5.34
+XUA1 dua1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=26.67 l=2 nf=8 ad=3.867 as=4.833 pd=28.99 ps=36.23
+XUB1 du1 pref sgu1 vdd sky130_fd_pr__pfet_01v8 w=13.33 l=2 nf=4 ad=1.933 as=2.9 pd=14.49 ps=21.74
+XSGU1 sgu1 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=66.67 l=0.5 nf=6 ad=9.667 as=12.89 pd=68.41 ps=91.21
+XSUA1 dua1 gear du1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XSU1 du1 m1 sup vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
 XU2 du2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XUA2 dua2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-XUB2 du2 pref sgu2 vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XSGU2 sgu2 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103
-XSUA2 dua2 gear du2 vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
+XUA2 dua2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=53.33 l=2 nf=16 ad=7.733 as=8.7 pd=57.97 ps=65.22
+XUB2 du2 pref sgu2 vdd sky130_fd_pr__pfet_01v8 w=26.67 l=2 nf=8 ad=3.867 as=4.833 pd=28.99 ps=36.23
+XSGU2 sgu2 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=133.3 l=0.5 nf=12 ad=19.33 as=22.56 pd=136.8 ps=159.6
+XSUA2 dua2 gear du2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XSU2 du2 m2 sup vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=16 ad=1.39 as=1.57 pd=14.2 ps=16
 XU3 du3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-XUA3 dua3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
-XUB3 du3 pref sgu3 vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-XSGU3 sgu3 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=165 ps=185  $ L = 0.5, leaks under 1 nA into du at ff_hot
-XSUA3 dua3 gear du3 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=16 ad=1.39 as=1.57 pd=14.2 ps=16
+XUA3 dua3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=106.7 l=2 nf=32 ad=15.47 as=16.43 pd=115.9 ps=123.2
+XUB3 du3 pref sgu3 vdd sky130_fd_pr__pfet_01v8 w=53.33 l=2 nf=16 ad=7.733 as=8.7 pd=57.97 ps=65.22
+XSGU3 sgu3 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=266.7 l=0.5 nf=24 ad=38.67 as=41.89 pd=273.6 ps=296.4  $ L = 0.5, leaks under 1 nA into du at ff_hot
+XSUA3 dua3 gear du3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XSU3 du3 m3 sup vss sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.15 nf=32 ad=2.78 as=2.96 pd=28.5 ps=30.3
 
 * dn dac, the same weights and split. Its switches stay regular-vt because an off bit's drain
 * floats at 0 V, where an lvt switch from sdn would leak into the sink at 105 C.
 XD0 dd0 t vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit 2/4, long L for 0.3 V of headroom
-XDA0 dda0 t vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XDB0 dd0 t sgd0 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSGD0 sgd0 gear vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XSDA0 dda0 gear dd0 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XDA0 dda0 t vss vss sky130_fd_pr__nfet_01v8 w=6.667 l=4 nf=3 ad=1.289 as=1.289 pd=10.05 ps=10.05
+XDB0 dd0 t sgd0 vss sky130_fd_pr__nfet_01v8 w=3.333 l=4 nf=2 ad=0.4833 as=0.9667 pd=3.913 ps=7.827
+XSGD0 sgd0 gear vss vss sky130_fd_pr__nfet_01v8 w=8.333 l=0.15 nf=2 ad=1.208 as=2.417 pd=8.913 ps=17.83
+XSDA0 dda0 gear dd0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSD0 dd0 m0 sdn vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XD1 dd1 t vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XDA1 dda1 t vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-XDB1 dd1 t sgd1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XSGD1 sgd1 gear vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XSDA1 dda1 gear dd1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=4 ad=0.348 as=0.522 pd=3.56 ps=5.34
+XDA1 dda1 t vss vss sky130_fd_pr__nfet_01v8 w=13.33 l=4 nf=6 ad=1.933 as=2.578 pd=15.07 ps=20.1
+XDB1 dd1 t sgd1 vss sky130_fd_pr__nfet_01v8 w=6.667 l=4 nf=3 ad=1.289 as=1.289 pd=10.05 ps=10.05
+XSGD1 sgd1 gear vss vss sky130_fd_pr__nfet_01v8 w=16.67 l=0.15 nf=4 ad=2.417 as=3.625 pd=17.83 ps=26.74
+XSDA1 dda1 gear dd1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XSD1 dd1 m1 sdn vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
 XD2 dd2 t vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-XDA2 dda2 t vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
-XDB2 dd2 t sgd2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-XSGD2 sgd2 gear vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
-XSDA2 dda2 gear dd2 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
+XDA2 dda2 t vss vss sky130_fd_pr__nfet_01v8 w=26.67 l=4 nf=12 ad=3.867 as=4.511 pd=30.15 ps=35.17
+XDB2 dd2 t sgd2 vss sky130_fd_pr__nfet_01v8 w=13.33 l=4 nf=6 ad=1.933 as=2.578 pd=15.07 ps=20.1
+XSGD2 sgd2 gear vss vss sky130_fd_pr__nfet_01v8 w=33.33 l=0.15 nf=6 ad=4.833 as=6.444 pd=35.07 ps=46.76
+XSDA2 dda2 gear dd2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XSD2 dd2 m2 sdn vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=16 ad=1.39 as=1.57 pd=14.2 ps=16
 XD3 dd3 t vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
-XDA3 dda3 t vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 ad=4.64 as=5.22 pd=36.6 ps=41.2
-XDB3 dd3 t sgd3 vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
-XSGD3 sgd3 gear vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
-XSDA3 dda3 gear dd3 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=16 ad=1.39 as=1.57 pd=14.2 ps=16
+XDA3 dda3 t vss vss sky130_fd_pr__nfet_01v8 w=53.33 l=4 nf=24 ad=7.733 as=8.378 pd=60.29 ps=65.32
+XDB3 dd3 t sgd3 vss sky130_fd_pr__nfet_01v8 w=26.67 l=4 nf=12 ad=3.867 as=4.511 pd=30.15 ps=35.17
+XSGD3 sgd3 gear vss vss sky130_fd_pr__nfet_01v8 w=66.67 l=0.15 nf=12 ad=9.667 as=11.28 pd=70.15 ps=81.84
+XSDA3 dda3 gear dd3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XSD3 dd3 m3 sdn vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 nf=32 ad=2.78 as=2.96 pd=28.5 ps=30.3
 
 * steering, the same lvt switches on both sides so their charge kicks match

@@ -1,0 +1,104 @@
+// Block figures measured by the model bench at one corner, as read from blocks.json
+#pragma once
+
+#include <map>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace pomrel {
+
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+class Json {
+public:
+    enum class Kind { null, boolean, number, string, array, object };
+
+    static Json parse(const std::string& text);
+
+    Kind kind() const { return kind_; }
+    double number() const;
+    const std::string& text() const;
+    const std::vector<Json>& items() const;
+    const Json& at(const std::string& key) const;
+    bool has(const std::string& key) const;
+    std::vector<double> numbers() const;
+    const std::map<std::string, Json>& members() const;
+
+private:
+    Kind kind_ = Kind::null;
+    double number_ = 0;
+    std::string text_;
+    std::vector<Json> items_;
+    std::map<std::string, Json> members_;
+    friend class JsonReader;
+};
+
+// Piecewise-linear y(x) over increasing x, held flat outside its ends unless told otherwise
+struct Curve {
+    std::vector<double> x, y;
+    double operator()(double at) const;
+    double slope(double at, double span) const;
+};
+
+struct Filter {
+    double r, c1, c2;
+};
+
+struct RegulatorBand {
+    double vring;   // ring supply at the bench's vctrl
+    double gain;    // d vring / d vctrl
+    double omega;   // natural frequency of the fitted pole pair, rad/s
+    double zeta;    // its damping
+};
+
+struct RingCurve {
+    Curve freq;     // Hz against vring; below the first point the ring is stopped
+    Curve duty;     // high share of a cycle at the output against vring
+};
+
+struct DividerRatio {
+    int first_edge;       // ring rise, counted from the first after arming, that gives the first fb rise
+    double delay;         // fb rise behind that ring rise
+    double high_cycles;   // fb high time in ring periods
+    double arm_delay;     // arming behind the release of div_rst
+};
+
+// Charge a gear edge leaves on the filter's two capacitors, pump idle
+struct GearKick {
+    double vctrl_charge = 0;
+    double vc1_charge = 0;
+};
+
+struct Blocks {
+    std::string corner;
+    double ref_period = 0;
+    double vdd = 0;
+    int temperature = 0;
+    std::vector<double> beta;
+    double regulator_vctrl = 0;
+    std::vector<RegulatorBand> regulator;
+    Curve slew;                              // downward rate of vring against vring, V/s
+    std::map<int, RingCurve> ring;           // by temperature
+    Curve pump_up[17][2], pump_down[17][2];  // by N and gear, A against vctrl
+    Filter filter[2];                        // normal and gear
+    double reset_width = 0;
+    double sample_delay = 0;
+    std::map<int, DividerRatio> divider;     // by N
+    std::map<int, double> vpre;              // by temperature
+    double precharge_level = 0;              // what the driver leaves on the filter at the corner
+    double precharge_time = 0;               // its time constant from the rise of pre
+    double logic_delay = 0;
+    std::map<int, GearKick> gear_on, gear_off;   // by N
+
+    GearKick gear_kick(int ratio, bool on) const;
+
+    static Blocks read(const std::string& path);
+    double vring_at(int band, double vctrl) const;
+    double precharge_at(int temperature) const;
+};
+
+}  // namespace pomrel

@@ -45,6 +45,20 @@ does not load the bridge's output, and without KLU run (b) took a fifth longer. 
 count moved into the deck's ngspice commands (a stop at every ref edge, `alter` of a series
 source at lock), so the deck has no XSPICE element and keeps KLU.
 
+**Preset relocks of 1.8 to 2.5 us with the 16-cycle gear of x4 and R / 2 (loop model, tt, ss_hot
+and ff_cold).** The worst stored code (one band and the search's count resolution high) took 2.0,
+2.5 and 1.4 us, and the drift relocks 2.5, 3.2 and 1.7 us. The gear ended while the phase error was
+still 0.2 to 1 ns, and the normal loop's tail (its zero at R C1, about 480 ns) then set the time. A
+longer gear alone was not enough: 32 and 40 cycles of x4 and R / 2 gave 1.66 and 1.56 us at tt. A
+stronger gear with the zero moved up (pump x7, R x 0.3, 40 cycles) reached 0.72 us for the searched
+codes but 1.14 us for the worst code, because the gear switch's charge at the end of the gear
+(about 15 fC on C1, 11 mV ns on vctrl) moved the phase by 90 ps at N = 8. Fix: pump x6 (6.3 as
+measured) and R x 0.31 for 48 cycles, and the filter's switch cut to 12 um with its two dummies
+sized apart (3.3 um on the middle node, 8.85 um on vc1), which leaves 3 to 5 fC. Worst code 0.92,
+0.96 and 0.86 us, drift 1.08, 1.22 and 1.16 us, phase margin while geared 50, 53 and 47 degrees
+(tt, ss_hot, ff_cold). The model's relocks now also sweep the ring's phase at the divider's release
+over its cycle, because a single walk of the pairs left the worst first phase error to chance.
+
 ## Oscillator cell
 
 **Ring stuck at its metastable point in early decks.** `.ic` with `uic` left every node equal, a
