@@ -64,30 +64,32 @@ XIGp gearb gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XIGn gearb gear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * up dac, bit i has 2^i units and gear adds 5 x 2^i (Icp x 6, sized in the loop model for relock
-* time against the margin while geared). Two thirds of the gear units are switched at the drain and
-* one third at the source. The first hand gate charge back as they leave triode and the second take
-* twice as much per unit as they turn on, so a gear edge barely moves pref or t.
+* time against the margin while geared). The gear's 3.1 um fingers give more current a micron than
+* the 4 um units, so their widths are 0.923 of 5/3 of the old ones, for x6 on up as on dn. Two
+* thirds of the gear units are switched at the drain and one third at the source. The first hand
+* gate charge back as they leave triode and the second take twice as much per unit as they turn on,
+* so a gear edge barely moves pref or t.
 XU0 du0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit 4/2, 0.7 uA/um, Vdsat 0.2 V
-XUA0 dua0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=13.33 l=2 nf=4 ad=1.933 as=2.9 pd=14.49 ps=21.74
-XUB0 du0 pref sgu0 vdd sky130_fd_pr__pfet_01v8 w=6.667 l=2 nf=2 ad=0.9667 as=1.933 pd=7.247 ps=14.49
+XUA0 dua0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=12.31 l=2 nf=4 ad=1.784 as=2.677 pd=13.47 ps=20.2
+XUB0 du0 pref sgu0 vdd sky130_fd_pr__pfet_01v8 w=6.153 l=2 nf=2 ad=0.8922 as=1.784 pd=6.733 ps=13.47
 XSGU0 sgu0 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=33.33 l=0.5 nf=4 ad=4.833 as=7.25 pd=34.49 ps=51.74
 XSUA0 dua0 gear du0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSU0 du0 m0 sup vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 0.6 um per unit, under 20 mV in gear
 XU1 du1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-XUA1 dua1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=26.67 l=2 nf=8 ad=3.867 as=4.833 pd=28.99 ps=36.23
-XUB1 du1 pref sgu1 vdd sky130_fd_pr__pfet_01v8 w=13.33 l=2 nf=4 ad=1.933 as=2.9 pd=14.49 ps=21.74
+XUA1 dua1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=24.61 l=2 nf=8 ad=3.569 as=4.461 pd=26.93 ps=33.67
+XUB1 du1 pref sgu1 vdd sky130_fd_pr__pfet_01v8 w=12.31 l=2 nf=4 ad=1.784 as=2.677 pd=13.47 ps=20.2
 XSGU1 sgu1 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=66.67 l=0.5 nf=6 ad=9.667 as=12.89 pd=68.41 ps=91.21
 XSUA1 dua1 gear du1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XSU1 du1 m1 sup vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
 XU2 du2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XUA2 dua2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=53.33 l=2 nf=16 ad=7.733 as=8.7 pd=57.97 ps=65.22
-XUB2 du2 pref sgu2 vdd sky130_fd_pr__pfet_01v8 w=26.67 l=2 nf=8 ad=3.867 as=4.833 pd=28.99 ps=36.23
+XUA2 dua2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=49.23 l=2 nf=16 ad=7.138 as=8.03 pd=53.87 ps=60.6
+XUB2 du2 pref sgu2 vdd sky130_fd_pr__pfet_01v8 w=24.61 l=2 nf=8 ad=3.569 as=4.461 pd=26.93 ps=33.67
 XSGU2 sgu2 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=133.3 l=0.5 nf=12 ad=19.33 as=22.56 pd=136.8 ps=159.6
 XSUA2 dua2 gear du2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XSU2 du2 m2 sup vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=16 ad=1.39 as=1.57 pd=14.2 ps=16
 XU3 du3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-XUA3 dua3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=106.7 l=2 nf=32 ad=15.47 as=16.43 pd=115.9 ps=123.2
-XUB3 du3 pref sgu3 vdd sky130_fd_pr__pfet_01v8 w=53.33 l=2 nf=16 ad=7.733 as=8.7 pd=57.97 ps=65.22
+XUA3 dua3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=98.45 l=2 nf=32 ad=14.28 as=15.17 pd=107.7 ps=114.5
+XUB3 du3 pref sgu3 vdd sky130_fd_pr__pfet_01v8 w=49.23 l=2 nf=16 ad=7.138 as=8.03 pd=53.87 ps=60.6
 XSGU3 sgu3 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=266.7 l=0.5 nf=24 ad=38.67 as=41.89 pd=273.6 ps=296.4  $ L = 0.5, leaks under 1 nA into du at ff_hot
 XSUA3 dua3 gear du3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XSU3 du3 m3 sup vss sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.15 nf=32 ad=2.78 as=2.96 pd=28.5 ps=30.3
