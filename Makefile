@@ -9,7 +9,7 @@ COSIM := build/cosim/pomrel_cosim.so
 # ngspice's own glue between d_cosim and a Verilated model
 SHIM := $(firstword $(wildcard /usr/local/share/ngspice/scripts/src /usr/share/ngspice/scripts/src))
 
-.PHONY: all tools cosim test run sizing clean
+.PHONY: all tools cosim test run sizing crossing clean
 
 all: tools cosim
 
@@ -32,9 +32,11 @@ tools:
 	cmake -S tools -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(TOOLS) -j $$(nproc)
 
-# the tests: the tools' own, then the whole sign-off, then the list of what is open
+# the tests: the tools' own and the Python benches' measurements, then the whole sign-off, then
+# the list of what is open
 test: tools cosim
 	ctest --test-dir $(TOOLS) --output-on-failure
+	for t in tests/*_test.py; do $(PYTHON) $$t || exit 1; done
 	signoff run signoff/pomrel.toml; status=$$?; echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # the main job: the transistor loop at one corner, its figures and its plot
@@ -48,6 +50,16 @@ sizing:
 	$(PYTHON) scripts/spice_at tt benches/sizing/gmid.sp --out build/sizing/gmid > /dev/null
 	$(PYTHON) scripts/spice_at tt benches/sizing/inv_delay.sp --out build/sizing/inv_delay > /dev/null
 	@echo "logs in build/sizing/*/run.log"
+
+# the crossing corners, once outside CI: every block bench and the model at each, one log a bench
+# and corner in build/crossing (the loop's transistor runs are left out: an hour of cores a corner)
+CROSSING_BENCHES ?= bias pfdcp outbuf tuning reg model
+crossing: tools cosim
+	mkdir -p build/crossing
+	for corner in ss_xcold ff_xhot; do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossing/crossing.toml $$bench --corner $$corner --out build/crossing/$$bench.$$corner \
+	    > build/crossing/$$bench.$$corner.txt 2>&1 || echo "$$bench at $$corner: exit $$?"; \
+	  grep -E '^row ' build/crossing/$$bench.$$corner.txt || echo "$$bench at $$corner: no rows"; done; done
 
 clean:
 	rm -rf build
