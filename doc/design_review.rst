@@ -31,34 +31,40 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - Rows judge usable points only, a dead band is allowed below the live ones, and the fb
        counter gets a time-out in the reference domain that scores a dead trial as count 0.
-     - tuning bench and the logic's bench with fb stopped (pending)
+     - tuning bench; the logic's bench: a dead ring, dead bands below the searched one (``signoff sim signoff/pomrel.toml rtl``, commit f602aac: 71 scenarios, no failure)
    * - DR3
      - A preset relock leaves up to one band plus the search's count resolution on C1, which the
        pump removes only through phase error, about 1.4 to 1.9 us from the write.
      - high
-     - ``gear`` input on ``cp`` and ``lf``: Icp x 4 and R / 2 for the first 16 reference cycles
-       after the loop closes.
-     - loop run (b), the write from N = 8 to 16 with a code one band high (``relock_us``: 1.20,
-       1.60 and 1.06 us at tt, ss_hot and ff_cold); the model's relock rows (pending)
+     - ``gear`` input on ``cp`` and ``lf``: Icp x 6 and R x 0.31 for the first 48 reference cycles
+       after the loop closes (sized in the model, see DR14).
+     - the model's ``relock_preset`` (worst of the 20 pairs: 0.74, 0.88 and 0.82 us at tt, ss_hot
+       and ff_cold), its worst stored code (0.94, 0.96, 0.88 us) and ``relock_drift`` (1.10,
+       1.22, 1.16 us), ``signoff sim signoff/pomrel.toml model`` at tt, ss_hot and ff_cold, commit f602aac; loop run (b)
    * - DR4
      - With a fixed pump current the loop gain follows Kvco = vring K_ring / vctrl, so the -3 dB
        bandwidth spans about 1.8 to 6.8 MHz over bands and corners.
      - high
      - The pump's unit current follows the control voltage, I_u = k vctrl / R_b, with R_b in
        res_high_po like the filter's R, so the loop gain is (R / R_b) vring K_ring.
-     - ``cp`` bench of Icp against vctrl; the model's bandwidth rows (pending)
+     - ``cp`` bench of Icp against vctrl; the model's ``loop_bw_low`` and ``loop_bw_high``: 2.02
+       to 3.42, 1.74 to 3.03 and 2.07 to 3.97 MHz at tt, ss_hot and ff_cold (``signoff sim signoff/pomrel.toml model`` at tt, ss_hot and ff_cold, commit f602aac), so the spread
+       is 2.28 against the row's 2.25 and ss_hot misses; on ``signoff/pending``
    * - DR5
      - The detector and pump bench converts ripple with the corner's largest oscillator gain, so
        0.8 mV of ripple gives about -31 dBc.
      - high
      - Ripple budget 0.4 mV peak at the largest measured gain.
-     - ``cp`` ripple bench; loop run (b) ``spur_dbc``; the pfdcp bench (pending)
+     - the pfdcp bench's ``spur_pfdcp`` (-52.6, -54.7 and -40.9 dBc at tt, ss_hot and ff_cold)
+       and its 10 mismatch samples at tt (-54.0 to -39.7 dBc), ``signoff sim signoff/pomrel.toml
+       pfdcp``, commit a35a369; loop run (b) ``spur_dbc``
    * - DR6
      - vpre made as a bias current into a resistor moves from 0.40 to 0.61 V between -40 and
        105 C, so a code calibrated hot precharges 0.1 V off when cold.
      - high
      - vpre comes from a filtered res_high_po divider of vdd, a ratio.
-     - ``prechg`` bench over temperature; the bias bench's ``vpre_drift`` (pending)
+     - the bias bench's ``vpre_drift``: 0.42, 0.36 and 0.60 mV at tt, ss_hot and ff_cold
+       (``signoff sim signoff/pomrel.toml bias``, commit a35a369)
    * - DR7
      - The regulator's loop gain moves 2.5 times between band 0 and band 31, and at band 0 the
        light ring load puts the output pole near 35 MHz, so band 0 rings.
@@ -82,13 +88,13 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - ``up`` is sampled by ref delayed by Tw and ``dn`` by fb delayed by Tw, both full-width
        clocks.
-     - ``pfd`` bench's window readings; the pfdcp bench's ``lock_window`` and the loop's
-       ``lock_flag`` (pending)
+     - the pfdcp bench's ``lock_window`` (no wrong reading at any corner or mismatch sample,
+       commit a35a369) and the loop's ``lock_flag``
    * - DR10
      - During the search fb runs at up to 2.35 times ref at ff, and a 6-bit counter wraps.
      - medium
      - 8-bit saturating counter in the fb domain.
-     - logic bench case with fb at 2.4 times ref (pending)
+     - the logic's bench, fb at 2.4 times ref on the first trial (``signoff sim signoff/pomrel.toml rtl``, commit f602aac: 71 scenarios, no failure)
    * - DR11
      - Benches share no results and the whole loop takes 20 to 100 minutes a corner, so CI would
        not fit.
@@ -106,10 +112,11 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - The output is gated through every change, preset too: ``out_en`` falls with the
        synchronised write and rises at lock, and the gate in ``outbuf`` stops and starts only on
-       whole pulses. Loop run (b) follows this sequence, with a lock count in the deck's ngspice
-       commands standing in for the logic's lock detector.
-     - loop run (b) ``pulse_min_ps`` (597 to 613 ps over the three corners, the gate dark from the
-       write until lock); the model's ``no_runt_drift`` (pending, with the model)
+       whole pulses. Loop run (b)'s settling run follows this sequence with the logic
+       co-simulated through d_cosim.
+     - loop run (b) ``pulse_min_ps``; the model's ``no_runt_drift``, codes stored at one
+       temperature end and relocked at the other: shortest pulse 596, 600 and 589 ps at tt, ss_hot
+       and ff_cold (``signoff sim signoff/pomrel.toml model`` at tt, ss_hot and ff_cold, commit f602aac)
    * - DR13
      - ``wr_en`` rises 0.05 ns before a ref edge and misses it; the two-flop synchroniser and the
        edge detector take address and data 60.05 ns later, after a writer holding them for three
@@ -118,17 +125,18 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - The writer holds ``wr_en``, address and data for at least 4 ref cycles (80 ns) and keeps
        ``wr_en`` low for at least 2 (40 ns) between writes. The README's register table states it.
-     - the logic's bench, writes at exactly these minimums at 20 phases across a ref cycle
-       (pending, with the logic)
+     - the logic's bench, writes at exactly these minimums at 20 phases across a ref cycle, the
+       first synchroniser flop taking or missing a change in its setup window by a seeded draw
+       (``signoff sim signoff/pomrel.toml rtl``, commit f602aac: 71 scenarios, no failure)
    * - DR14
      - The behavioural loop at tt, run (b): the phase error peaks at 1.4 ns after the loop closes
        and is within 100 ps only 1.70 us after the write. The 16-cycle, four-times gear misses
        ``relock_preset`` even on ideal blocks.
      - high
-     - The gear's length, strength and end are set in the model over all 20 pairs and the
-       one-band-off case, then carried into the transistor run. Until the model exists the
-       transistor run keeps 16 cycles of four times.
-     - ``relock_preset`` (pending, with the model); loop run (b) ``relock_us``
+     - The gear's length, strength and end are set in the model over all 20 pairs, the worst
+       stored code and the drift relocks: the pump at six times its current and the filter's R at
+       0.31 for 48 reference cycles, ending on a ref edge at its count.
+     - the model's relock rows (``signoff sim signoff/pomrel.toml model`` at tt, ss_hot and ff_cold, commit f602aac, figures under DR3); loop run (b) ``relock_us``
    * - DR15
      - ``out_en`` comes from ref-clocked logic. In lock the ring's edges sit at a fixed offset from
        ref, and where that offset meets the gate latch's aperture every opening or closing passes
@@ -148,7 +156,8 @@ bring it, and the row is on ``signoff/pending`` until then.
      - The gear is tuned in the model to 1.25 us or less with 45 degrees or more while geared, run
        (b) starts from the worst stored-code error, and its relock is compared with the model's
        same change.
-     - ``model_match_relock`` (pending, with the model)
+     - the model's phase margin while geared: 50.3, 53.3 and 46.7 degrees at tt, ss_hot and
+       ff_cold (``signoff sim signoff/pomrel.toml model`` at tt, ss_hot and ff_cold, commit f602aac); ``model_match_relock`` from the loop bench
    * - DR17
      - Writes may come 120 ns apart while a change is dark for about 1.3 us. Lock has counted 25
        cycles when point 4 is written, the new precharge holds ``pfd_rst`` high so ``late`` reads
@@ -156,12 +165,12 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - Every DVFS write clears lock and its count and restarts the preset with the latest point;
        lock counts only while ``pfd_rst`` and ``div_rst`` are low.
-     - the logic's bench, a write during a preset at several of its steps (pending, with the
-       logic)
+     - the logic's bench, a write during a preset at cycles 6 to 40, seven cycles before lock, on
+       the lock edge and one after it (``signoff sim signoff/pomrel.toml rtl``, commit f602aac: 71 scenarios, no failure)
    * - DR18
      - A preset after a search that never locks times out after 3 us, searches, presets and times
        out again every 7.2 us, and the tile gets neither a clock nor a flag.
      - medium
      - The gear ends at a fixed count, and a preset after a search that does not lock within 3 us
        is a failed calibration: ``lol`` rises and the logic waits for the next write or reset.
-     - the logic's bench, a preset that never locks (pending, with the logic)
+     - the logic's bench, a preset that never locks and calibrations that can't succeed (``signoff sim signoff/pomrel.toml rtl``, commit f602aac: 71 scenarios, no failure)
