@@ -1,11 +1,11 @@
 * Charge pump, unit current vctrl / (8 R_b), steered to vctrl or dump
 .subckt cp up upb dn dnb en gear m0 m1 m2 m3 vctrl pb nb vdd vss
 
-* Gain knob. Icp = N I_u with I_u = vctrl / (8 R_b) plus 1 %, so k R / R_b = 0.0055 at
-* rb_len = 193 (R_b = 91.6 kohm) and scales as 1 / R_b. R_b is 0.53 kohm plus 472 ohm per um
-* of rb_len at tt. All five R_b units use it, so the x and dump legs stay at vctrl.
-* The ring's measured vring x K_ring of 1.3 to 2.6 GHz sets 0.0055, for a 1.7 MHz crossover.
-.param rb_len=193
+* Gain knob. I_u = vctrl / (8 R_b) plus 1 %, so k R / R_b = 0.0058 at rb_len = 184
+* (R_b = 87.4 kohm) and scales as 1 / R_b. R_b is 0.53 kohm plus 472 ohm per um of rb_len at tt.
+* All five R_b units use it, so the x and dump legs stay at vctrl. Set with the DAC's weights
+* below for the model's -3 dB bandwidth of 2 to 4.5 MHz over bands, ratios and corners.
+.param rb_len=184
 
 * follower amplifier, folded so pref can sit above the input pair (ff_hot, 0.25 V in)
 XT1 tail1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA from pb
@@ -63,36 +63,40 @@ XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XIGp gearb gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIGn gearb gear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* up dac, bit i has 2^i units and gear adds 5 x 2^i (Icp x 6, sized in the loop model for relock
-* time against the margin while geared). The gear's 3.1 um fingers give more current a micron than
-* the 4 um units, so their widths are 0.923 of 5/3 of the old ones, for x6 on up as on dn. Two
-* thirds of the gear units are switched at the drain and one third at the source. The first hand
-* gate charge back as they leave triode and the second take twice as much per unit as they turn on,
-* so a gear edge barely moves pref or t.
+* up dac on m = N/2, bits of 1, 1, 5 and 7 units: Icp is 5, 6, 6, 7 and 7 units at N = 8, 10,
+* 12, 14 and 16, not N/2. With I_u following vctrl the loop gain goes as (Icp / N) vring K_ring,
+* and vring K_ring = f dln f / dln vring grows with f = N x 50 MHz: the measured log slope falls
+* from 3.4 to 3.8 at 400 MHz to 2.4 to 3.2 at 800 MHz over ss_hot, tt and ff_cold, so Icp rises
+* by 7/5 from N = 8 to 16 instead of 2. Gear adds 5 units to each unit of a bit (Icp x 6, sized
+* in the loop model for relock time against the margin while geared). The gear's 3.1 um fingers
+* give more current a micron than the 4 um units, so a unit's gear part is 0.923 of five units'
+* width (18.46 um), for x6 on up as on dn. Two thirds of the gear units are switched at the drain and one
+* third at the source. The first hand gate charge back as they leave triode and the second take
+* twice as much per unit as they turn on, so a gear edge barely moves pref or t.
 XU0 du0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit 4/2, 0.7 uA/um, Vdsat 0.2 V
 XUA0 dua0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=12.31 l=2 nf=4 ad=1.784 as=2.677 pd=13.47 ps=20.2
 XUB0 du0 pref sgu0 vdd sky130_fd_pr__pfet_01v8 w=6.153 l=2 nf=2 ad=0.8922 as=1.784 pd=6.733 ps=13.47
 XSGU0 sgu0 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=33.33 l=0.5 nf=4 ad=4.833 as=7.25 pd=34.49 ps=51.74
 XSUA0 dua0 gear du0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSU0 du0 m0 sup vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 0.6 um per unit, under 20 mV in gear
-XU1 du1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-XUA1 dua1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=24.61 l=2 nf=8 ad=3.569 as=4.461 pd=26.93 ps=33.67
-XUB1 du1 pref sgu1 vdd sky130_fd_pr__pfet_01v8 w=12.31 l=2 nf=4 ad=1.784 as=2.677 pd=13.47 ps=20.2
-XSGU1 sgu1 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=66.67 l=0.5 nf=6 ad=9.667 as=12.89 pd=68.41 ps=91.21
-XSUA1 dua1 gear du1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XSU1 du1 m1 sup vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
-XU2 du2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XUA2 dua2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=49.23 l=2 nf=16 ad=7.138 as=8.03 pd=53.87 ps=60.6
-XUB2 du2 pref sgu2 vdd sky130_fd_pr__pfet_01v8 w=24.61 l=2 nf=8 ad=3.569 as=4.461 pd=26.93 ps=33.67
-XSGU2 sgu2 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=133.3 l=0.5 nf=12 ad=19.33 as=22.56 pd=136.8 ps=159.6
-XSUA2 dua2 gear du2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XSU2 du2 m2 sup vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 nf=16 ad=1.39 as=1.57 pd=14.2 ps=16
-XU3 du3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-XUA3 dua3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=98.45 l=2 nf=32 ad=14.28 as=15.17 pd=107.7 ps=114.5
-XUB3 du3 pref sgu3 vdd sky130_fd_pr__pfet_01v8 w=49.23 l=2 nf=16 ad=7.138 as=8.03 pd=53.87 ps=60.6
-XSGU3 sgu3 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=266.7 l=0.5 nf=24 ad=38.67 as=41.89 pd=273.6 ps=296.4  $ L = 0.5, leaks under 1 nA into du at ff_hot
-XSUA3 dua3 gear du3 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-XSU3 du3 m3 sup vss sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.15 nf=32 ad=2.78 as=2.96 pd=28.5 ps=30.3
+XU1 du1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUA1 dua1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=12.31 l=2 nf=4 ad=1.784 as=2.677 pd=13.47 ps=20.2
+XUB1 du1 pref sgu1 vdd sky130_fd_pr__pfet_01v8 w=6.153 l=2 nf=2 ad=0.8922 as=1.784 pd=6.733 ps=13.47
+XSGU1 sgu1 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=33.33 l=0.5 nf=4 ad=4.833 as=7.25 pd=34.49 ps=51.74
+XSUA1 dua1 gear du1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSU1 du1 m1 sup vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XU2 du2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XUA2 dua2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=61.53 l=2 nf=20 ad=8.922 as=9.814 pd=67.33 ps=74.06
+XUB2 du2 pref sgu2 vdd sky130_fd_pr__pfet_01v8 w=30.76 l=2 nf=10 ad=4.461 as=5.353 pd=33.66 ps=40.4
+XSGU2 sgu2 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=166.7 l=0.5 nf=15 ad=25.78 as=25.78 pd=182.4 ps=182.4
+XSUA2 dua2 gear du2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XSU2 du2 m2 sup vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=20 ad=1.74 as=1.914 pd=17.8 ps=19.58
+XU3 du3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XUA3 dua3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=86.14 l=2 nf=28 ad=12.49 as=13.38 pd=94.26 ps=101
+XUB3 du3 pref sgu3 vdd sky130_fd_pr__pfet_01v8 w=43.07 l=2 nf=14 ad=6.245 as=7.137 pd=47.13 ps=53.86
+XSGU3 sgu3 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=233.3 l=0.5 nf=21 ad=35.44 as=35.44 pd=250.8 ps=250.8  $ L = 0.5, leaks under 1 nA into du at ff_hot
+XSUA3 dua3 gear du3 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XSU3 du3 m3 sup vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.15 nf=28 ad=2.436 as=2.61 pd=24.92 ps=26.7
 
 * dn dac, the same weights and split. Its switches stay regular-vt because an off bit's drain
 * floats at 0 V, where an lvt switch from sdn would leak into the sink at 105 C.
@@ -102,24 +106,24 @@ XDB0 dd0 t sgd0 vss sky130_fd_pr__nfet_01v8 w=3.333 l=4 nf=2 ad=0.4833 as=0.9667
 XSGD0 sgd0 gear vss vss sky130_fd_pr__nfet_01v8 w=8.333 l=0.15 nf=2 ad=1.208 as=2.417 pd=8.913 ps=17.83
 XSDA0 dda0 gear dd0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSD0 dd0 m0 sdn vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XD1 dd1 t vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XDA1 dda1 t vss vss sky130_fd_pr__nfet_01v8 w=13.33 l=4 nf=6 ad=1.933 as=2.578 pd=15.07 ps=20.1
-XDB1 dd1 t sgd1 vss sky130_fd_pr__nfet_01v8 w=6.667 l=4 nf=3 ad=1.289 as=1.289 pd=10.05 ps=10.05
-XSGD1 sgd1 gear vss vss sky130_fd_pr__nfet_01v8 w=16.67 l=0.15 nf=4 ad=2.417 as=3.625 pd=17.83 ps=26.74
-XSDA1 dda1 gear dd1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XSD1 dd1 m1 sdn vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
-XD2 dd2 t vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7
-XDA2 dda2 t vss vss sky130_fd_pr__nfet_01v8 w=26.67 l=4 nf=12 ad=3.867 as=4.511 pd=30.15 ps=35.17
-XDB2 dd2 t sgd2 vss sky130_fd_pr__nfet_01v8 w=13.33 l=4 nf=6 ad=1.933 as=2.578 pd=15.07 ps=20.1
-XSGD2 sgd2 gear vss vss sky130_fd_pr__nfet_01v8 w=33.33 l=0.15 nf=6 ad=4.833 as=6.444 pd=35.07 ps=46.76
-XSDA2 dda2 gear dd2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XSD2 dd2 m2 sdn vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=16 ad=1.39 as=1.57 pd=14.2 ps=16
-XD3 dd3 t vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.3 ps=22.9
-XDA3 dda3 t vss vss sky130_fd_pr__nfet_01v8 w=53.33 l=4 nf=24 ad=7.733 as=8.378 pd=60.29 ps=65.32
-XDB3 dd3 t sgd3 vss sky130_fd_pr__nfet_01v8 w=26.67 l=4 nf=12 ad=3.867 as=4.511 pd=30.15 ps=35.17
-XSGD3 sgd3 gear vss vss sky130_fd_pr__nfet_01v8 w=66.67 l=0.15 nf=12 ad=9.667 as=11.28 pd=70.15 ps=81.84
-XSDA3 dda3 gear dd3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-XSD3 dd3 m3 sdn vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 nf=32 ad=2.78 as=2.96 pd=28.5 ps=30.3
+XD1 dd1 t vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDA1 dda1 t vss vss sky130_fd_pr__nfet_01v8 w=6.667 l=4 nf=3 ad=1.289 as=1.289 pd=10.05 ps=10.05
+XDB1 dd1 t sgd1 vss sky130_fd_pr__nfet_01v8 w=3.333 l=4 nf=2 ad=0.4833 as=0.9667 pd=3.913 ps=7.827
+XSGD1 sgd1 gear vss vss sky130_fd_pr__nfet_01v8 w=8.333 l=0.15 nf=2 ad=1.208 as=2.417 pd=8.913 ps=17.83
+XSDA1 dda1 gear dd1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSD1 dd1 m1 sdn vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XD2 dd2 t vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XDA2 dda2 t vss vss sky130_fd_pr__nfet_01v8 w=33.33 l=4 nf=15 ad=5.156 as=5.156 pd=40.2 ps=40.2
+XDB2 dd2 t sgd2 vss sky130_fd_pr__nfet_01v8 w=16.67 l=4 nf=10 ad=2.417 as=2.9 pd=19.57 ps=23.48
+XSGD2 sgd2 gear vss vss sky130_fd_pr__nfet_01v8 w=41.67 l=0.15 nf=8 ad=6.042 as=7.552 pd=43.99 ps=54.98
+XSDA2 dda2 gear dd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XSD2 dd2 m2 sdn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=20 ad=1.74 as=1.914 pd=17.8 ps=19.58
+XD3 dd3 t vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XDA3 dda3 t vss vss sky130_fd_pr__nfet_01v8 w=46.67 l=4 nf=21 ad=7.089 as=7.089 pd=55.27 ps=55.27
+XDB3 dd3 t sgd3 vss sky130_fd_pr__nfet_01v8 w=23.33 l=4 nf=14 ad=3.383 as=3.867 pd=27.39 ps=31.31
+XSGD3 sgd3 gear vss vss sky130_fd_pr__nfet_01v8 w=58.33 l=0.15 nf=10 ad=8.458 as=10.15 pd=61.23 ps=73.48
+XSDA3 dda3 gear dd3 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XSD3 dd3 m3 sdn vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=28 ad=2.436 as=2.61 pd=24.92 ps=26.7
 
 * steering, the same lvt switches on both sides so their charge kicks match
 XSUV sup uon vctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 6 mV at 22 uA at tt
