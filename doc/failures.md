@@ -170,3 +170,20 @@ each through its keeper or a cut in one stack (five transistors fewer in the div
 reset ends only while clk is low, and the program latches are opened by reset, since modout is
 now high there. The first fb rise comes exactly N clk periods after the last clk rise before the
 release, for releases in the clock's high and low phases.
+
+## Loop bandwidth
+
+**The model's -3 dB bandwidth 1.74 to 3.97 MHz over bands, ratios and corners, under the 2 MHz
+floor at ss_hot (signoff sim model at tt, ss_hot and ff_cold, circuits of f602aac).** The spread
+was not in the pump's resistors: I_u R was 5.5e-3 at all three corners, and at one ratio the bands
+differed by a few per cent only (ss_hot's measured regulator gain at bands 16, 24 and 28 moved
+them by -5 to +12 %). It came with the ratio. The pump made Icp = N I_u, but with I_u following
+vctrl the loop gain goes as (Icp / N) vring K_ring, and vring K_ring = f dln f / dln vring already
+grows with f = N x 50 MHz: 1.37 to 1.88 GHz from N = 8 to 16 at ss_hot, 1.52 to 2.58 at ff_cold.
+The lowest was N = 8, band 16 at ss_hot, the highest N = 16, band 31 at ff_cold, where the
+sampling delay also lifts the bandwidth from 1.54 to 1.76 times the crossover. Fix: the pump
+DAC's bits weigh 1, 1, 5 and 7 units instead of 1, 2, 4 and 8, so Icp is 5, 6, 6, 7 and 7 units
+at N = 8 to 16 (the ring's log slope falls by about 1.4 over that range), with R_b 5 % lower
+(rb_len 184); the gear units follow each bit, so gear is still x6. Now 2.37 to 3.80 MHz, phase
+margin at least 59.9 degrees and 47.2 while geared (signoff sim model at the three corners,
+2026-12-22).
