@@ -9,9 +9,9 @@ COSIM := build/cosim/pomrel_cosim.so
 # ngspice's own glue between d_cosim and a Verilated model
 SHIM := $(firstword $(wildcard /usr/local/share/ngspice/scripts/src /usr/share/ngspice/scripts/src))
 
-.PHONY: all tools cosim test run sizing crossing clean
+.PHONY: all tools cosim model test run sizing crossing clean
 
-all: tools cosim
+all: tools cosim model
 
 # the logic for ngspice's d_cosim: Verilated with ngspice's shim, linked as a shared library
 cosim: $(COSIM)
@@ -28,19 +28,24 @@ $(COSIM): $(RTL)
 	g++ --shared build/cosim/obj/verilator_shim.o build/cosim/obj/verilated.o build/cosim/obj/verilated_threads.o \
 	  build/cosim/obj/Vlng__ALL.a -pthread -o $@
 
+# the event-driven loop model around the Verilated logic, used by the model and loop benches
+model:
+	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/model -j $$(nproc)
+
 tools:
 	cmake -S tools -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(TOOLS) -j $$(nproc)
 
 # the tests: the tools' own and the Python benches' measurements, then the whole sign-off, then
 # the list of what is open
-test: tools cosim
+test: tools cosim model
 	ctest --test-dir $(TOOLS) --output-on-failure
 	for t in tests/*_test.py; do $(PYTHON) $$t || exit 1; done
 	signoff run signoff/pomrel.toml; status=$$?; echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # the main job: the transistor loop at one corner, its figures and its plot
-run: tools cosim
+run: tools cosim model
 	mkdir -p build/loop plots
 	$(PYTHON) scripts/loop_bench.py --corner $(CORNER) --out build/loop/$(CORNER) | tee build/loop/$(CORNER).txt
 	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) plots/lock_$(CORNER).png --title "Pomrel loop, $(CORNER) (schematic, two-run form)"
@@ -54,7 +59,7 @@ sizing:
 # the crossing corners, once outside CI: every block bench and the model at each, one log a bench
 # and corner in build/crossing (the loop's transistor runs are left out: an hour of cores a corner)
 CROSSING_BENCHES ?= bias pfdcp outbuf tuning reg model
-crossing: tools cosim
+crossing: tools cosim model
 	mkdir -p build/crossing
 	for corner in ss_xcold ff_xhot; do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossing/crossing.toml $$bench --corner $$corner --out build/crossing/$$bench.$$corner \
