@@ -8,23 +8,23 @@ Ring-supply regulator with the ring as load: band sweep, vctrl steps, band steps
 
 * mode 0 walks the bands 0 to 31, one every hold, and raises vctrl by dv from ts after each
 * band change until the next; mode 1 starts at band 31, drops all lines to band 0 at t0 and
-* raises them again 120 ns later. Single points alter the sources in place.
-.param vc=0.4 dv=0.01 mode=0 hold=40n t0=40n ts=20n tr=100p
+* raises them again tband later. Single points alter the sources in place.
+.param vc=0.4 dv=0.01 mode=0 hold=40n t0=40n ts=20n tr=100p tband=250n
 
 * supply, with a 1 MHz ripple when asked, and bias from the same rail
 Vdd vdd 0 sin({vdd} 0 1meg 20n)
 XBIAS vdd 0 pb nb bias_bm
 
 * band lines, 100 ohm drivers with 100 ps edges
-Vs0 s0d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+4*hold} {tr} {tr} {mode ? 120n : 1} 2)
-Vs1 s1d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+8*hold} {tr} {tr} {mode ? 120n : 1} 2)
-Vs2 s2d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+12*hold} {tr} {tr} {mode ? 120n : 1} 2)
-Vs3 s3d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+16*hold} {tr} {tr} {mode ? 120n : 1} 2)
-Vs4 s4d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+20*hold} {tr} {tr} {mode ? 120n : 1} 2)
-Vs5 s5d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+24*hold} {tr} {tr} {mode ? 120n : 1} 2)
-Vs6 s6d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+28*hold} {tr} {tr} {mode ? 120n : 1} 2)
-Vb0 b0d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+hold} {tr} {tr} {mode ? 120n : hold-tr} {mode ? 2 : 2*hold})
-Vb1 b1d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+2*hold} {tr} {tr} {mode ? 120n : 2*hold-tr} {mode ? 2 : 4*hold})
+Vs0 s0d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+4*hold} {tr} {tr} {mode ? tband : 1} 2)
+Vs1 s1d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+8*hold} {tr} {tr} {mode ? tband : 1} 2)
+Vs2 s2d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+12*hold} {tr} {tr} {mode ? tband : 1} 2)
+Vs3 s3d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+16*hold} {tr} {tr} {mode ? tband : 1} 2)
+Vs4 s4d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+20*hold} {tr} {tr} {mode ? tband : 1} 2)
+Vs5 s5d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+24*hold} {tr} {tr} {mode ? tband : 1} 2)
+Vs6 s6d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+28*hold} {tr} {tr} {mode ? tband : 1} 2)
+Vb0 b0d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+hold} {tr} {tr} {mode ? tband : hold-tr} {mode ? 2 : 2*hold})
+Vb1 b1d 0 pulse({mode*vdd} {(1-mode)*vdd} {mode ? t0 : t0+2*hold} {tr} {tr} {mode ? tband : 2*hold-tr} {mode ? 2 : 4*hold})
 Rs0 s0d s0 100
 Rs1 s1d s1 100
 Rs2 s2d s2 100
@@ -315,14 +315,16 @@ destroy all
 * string discharge vring.
 alterparam mode = 1
 reset
-tran 20p 0.29u 0 50p
+* Each level is held 250 ns and its final value read over the last 30 ns, so a settling
+* time up to 220 ns is read as it is, and a longer one reads at least that.
+tran 20p 0.55u 0 50p
 linearize v(vring)
 let settle = 0
 foreach edge 0 1
-  let tstep = 40e-9 + $edge*120.1e-9
+  let tstep = 40e-9 + $edge*250.1e-9
   let i0 = floor(tstep/$dt)
-  let i1 = floor((tstep + 120e-9)/$dt)
-  let ia = floor((tstep + 90e-9)/$dt)
+  let i1 = floor((tstep + 250e-9)/$dt)
+  let ia = floor((tstep + 220e-9)/$dt)
   let yf = mean(v(vring)[$&ia,$&i1])
   let seg = v(vring)[$&i0,$&i1]
   let tseg = time[$&i0,$&i1] - tstep

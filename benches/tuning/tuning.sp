@@ -166,6 +166,13 @@ let seen = 0
 let rlast = 0
 let attempt = 0
 let restart = 0
+let shrink = 1
+let stuck = 0
+let nprev = 0
+let tprev = 0
+let jp = 0
+let back = 0
+let unconverged = 0
 let lowest_band = -1
 let holes = 0
 let f_low = 0
@@ -293,18 +300,22 @@ while phase lt 3
       let coarse = 1.02
     end
     let attempt = 0
+    let shrink = 1
+    option bypass=1
     let restart = 1
     while restart
       let restart = 0
       let attempt = attempt + 1
       let tlimit = tset + 5e-6 + (need + 1)*est
-      let tmax = est/spc
+      let tmax = est/spc/shrink
       let tend = tset + (need + 0.75)*est
       alter @ipre[pulse] = [ $&ipre 0 0 10p 10p 1 2 ]
       destroy all
       delete all
       stop when time > $&tend
       tran $&tmax 1m 0 $&tmax
+      let nprev = 0
+      let tprev = 0
       let tlast_stop = -1
       let going = 1
       let running = 0
@@ -334,38 +345,66 @@ while phase lt 3
         let rises = mean(ups*tafter)*length(ups)
         let tnow = time[$&last]
         let going = 0
-        let trise = vecmax(time[1,$&last]*ups)
-        if rises ge 2
-          let tfirst = vecmin(time[1,$&last] + 1*(1 - ups*tafter))
-          let seen = (trise - tfirst)/(rises - 1)
-        end
-        if (rises ge need)*(tnow - trise gt 0.6*seen)
-          let running = 1
-        else
-          if rises ge 2
-            let tend = trise + (max(need - rises, 0) + 0.75)*seen
-            let going = tend lt tlimit
-          else
-            * No rise yet: either the ring is slow for this step, or it is stopped.
-            * A slow ring is restarted with a ten times longer estimate, so that its
-            * step grows too; past 5 us the point counts as stopped.
-            if tnow - tset lt 6*est
-              let tend = tset + 6*est
-              let going = 1
-            else
-              let est = 10*est
-              let restart = (tset + 6*est) lt tlimit
-            end
+
+        * A transient that gave up before its stop time did not converge. One that failed
+        * just as it paused starts again from 0 at the next resume, so its vectors no
+        * longer hold the time where it paused. Either way the point runs again from its
+        * operating point without device bypass and with half the step.
+        let back = vecmin(time[1,$&last] - time[0,$&ahead])
+        let stuck = ((tnow lt tend) + (back le 0) + (n le nprev)) gt 0
+        if nprev gt 0
+          if n gt nprev
+            let jp = nprev - 1
+            let stuck = stuck + (abs(time[$&jp] - tprev) gt 1e-15) gt 0
           end
-          if going
-            if tnow le tlast_stop
-              echo "Error: band $&pk at $&plevel V, the transient stopped at $&tnow s"
-              quit 1
+        end
+        if stuck
+          let unconverged = unconverged + 1
+          if attempt ge 4
+            echo "Error: band $&pk at $&plevel V, the transient does not converge"
+            quit 1
+          end
+          let shrink = 2*shrink
+          option bypass=0
+          let restart = 1
+          let rises = 0
+        end
+        if stuck lt 1
+          let trise = vecmax(time[1,$&last]*ups)
+          if rises ge 2
+            let tfirst = vecmin(time[1,$&last] + 1*(1 - ups*tafter))
+            let seen = (trise - tfirst)/(rises - 1)
+          end
+          if (rises ge need)*(tnow - trise gt 0.6*seen)
+            let running = 1
+          else
+            if rises ge 2
+              let tend = trise + (max(need - rises, 0) + 0.75)*seen
+              let going = tend lt tlimit
+            else
+              * No rise yet: either the ring is slow for this step, or it is stopped.
+              * A slow ring is restarted with a ten times longer estimate, so that its
+              * step grows too; past 5 us the point counts as stopped.
+              if tnow - tset lt 6*est
+                let tend = tset + 6*est
+                let going = 1
+              else
+                let est = 10*est
+                let restart = (tset + 6*est) lt tlimit
+              end
             end
-            let tlast_stop = tnow
-            delete all
-            stop when time > $&tend
-            resume
+            if going
+              if tnow le tlast_stop
+                echo "Error: band $&pk at $&plevel V, the transient stopped at $&tnow s"
+                quit 1
+              end
+              let tlast_stop = tnow
+              let nprev = n
+              let tprev = tnow
+              delete all
+              stop when time > $&tend
+              resume
+            end
           end
         end
       end
@@ -374,6 +413,21 @@ while phase lt 3
         meas tran m_ta when v(clk)=$&half rise=1 from=$&tset
         meas tran m_tb when v(clk)=$&half rise=$&rises from=$&tset
         let seen = (m_tb - m_ta)/(rises - 1)
+
+        * Rises out of order come from a transient that failed as it paused and ran
+        * again from 0 at its resume. The point runs again as above.
+        if seen le 0
+          let unconverged = unconverged + 1
+          if attempt ge 4
+            echo "Error: band $&pk at $&plevel V, its clk rises read out of order"
+            quit 1
+          end
+          let shrink = 2*shrink
+          option bypass=0
+          let running = 0
+          let restart = 1
+          let seen = tmax*spc
+        end
         if tmax gt coarse*seen/spc
           if attempt lt 4
             let est = seen
@@ -400,6 +454,10 @@ while phase lt 3
       meas tran m_tm when v(clk)=$&half rise=$&j2 from=$&tset
       meas tran m_t2 when v(clk)=$&half rise=$&rlast from=$&tset
       let period = (m_t2 - m_t1)/ncyc
+      if period le 0
+        echo "Error: band $&pk at $&plevel V, its last clk rises read out of order"
+        quit 1
+      end
       let f = 1e-6/period
       let drift = 100*((m_t2 - m_tm) - (m_tm - m_t1))/(m_t2 - m_t1)
       let diff = v(vctrl) - v(xreg.fb)
@@ -749,6 +807,7 @@ echo "direct_points = $&direct"
 echo "stopped_points = $&stopped_points"
 echo "checks_repeated = $&redone"
 echo "collapsed_starts = $&bad_starts"
+echo "unconverged_runs = $&unconverged"
 echo "time_points = $&steps_total"
 echo "period_drift_max_pct = $&drift_max"
 echo "f_low_band = $&low_band"
