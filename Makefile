@@ -57,12 +57,14 @@ sizing:
 	@echo "logs in build/sizing/*/run.log"
 
 # the crossing corners, once outside CI: every block bench and the model at each, one log a bench
-# and corner in build/crossing (the loop's transistor runs are left out: an hour of cores a corner)
+# and corner in build/crossing. The loop's transistor runs are left out (an hour of cores a
+# corner), and so are the mismatch samples, which CI runs at its own corners.
 CROSSING_BENCHES ?= bias pfdcp outbuf tuning reg model
+CROSSING_CORNERS ?= ss_xcold ff_xhot
 crossing: tools cosim model
 	mkdir -p build/crossing
-	for corner in ss_xcold ff_xhot; do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossing/crossing.toml $$bench --corner $$corner --out build/crossing/$$bench.$$corner \
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossing/crossing.toml $$bench --corner $$corner --samples 0 --out build/crossing/$$bench.$$corner \
 	    > build/crossing/$$bench.$$corner.txt 2>&1 || echo "$$bench at $$corner: exit $$?"; \
 	  grep -E '^row ' build/crossing/$$bench.$$corner.txt || echo "$$bench at $$corner: no rows"; done; done
 
