@@ -279,6 +279,7 @@ Blocks Blocks::read(const std::string& path)
     }
     blocks.reset_width = root.at("detector").at("reset_width").number();
     blocks.sample_delay = root.at("detector").at("sample_delay").number();
+
     for (const auto& [key, ratio] : root.at("divider").members())
         blocks.divider[std::stoi(key)] = {static_cast<int>(ratio.at("first_edge").number()),
                                           ratio.at("delay").number(), ratio.at("high_cycles").number(),
@@ -301,6 +302,14 @@ Blocks Blocks::read(const std::string& path)
     }
     if (blocks.gear_on.empty())
         throw Error("blocks file: no gear kick");
+    if (root.has("gear_pulse")) {
+        for (const auto& [key, ratio] : root.at("gear_pulse").members()) {
+            if (key == "vctrl")
+                continue;
+            blocks.gear_pulse[std::stoi(key)] = {ratio.at("normal_excess").number(), ratio.at("gear_excess").number(),
+                                                 ratio.at("end_tail").numbers()};
+        }
+    }
     return blocks;
 }
 
@@ -323,6 +332,26 @@ GearKick Blocks::gear_kick(int ratio, bool on) const
     double share = double(ratio - low->first) / (high->first - low->first);
     return {low->second.vctrl_charge + share * (high->second.vctrl_charge - low->second.vctrl_charge),
             low->second.vc1_charge + share * (high->second.vc1_charge - low->second.vc1_charge)};
+}
+
+// Straight between the measured ratios, held beyond them; none without the run
+GearPulse Blocks::pulse_at(int ratio) const
+{
+    if (gear_pulse.empty())
+        return {};
+    auto high = gear_pulse.lower_bound(ratio);
+    if (high == gear_pulse.end())
+        return std::prev(high)->second;
+    if (high->first == ratio || high == gear_pulse.begin())
+        return high->second;
+    auto low = std::prev(high);
+    double share = double(ratio - low->first) / (high->first - low->first);
+    auto mix = [&](double a, double b) { return a + share * (b - a); };
+    GearPulse found{mix(low->second.normal_excess, high->second.normal_excess),
+                    mix(low->second.gear_excess, high->second.gear_excess), {}};
+    for (std::size_t i = 0; i < std::min(low->second.end_tail.size(), high->second.end_tail.size()); ++i)
+        found.end_tail.push_back(mix(low->second.end_tail[i], high->second.end_tail[i]));
+    return found;
 }
 
 // The driver's own error at the corner carries over to the other temperatures.

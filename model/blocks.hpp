@@ -67,6 +67,15 @@ struct DividerRatio {
     double arm_delay;     // arming behind the release of div_rst
 };
 
+// The detector and pump in lock, from the gear-end run: the charge each cycle leaves beyond the
+// static currents over the pulses, normal and in gear, and the extra charge of each cycle from a
+// gear end on (the edge's own cycle first), which the pump idle does not show
+struct GearPulse {
+    double normal_excess = 0;
+    double gear_excess = 0;
+    std::vector<double> end_tail;
+};
+
 // Charge a gear edge leaves on the filter's two capacitors, pump idle
 struct GearKick {
     double vctrl_charge = 0;
@@ -93,6 +102,9 @@ struct Blocks {
     double precharge_time = 0;               // its time constant from the rise of pre
     double logic_delay = 0;
     std::map<int, GearKick> gear_on, gear_off;   // by N
+    std::map<int, GearPulse> gear_pulse;         // by N; empty in a blocks file without that run
+
+    GearPulse pulse_at(int ratio) const;
 
     GearKick gear_kick(int ratio, bool on) const;
 

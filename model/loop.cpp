@@ -381,11 +381,21 @@ void Simulation::apply(const Lines& lines)
         analog.vctrl += kick.vctrl_charge / blocks.filter[0].c2;
         analog.vc1 += kick.vc1_charge / blocks.filter[0].c1;
     }
+    // a gear end in the closed loop: the pump's extra charge, its own cycle's at once
+    if (before.gear && !lines.gear && lines.cp_en && !lines.pfd_rst && !lines.pre) {
+        GearPulse found = blocks.pulse_at(lines.ratio);
+        if (!found.end_tail.empty()) {
+            analog.vctrl += found.end_tail.front() / blocks.filter[0].c2;
+            tail_on_ = true;
+            tail_next_ = 1;
+        }
+    }
 
     // detector held in reset
     if (lines.pfd_rst) {
         analog.up = analog.down = false;
         reset_at_ = -1;
+        tail_on_ = false;
     }
 
     // divider held with fb high, as just after an fb rise, then armed a little after the release
@@ -406,6 +416,23 @@ void Simulation::apply(const Lines& lines)
         next_edge_phase_ = std::floor(analog.phase) + 1;
         last_edge_ = -1;
     }
+}
+
+// What the detector and pump leave in a cycle beyond the static currents over the pulses, and
+// after a gear end the extra charge of each cycle, from the gear-end run. It lands on C2 as the
+// pulses end, well inside R C2 (16 ns).
+void Simulation::pulse_excess()
+{
+    const Blocks& blocks = analog.blocks();
+    if (!analog.lines.cp_en || blocks.gear_pulse.empty())
+        return;
+    GearPulse found = blocks.pulse_at(analog.lines.ratio);
+    double charge = analog.lines.gear ? found.gear_excess : found.normal_excess;
+    if (tail_on_ && tail_next_ < found.end_tail.size())
+        charge += found.end_tail[tail_next_++];
+    else
+        tail_on_ = false;
+    analog.vctrl += charge / blocks.filter[analog.lines.gear].c2;
 }
 
 void Simulation::ring_edge(double at)
@@ -553,6 +580,9 @@ void Simulation::run(double until)
             fb_pending_.pop_front();
             if (rise) {
                 fb_edges.push_back(now);
+                fb_vctrl.push_back(analog.vctrl);
+                fb_vc1.push_back(analog.vc1);
+                fb_vring.push_back(analog.vring);
                 if (!analog.lines.pfd_rst) {
                     analog.down = true;
                     if (analog.up)
@@ -567,6 +597,7 @@ void Simulation::run(double until)
         // the detector's reset ends both pulses
         if (reset_at_ >= 0 && now >= reset_at_) {
             reset_at_ = -1;
+            pulse_excess();
             analog.up = analog.down = false;
             continue;
         }

@@ -97,6 +97,7 @@ public:
 
     std::vector<double> ref_edges;   // at the detector
     std::vector<double> fb_edges;
+    std::vector<double> fb_vctrl, fb_vc1, fb_vring;   // the analog state at each fb edge
     long events = 0;
 
     // logic
@@ -136,6 +137,8 @@ private:
     bool up_sample_ = false, down_sample_ = false;
     std::deque<double> up_samples_, down_samples_;
     double reset_at_ = -1;
+    std::size_t tail_next_ = 0;          // the gear end's next cycle of extra pump charge
+    bool tail_on_ = false;
 
     bool armed_ = false;
     double arm_at_ = -1;
@@ -155,6 +158,7 @@ private:
     void logic_fb(bool level);
     void read_logic(double at);
     void ring_edge(double at);
+    void pulse_excess();
 };
 
 }  // namespace pomrel

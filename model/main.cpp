@@ -47,9 +47,10 @@ void write_series(const Simulation& sim, double period)
     FILE* file = std::fopen(series_path.c_str(), "w");
     if (!file)
         throw Error("cannot write " + series_path);
-    std::fprintf(file, "time_s,error_ps\n");
+    std::fprintf(file, "time_s,error_ps,vctrl_v,vc1_v,vring_v\n");
     const auto& ref = sim.ref_edges;
-    for (double edge : sim.fb_edges) {
+    for (std::size_t i = 0; i < sim.fb_edges.size(); ++i) {
+        double edge = sim.fb_edges[i];
         auto next = std::lower_bound(ref.begin(), ref.end(), edge);
         double nearest;
         if (next == ref.end())
@@ -59,7 +60,8 @@ void write_series(const Simulation& sim, double period)
         else
             nearest = edge - *(next - 1) <= *next - edge ? *(next - 1) : *next;
         if (std::abs(edge - nearest) <= period / 2)
-            std::fprintf(file, "%.9e,%.4f\n", nearest, (edge - nearest) * 1e12);
+            std::fprintf(file, "%.9e,%.4f,%.6f,%.6f,%.6f\n", nearest, (edge - nearest) * 1e12, sim.fb_vctrl[i],
+                         sim.fb_vc1[i], sim.fb_vring[i]);
     }
     std::fclose(file);
 }

@@ -6,6 +6,7 @@ import concurrent.futures
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -522,6 +523,69 @@ def gear_figures(log, filter_normal):
     return found
 
 
+# the gear's end in lock: ref and fb aligned, the gear falling one logic delay after ref edge
+# GEAR_END_CYCLE, then GEAR_TAIL cycles; once with the pump pulsing and once with it idle
+GEAR_END_CYCLE = 4
+GEAR_TAIL = 16
+GEAR_HELD_VCTRL = 0.5
+
+
+def gear_pulse_stimulus(vdd, logic_delay):
+    cycles = GEAR_END_CYCLE + GEAR_TAIL
+    first, edge, stop = 5e-9, 125e-12, 5e-9 + cycles * REF_PERIOD
+
+    def clock(count):
+        points = [(0.0, "0")]
+        for k in range(count):
+            rise = first + k * REF_PERIOD
+            points += [(rise, "0"), (rise + edge, high), (rise + REF_PERIOD / 2, high),
+                       (rise + REF_PERIOD / 2 + edge, "0")]
+        return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+    # the idle run holds ref and fb low (pclk = 0), so the detector never fires
+    high = f"{{pclk*{vdd:.4g}}}"
+    end = first + GEAR_END_CYCLE * REF_PERIOD + logic_delay
+    lines = [f"Vref refs 0 {clock(cycles)}", f"Vfb fbs 0 {clock(cycles)}",
+             f"Vgear gears 0 pwl(0 {vdd:.4g} {end:.6e} {vdd:.4g} {end + 100e-12:.6e} 0)"]
+    run = [f"alterparam vhold={GEAR_HELD_VCTRL}"]
+    for ratio in GEAR_RATIOS:
+        half = ratio // 2
+        for pulsing in (1, 0):
+            run += [f"alterparam pm{i}={(half >> i) & 1}" for i in range(4)]
+            run += [f"alterparam pclk={pulsing}", "reset", f"tran 10p {stop:.4e} 0 50p"]
+            for k in range(1, cycles):
+                start = first + k * REF_PERIOD - 3e-9
+                run.append(f"meas tran q_{ratio}_{pulsing}_{k} integ i(vout) from={start:.4e} "
+                           f"to={start + REF_PERIOD:.4e}")
+            run.append("destroy all")
+    return "\n".join(lines) + "\n" + control_text(run)
+
+
+def gear_pulse_figures(log, pump, reset_width):
+    """Per ratio: the charge each cycle leaves beyond the static currents over the pulses, in gear
+    and after it, and the extra charge of each cycle from the gear's end on (the edge's own cycle
+    first) over the pump's pulses, beyond what the same cycles give idle."""
+    cycles = GEAR_END_CYCLE + GEAR_TAIL
+    held = pump["vctrl"].index(min(pump["vctrl"], key=lambda v: abs(v - GEAR_HELD_VCTRL)))
+    found = {"vctrl": GEAR_HELD_VCTRL}
+    for ratio in GEAR_RATIOS:
+        charge = {}
+        for pulsing in (1, 0):
+            for k in range(1, cycles):
+                value = re.findall(rf"(?m)^q_{ratio}_{pulsing}_{k}\s*=\s*([-+0-9.eE]+)\s", log)
+                if not value:
+                    raise BenchError(f"the gear end in lock gave no charge at N = {ratio}, cycle {k}")
+                charge[pulsing, k] = float(value[-1])
+        pulses = {k: charge[1, k] - charge[0, k] for k in range(1, cycles)}
+        settled = sum(pulses[k] for k in range(cycles - 3, cycles)) / 3
+        plain = [(pump[f"up_{ratio}_{gear}"][held] - pump[f"dn_{ratio}_{gear}"][held]) * reset_width
+                 for gear in (0, 1)]
+        found[str(ratio)] = {
+            "normal_excess": sum(charge[1, k] for k in range(cycles - 3, cycles)) / 3 - plain[0],
+            "gear_excess": charge[1, GEAR_END_CYCLE - 1] - plain[1],
+            "end_tail": [pulses[k] - settled for k in range(GEAR_END_CYCLE, cycles)]}
+    return found
+
+
 def precharge_stimulus(corner_temp):
     run = []
     for temp in sorted({corner_temp, *TEMPERATURE_ENDS}):
@@ -646,6 +710,10 @@ def job_small(folder, vdd, corner_temp):
     if not value:
         raise BenchError("the logic line delay was not measured")
     found["logic_delay"] = value[-1]
+
+    log, s, p = ngspice(folder, "gear_pulse.sp", "gear_pulse", gear_pulse_stimulus(vdd, found["logic_delay"]))
+    seconds, points = seconds + s, points + p
+    found["gear_pulse"] = gear_pulse_figures(log, found["pump"], found["detector"]["reset_width"])
     return found, seconds, points
 
 
@@ -655,12 +723,13 @@ def measure(folder, vdd, corner_temp):
     RUNNERS.setdefault(Path(folder).resolve(), Runner(folder))
     lower, upper = list(range(BANDS // 2)), list(range(BANDS // 2, BANDS))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(lambda: (job_regulator(folder, vdd, lower, False, "reg_low"),
-                                     job_ring(folder, vdd, temperatures[:-1], "ring_a")))
-        second = pool.submit(lambda: (job_regulator(folder, vdd, upper, True, "reg_high"),
-                                      job_ring(folder, vdd, temperatures[-1:], "ring_b"),
+        # the quick decks end with the gear's end in lock, so they share a lane with the short walk
+        first = pool.submit(lambda: (job_regulator(folder, vdd, upper, True, "reg_high"),
+                                     job_ring(folder, vdd, temperatures[:-1], "ring_a"),
+                                     job_ring(folder, vdd, temperatures[-1:], "ring_b")))
+        second = pool.submit(lambda: (job_regulator(folder, vdd, lower, False, "reg_low"),
                                       job_small(folder, vdd, corner_temp)))
-        (reg_low, ring_a), (reg_high, ring_b, small) = first.result(), second.result()
+        (reg_high, ring_a, ring_b), (reg_low, small) = first.result(), second.result()
     bands = reg_low[0] + reg_high[0]
     # The step's own gain where the ring ran through it; with the ring stopped, the DAC's ratio.
     for found in bands:
@@ -681,6 +750,7 @@ def measure(folder, vdd, corner_temp):
         "precharge": small_found["precharge"],
         "logic_delay": small_found["logic_delay"],
         "gear_kick": small_found["gear_kick"],
+        "gear_pulse": small_found["gear_pulse"],
     }
     spice_seconds = reg_low[2] + reg_high[2] + ring_a[1] + ring_b[1] + small[1]
     spice_points = reg_low[3] + reg_high[3] + ring_a[2] + ring_b[2] + small[2]
