@@ -10,16 +10,18 @@ so run (b) takes the specification's two-run form:
 - settle_b, the settling run: every analog block in transistors except the ring and the feedback
   divider, which follow ring_fit's curves at the corner and the divider's measured first-edge
   latency, with the logic co-simulated through d_cosim from reset to the relock at point 4
-  (5.4 minutes at tt);
+  (7.9 minutes at tt, 10.0 at ss_hot, with three runs sharing the machine);
 - run_t, transistors alone: N = 16 at the calibrated code and voltage, started in lock with fb
   0.15 ns late. Its first ten ref cycles show 16 ring cycles in every fb period and a pump charge
   that follows each cycle's phase error, and its last 25 give the locked figures at 800 MHz
-  (6.9 minutes).
+  (14.4 minutes at tt, 13.6 at ss_hot).
 
 Run (a), the 1 ns reference step at N = 12 that model_match compares with the model, stays on the
-whole transistor loop (9.5 minutes), its logic lines held by sources as they stand after a
-preset, because that is the model's own step. The comment lines printed ahead of the figures
-name the run that makes each one.
+whole transistor loop (19.3 minutes at tt, 19.7 at ss_hot, 42 to 47 time points a second), its
+logic lines held by sources as they stand after a preset, because that is the model's own step.
+The model's block runs (two ngspice processes) start once the settling run and run (t) are done,
+beside the rest of run (a). The comment lines printed ahead of the figures name the run that
+makes each one.
 """
 
 import argparse
@@ -665,11 +667,8 @@ def main():
               f"divider latency {found['latency'] * 1e9:.3f} ns")
     band16 = min(cal[16]["kept"] + 1, 31)
 
-    # run (a) and the model's blocks, beside the two-run form of run (b)
-    def first_runs():
-        found = run_a(folder, vdd, cal[12])
-        return found, model_blocks(folder, vdd, arguments.corner) if with_model else None
-
+    # run (a) beside the two-run form of run (b); the model's block runs (two ngspice processes)
+    # once the settling run and run (t) are done, beside the rest of run (a)
     def settling_runs():
         fit = ring_fit(folder, vdd)
         return fit, settle_b(folder, vdd, {8: cal[8], 16: cal[16]}, band16, fit)
@@ -677,10 +676,11 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         second = pool.submit(settling_runs)
         third = pool.submit(run_t, folder, vdd, cal[16])
-        first = pool.submit(first_runs)
-        a, blocks = first.result()
+        first = pool.submit(run_a, folder, vdd, cal[12])
         fit, b = second.result()
         t = third.result()
+        blocks = model_blocks(folder, vdd, arguments.corner) if with_model else None
+        a = first.result()
 
     # run (a): phase step on the whole transistor loop
     wave_a = folder / "run_a/wave.txt"
