@@ -59,6 +59,21 @@ sized apart (3.3 um on the middle node, 8.85 um on vc1), which leaves 3 to 5 fC.
 (tt, ss_hot, ff_cold). The model's relocks now also sweep the ring's phase at the divider's release
 over its cycle, because a single walk of the pairs left the worst first phase error to chance.
 
+**The model relocked in 0.74 us where the settling run took 1.52 us (model_match_relock 51 %,
+tt, loop bench at c3ffe1a).** Both agreed until the gear ended; then the transistor run's phase
+error jumped to +336 ps and swung to -470 ps, and only settled within 100 ps 0.22 us later. At the
+gear's end vctrl fell 5.6 mV at once, about -24 fC in all on C1 and C2, where the gear bench (pump
+idle) measures -4 fC. Cause: in the loop the gear falls one logic delay after a ref edge, while the
+detector's pulses steer the pump to vctrl. The gear units switched at their source keep the charge
+on their source nodes (sgu, switches of 33 to 267 um) and pass it to vctrl through the up
+pulses of the next five cycles: with ref and fb aligned, -8 fC in the edge's own cycle, then 9.5,
+10.4, 11.2, 6.3 and 1.7 fC at N = 16 (`benches/model/gear_pulse.sp`, tt); in gear each cycle also
+leaves 5.5 fC more than the static currents over the pulses. Fix in the model: the gear-end run
+is one of the model bench's block runs, and the model adds each cycle's measured extra charge as
+the pulses end. The model now relocks that change in 1.497 us against 1.477 us on transistors
+(1.4 %). Open in the pump: the gear end itself still costs about 0.5 us of relock; the source
+switches of the gear units would have to drain their nodes to the rail when the gear ends.
+
 ## Oscillator cell
 
 **Ring stuck at its metastable point in early decks.** `.ic` with `uic` left every node equal, a
