@@ -541,7 +541,8 @@ def run_t(folder, vdd, cal16):
     schedule = [(0.0, preset(cal16["band"], 16)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
     fb, receiver, pre_seconds = first_fb(folder, "align_t", vdd, cal16, schedule, release)
     first = aligned_first_edge(fb, receiver, START_ERROR)
-    stop = fb + (CHECK_CYCLES + 25 + 0.6) * REF_PERIOD
+    # as the deck gets it, so that the locked window ends on the wave's last point
+    stop = float(f"{fb + (CHECK_CYCLES + 25 + 0.6) * REF_PERIOD:.6e}")
     saves = "v(ref) v(fb) v(late) v(out_en) v(clk_out) v(xdut.clk) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
     window = (stop - LOCKED_WINDOW, stop)
     stimulus = loop_stimulus(vdd, cal16, stop, schedule, first, window=window, saves=saves)
