@@ -38,26 +38,31 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - ``gear`` input on ``cp`` and ``lf``: Icp x 6 and R x 0.31 for the first 48 reference cycles
        after the loop closes (sized in the model, see DR14).
-     - the model's ``relock_preset`` (worst of the 20 pairs: 0.74, 0.88 and 0.82 us at tt, ss_hot
-       and ff_cold), its worst stored code (0.94, 0.96, 0.88 us) and ``relock_drift`` (1.10,
-       1.22, 1.16 us), ``signoff sim signoff/pomrel.toml model`` at tt, ss_hot and ff_cold, commit f602aac; loop run (b)
+     - the model's ``relock_preset`` (worst of the 20 pairs) and ``relock_drift``: 1.50, 1.60 and
+       2.02 us, and 1.52, 1.60 and 2.18 us at tt, ss_hot and ff_cold (``signoff sim
+       signoff/pomrel.toml model``, commit 2fa8135), since the model carries the charge that the
+       pump's gear units pass to vctrl after the gear ends (0.74 to 0.88 us without it, f602aac):
+       open, on ``signoff/pending``; loop run (b)'s settling run, 1.48 us at tt and 1.56 us at
+       ss_hot
    * - DR4
      - With a fixed pump current the loop gain follows Kvco = vring K_ring / vctrl, so the -3 dB
        bandwidth spans about 1.8 to 6.8 MHz over bands and corners.
      - high
      - The pump's unit current follows the control voltage, I_u = k vctrl / R_b, with R_b in
        res_high_po like the filter's R, so the loop gain is (R / R_b) vring K_ring.
-     - ``cp`` bench of Icp against vctrl; the model's ``loop_bw_low`` and ``loop_bw_high``: 2.02
-       to 3.42, 1.74 to 3.03 and 2.07 to 3.97 MHz at tt, ss_hot and ff_cold (``signoff sim signoff/pomrel.toml model`` at tt, ss_hot and ff_cold, commit f602aac), so the spread
-       is 2.28 against the row's 2.25 and ss_hot misses; on ``signoff/pending``
+     - ``cp`` bench of Icp against vctrl; the model's ``loop_bw_low`` and ``loop_bw_high``: 2.75
+       to 3.37, 2.37 to 3.19 and 2.76 to 3.80 MHz at tt, ss_hot and ff_cold (``signoff sim
+       signoff/pomrel.toml model``, commit 2fa8135). The first pump gave 1.74 MHz at ss_hot,
+       because the ring's gain vring K_ring grows with frequency; its DAC bits now weigh 1, 1, 5
+       and 7 units (doc/failures.md)
    * - DR5
      - The detector and pump bench converts ripple with the corner's largest oscillator gain, so
        0.8 mV of ripple gives about -31 dBc.
      - high
      - Ripple budget 0.4 mV peak at the largest measured gain.
-     - the pfdcp bench's ``spur_pfdcp`` (-52.6, -54.7 and -40.9 dBc at tt, ss_hot and ff_cold)
-       and its 10 mismatch samples at tt (-54.0 to -39.7 dBc), ``signoff sim signoff/pomrel.toml
-       pfdcp``, commit a35a369; loop run (b) ``spur_dbc``
+     - the pfdcp bench's ``spur_pfdcp`` (-52.6, -54.8 and -40.8 dBc at tt, ss_hot and ff_cold)
+       and its 10 mismatch samples (-54.8 to -38.6 dBc at tt, -54.7 to -39.6 at ss_hot),
+       ``signoff sim signoff/pomrel.toml pfdcp``, circuits of e998806; loop run (t) ``spur_dbc``
    * - DR6
      - vpre made as a bias current into a resistor moves from 0.40 to 0.61 V between -40 and
        105 C, so a code calibrated hot precharges 0.1 V off when cold.
@@ -136,7 +141,8 @@ bring it, and the row is on ``signoff/pending`` until then.
      - The gear's length, strength and end are set in the model over all 20 pairs, the worst
        stored code and the drift relocks: the pump at six times its current and the filter's R at
        0.31 for 48 reference cycles, ending on a ref edge at its count.
-     - the model's relock rows (``signoff sim signoff/pomrel.toml model`` at tt, ss_hot and ff_cold, commit f602aac, figures under DR3); loop run (b) ``relock_us``
+     - the model's relock rows (figures under DR3: open since the gear end's charge is in the
+       model); loop run (b) ``relock_us``
    * - DR15
      - ``out_en`` comes from ref-clocked logic. In lock the ring's edges sit at a fixed offset from
        ref, and where that offset meets the gate latch's aperture every opening or closing passes
@@ -156,8 +162,10 @@ bring it, and the row is on ``signoff/pending`` until then.
      - The gear is tuned in the model to 1.25 us or less with 45 degrees or more while geared, run
        (b) starts from the worst stored-code error, and its relock is compared with the model's
        same change.
-     - the model's phase margin while geared: 50.3, 53.3 and 46.7 degrees at tt, ss_hot and
-       ff_cold (``signoff sim signoff/pomrel.toml model`` at tt, ss_hot and ff_cold, commit f602aac); ``model_match_relock`` from the loop bench
+     - the model's phase margin while geared: 50.5, 53.4 and 47.2 degrees at tt, ss_hot and
+       ff_cold (``signoff sim signoff/pomrel.toml model``, commit 2fa8135); ``model_match_relock``
+       from the loop bench: 1.4 % at tt and 2.6 % at ss_hot (``signoff sim signoff/pomrel.toml
+       loop``, circuits of 8c2193d)
    * - DR17
      - Writes may come 120 ns apart while a change is dark for about 1.3 us. Lock has counted 25
        cycles when point 4 is written, the new precharge holds ``pfd_rst`` high so ``late`` reads
