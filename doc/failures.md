@@ -113,6 +113,15 @@ inverters ramp over 2.5 ns.
 **Tap pole near 100 MHz.** 1 um switches in front of about 150 fF. Fix: 2 um tap and 4 um segment
 switches (245 to 600 MHz).
 
+**Pole of 24.4 MHz at band 31, vctrl 0.60 V, at the crossing corner ss_xcold (ss, -40 C, low
+passives, 1.71 V; `make crossing`, c4cd364).** The point asks 1.56 V of a 1.71 V rail; near dropout
+the pass device leaves saturation and the pole falls (38 MHz at band 30, 60 MHz at band 29). At
+ss_hot the same point misses the regulation test and is left out of reg_pole (26.9 MHz there), so
+the sign-off figure, 33.0 MHz at band 30, has little margin. Fix: open. The ring reaches 800 MHz
+far below this point (freq_high is 1385 MHz or more), so a smaller top of the band DAC's range or
+a wider pass device would both serve; the range is kept until the drawn oscillator cell shows
+how much of it the extracted ring needs.
+
 ## Charge pump
 
 **Floor current leaked into the control window.** Node x sat 39 mV above vctrl at 0.35 V (I_u 12 %
