@@ -43,7 +43,7 @@ with its reason, and CI prints it.
 | bias_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic, bias (2) |
 | vpre_drift (mV, -40 to 105 C) | at most 5 | 0.42 | 0.36 | 0.60 | schematic, bias (2) |
 | spur_pfdcp (dBc) | at most -35 | -52.6 | -54.8 | -40.8 | schematic, pfdcp (3) |
-| spur_pfdcp_mismatch (dBc), worst of 10 | at most -35 | -38.6 | -39.6 | in CI | schematic, pfdcp (3) |
+| spur_pfdcp_mismatch (dBc), worst of 10 | at most -35 | -38.6 | -39.6 (by hand) | not run | schematic, pfdcp (3) |
 | lock_window (wrong readings) | 0 | 0 | 0 | 0 | schematic, pfdcp (3) |
 | gate_no_runt (ps) | at least 500 | 605 | 607 | 601 | schematic, outbuf (2) |
 | loop_bw_low, loop_bw_high (MHz) | 2 to 4.5 | 2.75 to 3.37 | 2.37 to 3.19 | 2.76 to 3.80 | model (4) |
@@ -52,26 +52,26 @@ with its reason, and CI prints it.
 | relock_drift (us) | at most 1.5 | 1.517, missed | 1.597, missed | 2.177, missed | model (4) |
 | no_runt_drift (ps) | at least 500 | 596 | 600 | 589 | model (4) |
 | relock_search (us) | at most 10 | 6.38 | 6.50 | 6.82 | model (4) |
-| locks_typical, locks_all_corners (ps) | at most 100 | 20.6 to 30.8 | 6.5 to 30.2 | in CI | schematic, loop (5) |
-| lock_flag (us from the write) | at most 3 | 1.917 | 1.917 | in CI | schematic and logic, loop settling run (5) |
-| no_runt (ps) | at least 500 | 600 | 595 | in CI | schematic, loop (5) |
-| full_swing (%) | at least 90 | 100 | 100 | in CI | schematic, loop (5) |
-| spur_loop (dBc) | at most -35 | -48.9 | -51.9 | in CI | schematic, loop run (t) (5) |
-| power (mW, 800 MHz) | at most 13, tt only | 3.38 | 3.14 | in CI | schematic, loop run (t) (5) |
-| model_match (%) | at most 20 | 33.3, missed | 24.4, missed | in CI | model against loop run (a) (5) |
-| model_match_relock (%) | at most 20 | 1.4 | 2.6 | in CI | model against the settling run (5) |
-| static_phase (ps), stretch | reported | -54 | -109 | in CI | schematic, loop run (t) (5) |
-| duty_low, duty_high (%), stretch | 45 to 55 | 48.2 to 49.6 | 47.7 to 48.3 | in CI | schematic, loop run (t) (5) |
-| relock_transistors (us), stretch | at most 1.5 | 1.477 | 1.557, missed | in CI | schematic and logic, loop settling run (5) |
+| locks_typical, locks_all_corners (ps) | at most 100 | 20.6 to 30.8 | 6.5 to 30.2 | 13.7 to 33.0 | schematic, loop (5) |
+| lock_flag (us from the write) | at most 3 | 1.917 | 1.917 | 1.917 | schematic and logic, loop settling run (5) |
+| no_runt (ps) | at least 500 | 600 | 595 | 613 | schematic, loop (5) |
+| full_swing (%) | at least 90 | 100 | 100 | 100 | schematic, loop (5) |
+| spur_loop (dBc) | at most -35 | -48.9 | -51.9 | -50.8 | schematic, loop run (t) (5) |
+| power (mW, 800 MHz) | at most 13, tt only | 3.38 | 3.14 | 3.76 | schematic, loop run (t) (5) |
+| model_match (%) | at most 20 | 33.3, missed | 24.4, missed | 17.2 | model against loop run (a) (5) |
+| model_match_relock (%) | at most 20 | 1.4 | 2.6 | 40.4, missed | model against the settling run (5) |
+| static_phase (ps), stretch | reported | -54 | -109 | 34 | schematic, loop run (t) (5) |
+| duty_low, duty_high (%), stretch | 45 to 55 | 48.2 to 49.6 | 47.7 to 48.3 | 49.3 to 50.5 | schematic, loop run (t) (5) |
+| relock_transistors (us), stretch | at most 1.5 | 1.477 | 1.557, missed | 1.437 | schematic and logic, loop settling run (5) |
 | rtl_failures, rtl_scenarios, rtl_reset_x | 0, at least 25, 0 | 0, 71, 0 | no corner | no corner | logic in the model, rtl (6) |
 | jitter (ps rms, estimate) | at most 12 | not built | | | noise bench, waits for the drawn cell |
 | flow_* and logic_power | | not built | | | the logic's OpenROAD flow |
 
 Runs: (1) commit c4cd364, tuning at -40, 27 and 105 C at each corner; (2) commit 984289e (circuits
-unchanged since e998806); (3) circuits of e998806, mismatch samples run at tt and ss_hot, and at
-ff_cold only in CI; (4) commit 2fa8135; (5) circuits of 8c2193d with the loop bench and model of
-675e0c1 and a959beb, ff_cold not finished outside CI (its bench stopped at the spur tool on a
-rounding of run (t)'s window, fixed in 7ca2875); (6) commit f602aac. Where a row has a range, it
+unchanged since e998806); (3) circuits of e998806; sign-off runs the mismatch samples at tt only,
+and the ss_hot samples were run by hand; (4) commit 2fa8135; (5) tt and ss_hot: circuits of
+8c2193d with the loop bench and model of 675e0c1 and a959beb; ff_cold: the CI run of f5e51ff on a
+clean clone, whose tt and ss_hot loop figures are the same; (6) commit f602aac. Where a row has a range, it
 spans runs (a), (b) and (t) or the bands and ratios.
 
 What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
@@ -81,7 +81,8 @@ What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
   nodes and pass it to vctrl through the next five cycles' up pulses (about 24 fC at N = 16, tt),
   which kicks the phase error out again. The model carries this charge since a959beb, measured by
   its own block run, and agrees with the transistor relock within 1.4 % at tt and 2.6 % at
-  ss_hot; before, it relocked in 0.74 to 0.88 us. The fix left is in the pump.
+  ss_hot; before, it relocked in 0.74 to 0.88 us. At ff_cold the model overstates it (2.02 us
+  against 1.44 us on transistors). The fix left is in the pump.
 - model_match: the model's phase step settles faster than the transistor loop's (0.48 against
   0.72 us at tt) with a smaller overshoot; the ring's slope and the regulator's gain it uses agree
   with run (a) within 1 %.
@@ -126,9 +127,9 @@ shared with other runs, one ngspice thread a run).
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
 | loop (runs a, settling, t and the model's blocks beside) | 22.6 | 22.6 | 30.0 (stopped at the spur tool) | 10 a run, two side by side |
-| loop run (a) | 19.3 | 19.7 | 23.8 | |
-| loop settling run | 7.9 | 10.0 | 8.9 | |
-| loop run (t) | 14.4 | 13.6 | 14.5 | |
+| loop run (a), by hand; in CI of f5e51ff | 19.3; 19.1 | 19.7; 17.0 | 23.8; 14.0 | |
+| loop settling run, by hand; in CI | 7.9; 12.1 | 10.0; 10.9 | 8.9; 6.2 | |
+| loop run (t), by hand; in CI | 14.4; 16.1 | 13.6; 14.1 | 14.5; 9.5 | |
 | model (block runs in two processes, then the model) | 5.1 | 4.7 | 5.1 | 5 |
 | tuning (three temperatures) | 5.7 | 5.2 | 7.5 | 3 |
 | reg | 6.0 | 4.8 | 6.1 | 5 |
@@ -140,11 +141,11 @@ shared with other runs, one ngspice thread a run).
 
 The model runs a corner's scenarios about 80 000 to 100 000 times faster than ngspice runs the
 transistor loop (`model_speed_ratio` of the loop bench, 81 876 at tt, 104 404 at ss_hot: run
-(a)'s ngspice seconds over the model's seconds for the same step). The last whole CI run timed
-here, of 6cd7c14, took 25.4 minutes and 115 core-minutes on 8 cores, before the model, the logic
-in the loop and the tuning, reg, bias, dac and pfdcp benches joined sign-off; the sum of the
-minutes above, with the faults' reruns, is over the 200 core-minutes that CI allows itself, the
-loop's run (a) above all.
+(a)'s ngspice seconds over the model's seconds for the same step; 112 000 to 161 000 in the CI
+run of f5e51ff). That CI run took 43 minutes on 8 cores, with about twice as many ngspice
+processes as cores at its peak, and its reg bench ran past a 15-minute time-out at two corners;
+the sum of the minutes above, with the faults' reruns, is over the 200 core-minutes that CI
+allows itself, the loop's run (a) above all.
 
 ## Commands
 
