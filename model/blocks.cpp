@@ -302,14 +302,24 @@ Blocks Blocks::read(const std::string& path)
     }
     if (blocks.gear_on.empty())
         throw Error("blocks file: no gear kick");
-    if (root.has("gear_pulse")) {
-        for (const auto& [key, ratio] : root.at("gear_pulse").members()) {
-            if (key == "vctrl")
-                continue;
-            blocks.gear_pulse[std::stoi(key)] = {ratio.at("normal_excess").number(), ratio.at("gear_excess").number(),
-                                                 ratio.at("end_tail").numbers()};
-        }
+    // a blocks file without the gear-end run or the charge against phase error can't model the
+    // pump's charge, so it is refused rather than read without it
+    for (const auto& [key, ratio] : root.at("gear_pulse").members()) {
+        if (key == "vctrl")
+            continue;
+        blocks.gear_pulse[std::stoi(key)] = {ratio.at("normal_excess").number(), ratio.at("gear_excess").number(),
+                                             ratio.at("end_tail").numbers()};
     }
+    if (blocks.gear_pulse.empty())
+        throw Error("blocks file: the gear-end run has no ratio");
+    for (const auto& [key, ratio] : root.at("pump_charge").members()) {
+        if (key == "vctrl")
+            continue;
+        blocks.extra_width[std::stoi(key)] =
+            curve(ratio.at("error").numbers(), ratio.at("width").numbers(), "the pump's charge at N = " + key);
+    }
+    if (blocks.extra_width.empty())
+        throw Error("blocks file: the pump's charge against phase error has no ratio");
     return blocks;
 }
 
@@ -319,39 +329,40 @@ double Blocks::vring_at(int band, double vctrl) const
     return regulator[band].vring + (vctrl - regulator_vctrl) * regulator[band].gain;
 }
 
+namespace {
+
+double mix(double low, double high, double share)
+{
+    return low + share * (high - low);
+}
+
+}  // namespace
+
 // Straight between the measured ratios, held beyond them
 GearKick Blocks::gear_kick(int ratio, bool on) const
 {
-    const auto& kicks = on ? gear_on : gear_off;
-    auto high = kicks.lower_bound(ratio);
-    if (high == kicks.end())
-        return std::prev(high)->second;
-    if (high->first == ratio || high == kicks.begin())
-        return high->second;
-    auto low = std::prev(high);
-    double share = double(ratio - low->first) / (high->first - low->first);
-    return {low->second.vctrl_charge + share * (high->second.vctrl_charge - low->second.vctrl_charge),
-            low->second.vc1_charge + share * (high->second.vc1_charge - low->second.vc1_charge)};
+    auto [low, high, share] = bracket(on ? gear_on : gear_off, ratio, "gear kick");
+    return {mix(low.vctrl_charge, high.vctrl_charge, share), mix(low.vc1_charge, high.vc1_charge, share)};
 }
 
-// Straight between the measured ratios, held beyond them; none without the run
+// Straight between the measured ratios, held beyond them
 GearPulse Blocks::pulse_at(int ratio) const
 {
-    if (gear_pulse.empty())
-        return {};
-    auto high = gear_pulse.lower_bound(ratio);
-    if (high == gear_pulse.end())
-        return std::prev(high)->second;
-    if (high->first == ratio || high == gear_pulse.begin())
-        return high->second;
-    auto low = std::prev(high);
-    double share = double(ratio - low->first) / (high->first - low->first);
-    auto mix = [&](double a, double b) { return a + share * (b - a); };
-    GearPulse found{mix(low->second.normal_excess, high->second.normal_excess),
-                    mix(low->second.gear_excess, high->second.gear_excess), {}};
-    for (std::size_t i = 0; i < std::min(low->second.end_tail.size(), high->second.end_tail.size()); ++i)
-        found.end_tail.push_back(mix(low->second.end_tail[i], high->second.end_tail[i]));
+    auto [low, high, share] = bracket(gear_pulse, ratio, "gear-end run (gear_pulse)");
+    GearPulse found{mix(low.normal_excess, high.normal_excess, share), mix(low.gear_excess, high.gear_excess, share),
+                    {}};
+    for (std::size_t i = 0; i < std::min(low.end_tail.size(), high.end_tail.size()); ++i)
+        found.end_tail.push_back(mix(low.end_tail[i], high.end_tail[i], share));
     return found;
+}
+
+// The extra width at the phase error, straight between the measured ratios and held beyond them,
+// times the mean of the up and dn currents at vctrl
+double Blocks::pulse_charge(int ratio, double error, double vctrl) const
+{
+    auto [low, high, share] = bracket(extra_width, ratio, "pump charge against phase error (pump_charge)");
+    double mean = 0.5 * (pump_up[ratio][0](vctrl) + pump_down[ratio][0](vctrl));
+    return mix(low(error), high(error), share) * mean;
 }
 
 // The driver's own error at the corner carries over to the other temperatures.

@@ -1,6 +1,7 @@
 // Block figures measured by the model bench at one corner, as read from blocks.json
 #pragma once
 
+#include <iterator>
 #include <map>
 #include <memory>
 #include <stdexcept>
@@ -82,6 +83,29 @@ struct GearKick {
     double vc1_charge = 0;
 };
 
+// The two measured entries of a per-N map around a ratio and the share of the upper one: the
+// nearest entry twice beyond the measured ratios and at a measured one
+template <class Value>
+struct Bracket {
+    const Value& low;
+    const Value& high;
+    double share;
+};
+
+template <class Value>
+Bracket<Value> bracket(const std::map<int, Value>& table, int ratio, const std::string& what)
+{
+    if (table.empty())
+        throw Error("blocks file: no " + what);
+    auto high = table.lower_bound(ratio);
+    if (high == table.end())
+        return {std::prev(high)->second, std::prev(high)->second, 0.0};
+    if (high->first == ratio || high == table.begin())
+        return {high->second, high->second, 0.0};
+    auto low = std::prev(high);
+    return {low->second, high->second, double(ratio - low->first) / (high->first - low->first)};
+}
+
 struct Blocks {
     std::string corner;
     double ref_period = 0;
@@ -102,9 +126,15 @@ struct Blocks {
     double precharge_time = 0;               // its time constant from the rise of pre
     double logic_delay = 0;
     std::map<int, GearKick> gear_on, gear_off;   // by N
-    std::map<int, GearPulse> gear_pulse;         // by N; empty in a blocks file without that run
+    std::map<int, GearPulse> gear_pulse;         // by N
+    // The detector and pump held at a fixed phase error (fb behind ref, s), gear off: the charge a
+    // cycle beyond the static currents over the pulses, as a width (s) of the mean of the up and
+    // dn currents, by N
+    std::map<int, Curve> extra_width;
 
     GearPulse pulse_at(int ratio) const;
+    // that charge at a phase error, with the pump's currents at vctrl
+    double pulse_charge(int ratio, double error, double vctrl) const;
 
     GearKick gear_kick(int ratio, bool on) const;
 

@@ -418,16 +418,18 @@ void Simulation::apply(const Lines& lines)
     }
 }
 
-// What the detector and pump leave in a cycle beyond the static currents over the pulses, and
-// after a gear end the extra charge of each cycle, from the gear-end run. It lands on C2 as the
-// pulses end, well inside R C2 (16 ns).
-void Simulation::pulse_excess()
+// What the detector and pump leave in a cycle beyond the static currents over the pulses: out of
+// gear from the run held at fixed phase errors, at this cycle's error (fb behind ref); in gear,
+// and after a gear end the extra charge of each cycle, from the gear-end run. It lands on C2 as
+// the pulses end, well inside R C2 (16 ns).
+void Simulation::pulse_excess(double error)
 {
     const Blocks& blocks = analog.blocks();
-    if (!analog.lines.cp_en || blocks.gear_pulse.empty())
+    if (!analog.lines.cp_en)
         return;
     GearPulse found = blocks.pulse_at(analog.lines.ratio);
-    double charge = analog.lines.gear ? found.gear_excess : found.normal_excess;
+    double charge = analog.lines.gear ? found.gear_excess
+                                      : blocks.pulse_charge(analog.lines.ratio, error, analog.vctrl);
     if (tail_on_ && tail_next_ < found.end_tail.size())
         charge += found.end_tail[tail_next_++];
     else
@@ -584,6 +586,8 @@ void Simulation::run(double until)
                 fb_vc1.push_back(analog.vc1);
                 fb_vring.push_back(analog.vring);
                 if (!analog.lines.pfd_rst) {
+                    if (!analog.down)
+                        cycle_fb_ = now;
                     analog.down = true;
                     if (analog.up)
                         reset_at_ = now + blocks.reset_width;
@@ -597,7 +601,7 @@ void Simulation::run(double until)
         // the detector's reset ends both pulses
         if (reset_at_ >= 0 && now >= reset_at_) {
             reset_at_ = -1;
-            pulse_excess();
+            pulse_excess(cycle_fb_ - cycle_ref_);
             analog.up = analog.down = false;
             continue;
         }
@@ -621,6 +625,8 @@ void Simulation::run(double until)
             if (!ref_high_) {
                 ref_edges.push_back(now);
                 if (!analog.lines.pfd_rst) {
+                    if (!analog.up)
+                        cycle_ref_ = now;
                     analog.up = true;
                     if (analog.down)
                         reset_at_ = now + blocks.reset_width;

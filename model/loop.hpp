@@ -137,6 +137,7 @@ private:
     bool up_sample_ = false, down_sample_ = false;
     std::deque<double> up_samples_, down_samples_;
     double reset_at_ = -1;
+    double cycle_ref_ = 0, cycle_fb_ = 0;    // this cycle's edges at the detector
     std::size_t tail_next_ = 0;          // the gear end's next cycle of extra pump charge
     bool tail_on_ = false;
 
@@ -158,7 +159,7 @@ private:
     void logic_fb(bool level);
     void read_logic(double at);
     void ring_edge(double at);
-    void pulse_excess();
+    void pulse_excess(double error);
 };
 
 }  // namespace pomrel

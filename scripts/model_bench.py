@@ -426,13 +426,83 @@ def filter_figures(folder):
 
 
 def detector_stimulus():
+    """The second ref and fb edges (25 ns), each edge counted from 20 ns on: up and dn may start
+    high out of the reset at 0 (ff_cold), which put an extra fall ahead of the counted one and
+    read a reset width of -19.8 ns."""
+    after = "td=20n"
     return control_text(["tran 2p 50n 0 5p", "let vh = 0.5*v(vdd)[0]",
-                         "meas tran t_ref when v(ref)=vh rise=2", "meas tran t_up when v(up)=vh rise=2",
-                         "meas tran t_up_end when v(up)=vh fall=2", "meas tran t_clk when v(xpfd.up_clk)=vh rise=2",
-                         "meas tran t_dn when v(dn)=vh rise=2", "meas tran t_dn_end when v(dn)=vh fall=2",
+                         f"meas tran t_ref when v(ref)=vh rise=1 {after}", f"meas tran t_up when v(up)=vh rise=1 {after}",
+                         f"meas tran t_up_end when v(up)=vh fall=1 {after}",
+                         f"meas tran t_clk when v(xpfd.up_clk)=vh rise=1 {after}",
+                         f"meas tran t_dn when v(dn)=vh rise=1 {after}", f"meas tran t_dn_end when v(dn)=vh fall=1 {after}",
                          "let reset_width = t_up_end - t_up", "let sample_delay = t_clk - t_ref",
                          "let up_delay = t_up - t_ref",
                          "print reset_width sample_delay up_delay"])
+
+
+def detector_figures(log):
+    detector = {}
+    for name in ("reset_width", "sample_delay", "up_delay"):
+        value = numbers(log, name)
+        if not value:
+            raise BenchError(f"the detector run gave no {name}")
+        detector[name] = value[-1]
+    # both pulses last one reset width after aligned edges, so a width outside 0 to 2 ns is a
+    # misread edge, never a figure
+    if not 0 < detector["reset_width"] < 2e-9:
+        raise BenchError(f"the detector run read a reset width of {detector['reset_width'] * 1e12:.0f} ps")
+    return detector
+
+
+# the detector and pump held at a fixed phase error (fb behind ref), gear off: three cycles to
+# settle, then the charge over four
+CHARGE_ERRORS = (-400e-12, -120e-12, -40e-12, 0.0, 40e-12, 120e-12, 400e-12)
+CHARGE_HELD_VC1 = 0.5
+CHARGE_SETTLE = 3
+CHARGE_CYCLES = 4
+
+
+def charge_stimulus(ratios):
+    first = 5e-9
+    start = first + CHARGE_SETTLE * REF_PERIOD - 2e-9
+    stop = start + CHARGE_CYCLES * REF_PERIOD
+    run = [f"alterparam vhold={CHARGE_HELD_VC1}"]
+    for ratio in ratios:
+        half = ratio // 2
+        for k, error in enumerate(CHARGE_ERRORS):
+            run += [f"alterparam pm{i}={(half >> i) & 1}" for i in range(4)]
+            run += [f"alterparam de={error:.4e}", "reset", f"tran 10p {stop:.4e} 0 50p",
+                    f"meas tran q_{ratio}_{k} integ i(vhold) from={start:.4e} to={stop:.4e}",
+                    f"print q_{ratio}_{k}", "destroy all"]
+    return control_text(run)
+
+
+def charge_figures(log, ratios):
+    """The charge a cycle at each phase error, per ratio."""
+    found = {}
+    for ratio in ratios:
+        charges = []
+        for k, error in enumerate(CHARGE_ERRORS):
+            value = numbers(log, f"q_{ratio}_{k}")
+            if not value:
+                raise BenchError(f"the pump's charge at N = {ratio} and {error * 1e12:.0f} ps was not measured")
+            charges.append(value[-1] / CHARGE_CYCLES)
+        found[str(ratio)] = charges
+    return found
+
+
+def charge_widths(charges, pump, reset_width):
+    """Per ratio: the charge a cycle against the phase error, and what it holds beyond the static
+    currents at the held vc1 over the pulses (up for the error plus a reset width when fb is
+    behind, dn likewise when it leads), as a width of the mean of the two currents."""
+    held = pump["vctrl"].index(min(pump["vctrl"], key=lambda v: abs(v - CHARGE_HELD_VC1)))
+    found = {"vctrl": CHARGE_HELD_VC1}
+    for ratio, charge in sorted(charges.items(), key=lambda item: int(item[0])):
+        up, down = pump[f"up_{ratio}_0"][held], pump[f"dn_{ratio}_0"][held]
+        static = [up * (max(e, 0.0) + reset_width) - down * (max(-e, 0.0) + reset_width) for e in CHARGE_ERRORS]
+        found[ratio] = {"error": list(CHARGE_ERRORS), "charge": charge,
+                        "width": [(q - s) / (0.5 * (up + down)) for q, s in zip(charge, static)]}
+    return found
 
 
 def divider_stimulus(frequency):
@@ -683,13 +753,7 @@ def job_small(folder, vdd, corner_temp):
 
     log, s, p = ngspice(folder, "pfd.sp", "pfd", detector_stimulus())
     seconds, points = seconds + s, points + p
-    detector = {}
-    for name in ("reset_width", "sample_delay", "up_delay"):
-        value = numbers(log, name)
-        if not value:
-            raise BenchError(f"the detector run gave no {name}")
-        detector[name] = value[-1]
-    found["detector"] = detector
+    found["detector"] = detector_figures(log)
 
     log, s, p = ngspice(folder, "gear.sp", "gear", gear_stimulus())
     seconds, points = seconds + s, points + p
@@ -717,19 +781,27 @@ def job_small(folder, vdd, corner_temp):
     return found, seconds, points
 
 
+def job_charge(folder, ratios, tag):
+    log, seconds, points = ngspice(folder, "charge.sp", tag, charge_stimulus(ratios))
+    return charge_figures(log, ratios), seconds, points
+
+
 def measure(folder, vdd, corner_temp):
     """Every block figure the model reads, in two ngspice processes at a time."""
     temperatures = sorted({corner_temp, *TEMPERATURE_ENDS})
     RUNNERS.setdefault(Path(folder).resolve(), Runner(folder))
     lower, upper = list(range(BANDS // 2)), list(range(BANDS // 2, BANDS))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        # the quick decks end with the gear's end in lock, so they share a lane with the short walk
+        # the quick decks end with the gear's end in lock, so they share a lane with the short walk;
+        # the pump's charge against phase error is split between the lanes' ends
         first = pool.submit(lambda: (job_regulator(folder, vdd, upper, True, "reg_high"),
                                      job_ring(folder, vdd, temperatures[:-1], "ring_a"),
-                                     job_ring(folder, vdd, temperatures[-1:], "ring_b")))
+                                     job_ring(folder, vdd, temperatures[-1:], "ring_b"),
+                                     job_charge(folder, (12, 16), "charge_a")))
         second = pool.submit(lambda: (job_regulator(folder, vdd, lower, False, "reg_low"),
-                                      job_small(folder, vdd, corner_temp)))
-        (reg_high, ring_a, ring_b), (reg_low, small) = first.result(), second.result()
+                                      job_small(folder, vdd, corner_temp),
+                                      job_charge(folder, (8,), "charge_b")))
+        (reg_high, ring_a, ring_b, charge_a), (reg_low, small, charge_b) = first.result(), second.result()
     bands = reg_low[0] + reg_high[0]
     # The step's own gain where the ring ran through it; with the ring stopped, the DAC's ratio.
     for found in bands:
@@ -751,9 +823,11 @@ def measure(folder, vdd, corner_temp):
         "logic_delay": small_found["logic_delay"],
         "gear_kick": small_found["gear_kick"],
         "gear_pulse": small_found["gear_pulse"],
+        "pump_charge": charge_widths({**charge_a[0], **charge_b[0]}, small_found["pump"],
+                                     small_found["detector"]["reset_width"]),
     }
-    spice_seconds = reg_low[2] + reg_high[2] + ring_a[1] + ring_b[1] + small[1]
-    spice_points = reg_low[3] + reg_high[3] + ring_a[2] + ring_b[2] + small[2]
+    spice_seconds = reg_low[2] + reg_high[2] + ring_a[1] + ring_b[1] + small[1] + charge_a[1] + charge_b[1]
+    spice_points = reg_low[3] + reg_high[3] + ring_a[2] + ring_b[2] + small[2] + charge_a[2] + charge_b[2]
     return blocks, spice_seconds, spice_points
 
 
@@ -794,6 +868,12 @@ def summary(blocks):
             supply = next((v for v, f in zip(ring["vring"], ring["freq"]) if f >= target), None)
             if supply is not None:
                 print(f"# ring at {temp} C: {target / 1e6:.0f} MHz at vring {supply:.3f} V")
+    charge = blocks["pump_charge"]
+    for ratio, found in charge.items():
+        if ratio == "vctrl":
+            continue
+        print(f"# pump charge a cycle at N = {ratio}, vc1 held at {charge['vctrl']} V: "
+              + ", ".join(f"{q * 1e15:.3f} fC at {e * 1e12:.0f} ps" for e, q in zip(found["error"], found["charge"])))
     for ratio, edges in blocks["gear_kick"].items():
         print(f"# gear kick N = {ratio}: on {edges['on']['area'] * 1e12:.1f} mV ns, "
               f"off {edges['off']['area'] * 1e12:.1f} mV ns on vctrl over 100 ns")

@@ -33,7 +33,7 @@ At the edges:
 | detector | up on a ref edge, dn on an fb edge, both end one reset width after the later one; `late` samples up and dn one sampling delay behind their own edges |
 | divider | held with fb high (as just after an fb rise) while `div_rst` is high, armed a measured delay after it falls; the first fb rise is on the measured ring edge after arming (edge N), then every N edges, each a measured delay behind its ring edge |
 | gear | the measured charge that each gear edge leaves on C2 and C1 (pump idle) is added at the edge; at a gear end in the closed loop, the extra charge that the pump's pulses carry in each of the next 16 cycles (measured with the detector and pump in lock, the gear falling one logic delay after a ref edge, less the same cycles with the pump idle) is added to C2 as each cycle's pulses end, the edge's own cycle at once |
-| pulses | each cycle's charge beyond the static currents over the pulses (from the same run, in gear and after it) is added to C2 as the pulses end |
+| pulses | each cycle's charge beyond the static currents over the pulses is added to C2 as the pulses end: out of gear, the extra width measured with the detector and pump held at fixed phase errors, at the cycle's error (fb behind ref), times the mean of the up and dn currents; in gear, from the gear-end run |
 | output gate | `out_en` through two flops on ring rises, whole pulses only; high and low times from the measured duty |
 | logic | `pomrel_ctrl` clocked on every ref edge (fb and late as inputs, fb also as the fb counter's clock); its lines reach the analog part one measured flop-and-buffer delay later, and the band is read back from `seg` and `bin` as the DAC sees them |
 
@@ -105,7 +105,10 @@ supply ramp on an ideal source, so the regulator's ripple is not in it. The dete
 delay to up and dn is common to both paths and left out. The gear kick was measured with the
 pump idle at N = 8 and 16, and the gear end's pulse charge in lock (ref and fb aligned) at N = 8
 and 16, with the filter node held at 0.5 V; ratios between are interpolated. The pump's charge
-against a phase error is the static current times the pulse widths: a run of the detector and pump
-with fb moved by 25 to 800 ps read the charge a cycle within about 1 fC only, too coarse for the
-step's slope. The divider's first edge was measured from a fresh start at each
+a cycle against the phase error comes from the detector and pump held at seven errors from -400 to
+400 ps for three cycles and integrated over four more, vc1 held at 0.5 V behind the real filter, at
+N = 8, 12 and 16 (10 and 14 interpolated, the extra width held beyond 400 ps). It is not the static
+currents over the pulse widths: at tt and N = 12 it grows by about 7.3 uA a second of error, not
+the tables' 8.7 uA, and is -0.35 fC at no error (+0.59 at ss_hot, -1.15 at ff_cold, e6cfb39
+circuits). The linear loop still takes the static currents for Icp. The divider's first edge was measured from a fresh start at each
 ratio. There is no noise.
