@@ -59,70 +59,120 @@ XRD2 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
 XRD3 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* gear inverter for the up source switches
-XIGp gearb gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIGn gearb gear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* park leg, eight times the reference leg into R_b / 8: the gear units' current waits here while
+* their bit is not geared, so a gear edge moves their drains by the up and dn gear's mismatch times
+* R_b / 8 (2 % of 100 uA, about 20 mV) and not by the 0.5 to 1.7 V of a rail: their gates and
+* sources never move, pref and t feel only that step through the overlap capacitance
+XMK gk pref vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 nf=32 ad=18.56 as=19.14 pd=137.2 ps=141.5
+XNK gk gk park vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=32 ad=18.56 as=19.14 pd=137.2 ps=141.5
+XRK0 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRK1 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRK2 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRK3 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRK4 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRK5 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRK6 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRK7 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XCK park vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ holds park through the steering's charge
+
+* gear delayed by about 3 ns: the logic moves gear one gate delay after a ref edge, while the
+* detector's pulses run, and a steering edge then sends its switches' charge straight into vctrl
+* (10 fC at N = 8); 3 ns later the pump is idle and that charge goes to dump and park
+XJ1p gj gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XJ1n gj gear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRJ gj gr vss sky130_fd_pr__res_high_po w=0.35 l=33  $ 30 kohm
+XCJ vss gr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 130 fF, 4 ns with the resistor
+XJ2p gdl gr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XJ2n gdl gr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gear steering per bit: g_i = gdl and m_i (gb_i its complement), so an off bit keeps its gear parked
+XQ0pa gb0 gdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ0pb gb0 m0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ0na gb0 gdl q0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ0nb q0 m0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ0ip g0 gb0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ0in g0 gb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1pa gb1 gdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1pb gb1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1na gb1 gdl q1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1nb q1 m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1ip g1 gb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ1in g1 gb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2pa gb2 gdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2pb gb2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2na gb2 gdl q2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2nb q2 m2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2ip g2 gb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ2in g2 gb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ3pa gb3 gdl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ3pb gb3 m3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ3na gb3 gdl q3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ3nb q3 m3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ3ip g3 gb3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XQ3in g3 gb3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * up dac on m = N/2, bits of 1, 1, 5 and 7 units: Icp is 5, 6, 6, 7 and 7 units at N = 8, 10,
 * 12, 14 and 16, not N/2. With I_u following vctrl the loop gain goes as (Icp / N) vring K_ring,
 * and vring K_ring = f dln f / dln vring grows with f = N x 50 MHz: the measured log slope falls
 * from 3.4 to 3.8 at 400 MHz to 2.4 to 3.2 at 800 MHz over ss_hot, tt and ff_cold, so Icp rises
 * by 7/5 from N = 8 to 16 instead of 2. Gear adds 5 units to each unit of a bit (Icp x 6, sized
-* in the loop model for relock time against the margin while geared). The gear's 3.1 um fingers
-* give more current a micron than the 4 um units, so a unit's gear part is 0.923 of five units'
-* width (18.46 um), for x6 on up as on dn. Two thirds of the gear units are switched at the drain and one
-* third at the source. The first hand gate charge back as they leave triode and the second take
-* twice as much per unit as they turn on, so a gear edge barely moves pref or t.
+* in the loop model for relock time against the margin while geared). The gear's 3 um fingers
+* give more current a micron than the 4 um units, so a unit's gear part is 0.89 of five units'
+* width (17.8 um): x6 on up as on dn, within 1 % at vctrl 0.5 V. The gear units always run and
+* are steered: into the bit's drain while gear and the bit are high, else to park, which sits at
+* vctrl. No node floats and no gate or source moves at a gear edge (a switched source kept charge
+* that reached vctrl for five cycles; drains steered to the rails kicked pref and t by 40 to 60 mV
+* through their gate-drain capacitance, which took 100 ns to settle).
 XU0 du0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit 4/2, 0.7 uA/um, Vdsat 0.2 V
-XUA0 dua0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=12.31 l=2 nf=4 ad=1.784 as=2.677 pd=13.47 ps=20.2
-XUB0 du0 pref sgu0 vdd sky130_fd_pr__pfet_01v8 w=6.153 l=2 nf=2 ad=0.8922 as=1.784 pd=6.733 ps=13.47
-XSGU0 sgu0 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=33.33 l=0.5 nf=4 ad=4.833 as=7.25 pd=34.49 ps=51.74
-XSUA0 dua0 gear du0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG0 gu0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=17.8 l=2 nf=6 ad=2.581 as=3.4413 pd=19.54 ps=26.053  $ 5 units of gear, always on, 3 um fingers
+XGS0 gu0 g0 du0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gear on: into the bit's drain
+XGSD0 du0 gb0 du0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy, 2/3 of XGS: takes back its channel and overlap charge, which else drops dump by 18 mV
+XGO0 gu0 gb0 park vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not geared: to park
 XSU0 du0 m0 sup vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 0.6 um per unit, under 20 mV in gear
 XU1 du1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XUA1 dua1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=12.31 l=2 nf=4 ad=1.784 as=2.677 pd=13.47 ps=20.2
-XUB1 du1 pref sgu1 vdd sky130_fd_pr__pfet_01v8 w=6.153 l=2 nf=2 ad=0.8922 as=1.784 pd=6.733 ps=13.47
-XSGU1 sgu1 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=33.33 l=0.5 nf=4 ad=4.833 as=7.25 pd=34.49 ps=51.74
-XSUA1 dua1 gear du1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1 gu1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=17.8 l=2 nf=6 ad=2.581 as=3.4413 pd=19.54 ps=26.053
+XGS1 gu1 g1 du1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XGSD1 du1 gb1 du1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGO1 gu1 gb1 park vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSU1 du1 m1 sup vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XU2 du2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XUA2 dua2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=61.53 l=2 nf=20 ad=8.922 as=9.814 pd=67.33 ps=74.06
-XUB2 du2 pref sgu2 vdd sky130_fd_pr__pfet_01v8 w=30.76 l=2 nf=10 ad=4.461 as=5.353 pd=33.66 ps=40.4
-XSGU2 sgu2 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=166.7 l=0.5 nf=15 ad=25.78 as=25.78 pd=182.4 ps=182.4
-XSUA2 dua2 gear du2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XG2 gu2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=89.0 l=2 nf=30 ad=12.905 as=13.7653 pd=97.7 ps=104.213
+XGS2 gu2 g2 du2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74
+XGSD2 du2 gb2 du2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XGO2 gu2 gb2 park vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSU2 du2 m2 sup vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=20 ad=1.74 as=1.914 pd=17.8 ps=19.58
 XU3 du3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XUA3 dua3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=86.14 l=2 nf=28 ad=12.49 as=13.38 pd=94.26 ps=101
-XUB3 du3 pref sgu3 vdd sky130_fd_pr__pfet_01v8 w=43.07 l=2 nf=14 ad=6.245 as=7.137 pd=47.13 ps=53.86
-XSGU3 sgu3 gearb vdd vdd sky130_fd_pr__pfet_01v8 w=233.3 l=0.5 nf=21 ad=35.44 as=35.44 pd=250.8 ps=250.8  $ L = 0.5, leaks under 1 nA into du at ff_hot
-XSUA3 dua3 gear du3 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XG3 gu3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=124.6 l=2 nf=42 ad=18.067 as=18.9273 pd=136.78 ps=143.293
+XGS3 gu3 g3 du3 vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XGSD3 du3 gb3 du3 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XGO3 gu3 gb3 park vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSU3 du3 m3 sup vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.15 nf=28 ad=2.436 as=2.61 pd=24.92 ps=26.7
 
-* dn dac, the same weights and split. Its switches stay regular-vt because an off bit's drain
+* dn dac, the same weights and gear. Its switches stay regular-vt because an off bit's drain
 * floats at 0 V, where an lvt switch from sdn would leak into the sink at 105 C.
 XD0 dd0 t vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit 2/4, long L for 0.3 V of headroom
-XDA0 dda0 t vss vss sky130_fd_pr__nfet_01v8 w=6.667 l=4 nf=3 ad=1.289 as=1.289 pd=10.05 ps=10.05
-XDB0 dd0 t sgd0 vss sky130_fd_pr__nfet_01v8 w=3.333 l=4 nf=2 ad=0.4833 as=0.9667 pd=3.913 ps=7.827
-XSGD0 sgd0 gear vss vss sky130_fd_pr__nfet_01v8 w=8.333 l=0.15 nf=2 ad=1.208 as=2.417 pd=8.913 ps=17.83
-XSDA0 dda0 gear dd0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD0 gn0 t vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74  $ 5 units of gear, always on
+XGDS0 gn0 g0 dd0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gear on: from the bit's drain
+XGDSD0 dd0 gb0 dd0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy, 2/3 of XGDS
+XGDO0 gn0 gb0 park vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not geared: from park
 XSD0 dd0 m0 sdn vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XD1 dd1 t vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDA1 dda1 t vss vss sky130_fd_pr__nfet_01v8 w=6.667 l=4 nf=3 ad=1.289 as=1.289 pd=10.05 ps=10.05
-XDB1 dd1 t sgd1 vss sky130_fd_pr__nfet_01v8 w=3.333 l=4 nf=2 ad=0.4833 as=0.9667 pd=3.913 ps=7.827
-XSGD1 sgd1 gear vss vss sky130_fd_pr__nfet_01v8 w=8.333 l=0.15 nf=2 ad=1.208 as=2.417 pd=8.913 ps=17.83
-XSDA1 dda1 gear dd1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGD1 gn1 t vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XGDS1 gn1 g1 dd1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XGDSD1 dd1 gb1 dd1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGDO1 gn1 gb1 park vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD1 dd1 m1 sdn vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XD2 dd2 t vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XDA2 dda2 t vss vss sky130_fd_pr__nfet_01v8 w=33.33 l=4 nf=15 ad=5.156 as=5.156 pd=40.2 ps=40.2
-XDB2 dd2 t sgd2 vss sky130_fd_pr__nfet_01v8 w=16.67 l=4 nf=10 ad=2.417 as=2.9 pd=19.57 ps=23.48
-XSGD2 sgd2 gear vss vss sky130_fd_pr__nfet_01v8 w=41.67 l=0.15 nf=8 ad=6.042 as=7.552 pd=43.99 ps=54.98
-XSDA2 dda2 gear dd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XGD2 gn2 t vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+XGDS2 gn2 g2 dd2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74
+XGDSD2 dd2 gb2 dd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XGDO2 gn2 gb2 park vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSD2 dd2 m2 sdn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=20 ad=1.74 as=1.914 pd=17.8 ps=19.58
 XD3 dd3 t vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XDA3 dda3 t vss vss sky130_fd_pr__nfet_01v8 w=46.67 l=4 nf=21 ad=7.089 as=7.089 pd=55.27 ps=55.27
-XDB3 dd3 t sgd3 vss sky130_fd_pr__nfet_01v8 w=23.33 l=4 nf=14 ad=3.383 as=3.867 pd=27.39 ps=31.31
-XSGD3 sgd3 gear vss vss sky130_fd_pr__nfet_01v8 w=58.33 l=0.15 nf=10 ad=8.458 as=10.15 pd=61.23 ps=73.48
-XSDA3 dda3 gear dd3 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XGD3 gn3 t vss vss sky130_fd_pr__nfet_01v8 w=70 l=4 nf=35 ad=10.44 as=10.44 pd=82.44 ps=82.44
+XGDS3 gn3 g3 dd3 vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XGDSD3 dd3 gb3 dd3 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XGDO3 gn3 gb3 park vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSD3 dd3 m3 sdn vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=28 ad=2.436 as=2.61 pd=24.92 ps=26.7
 
 * steering, the same lvt switches on both sides so their charge kicks match
@@ -183,28 +233,31 @@ Cw_doff doff vss 3f
 Cw_vctrl vctrl vss 5f
 Cw_du0 du0 vss 2f
 Cw_dd0 dd0 vss 2f
-Cw_dua0 dua0 vss 2f
-Cw_dda0 dda0 vss 2f
-Cw_sgu0 sgu0 vss 2f
-Cw_sgd0 sgd0 vss 2f
+Cw_gu0 gu0 vss 2f
+Cw_gd0 gn0 vss 2f
 Cw_du1 du1 vss 2f
 Cw_dd1 dd1 vss 2f
-Cw_dua1 dua1 vss 2f
-Cw_dda1 dda1 vss 2f
-Cw_sgu1 sgu1 vss 2f
-Cw_sgd1 sgd1 vss 2f
+Cw_gu1 gu1 vss 2f
+Cw_gd1 gn1 vss 2f
 Cw_du2 du2 vss 2f
 Cw_dd2 dd2 vss 2f
-Cw_dua2 dua2 vss 2f
-Cw_dda2 dda2 vss 2f
-Cw_sgu2 sgu2 vss 2f
-Cw_sgd2 sgd2 vss 2f
+Cw_gu2 gu2 vss 2f
+Cw_gd2 gn2 vss 2f
 Cw_du3 du3 vss 2f
 Cw_dd3 dd3 vss 2f
-Cw_dua3 dua3 vss 2f
-Cw_dda3 dda3 vss 2f
-Cw_sgu3 sgu3 vss 2f
-Cw_sgd3 sgd3 vss 2f
-Cw_gearb gearb vss 3f
+Cw_gu3 gu3 vss 2f
+Cw_gd3 gn3 vss 2f
+Cw_gk gk vss 5f
+Cw_gj gj vss 2f
+Cw_gdl gdl vss 3f
+Cw_park park vss 10f
+Cw_gb0 gb0 vss 2f
+Cw_g0 g0 vss 3f
+Cw_gb1 gb1 vss 2f
+Cw_g1 g1 vss 3f
+Cw_gb2 gb2 vss 2f
+Cw_g2 g2 vss 3f
+Cw_gb3 gb3 vss 2f
+Cw_g3 g3 vss 3f
 
 .ends cp

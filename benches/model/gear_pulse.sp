@@ -11,7 +11,9 @@ Xbias vdd 0 pb nb bias_bm
 * ref and fb at the detector through 100 ohm, as in the detector's own run
 Rref refs ref 100
 Rfb fbs fb 100
-Vrst rsts 0 0
+* the idle run holds the detector in reset: with no edges its flops keep whatever state the
+* operating point gave them, and a dn left high drew up to 60 uA from vctrl at ff_cold
+Vrst rsts 0 {(1-pclk)*vdd}
 Rrst rsts rst 100
 
 Xpfd ref fb rst up upb dn dnb late vdd 0 pfd

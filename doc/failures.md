@@ -71,8 +71,7 @@ pulses of the next five cycles: with ref and fb aligned, -8 fC in the edge's own
 leaves 5.5 fC more than the static currents over the pulses. Fix in the model: the gear-end run
 is one of the model bench's block runs, and the model adds each cycle's measured extra charge as
 the pulses end. The model now relocks that change in 1.497 us against 1.477 us on transistors
-(1.4 %). Open in the pump: the gear end itself still costs about 0.5 us of relock; the source
-switches of the gear units would have to drain their nodes to the rail when the gear ends.
+(1.4 %). The pump's gear was then rebuilt (see the charge pump's entry below).
 
 ## Oscillator cell
 
@@ -133,7 +132,8 @@ steering node float. Fix: the on edges lead (a wide series pull-up in the NOR, a
 pull-down in the NAND).
 
 **Gear edges kicked the bias lines by 30 to 48 mV.** Drain-switched units give their gate charge
-back as they leave triode. Fix: the gear units are split 2:1 between drain and source switching.
+back as they leave triode. Fix: the gear units are split 2:1 between drain and source switching (later replaced by the
+steered gear, see the gear's end below).
 
 **Up current 54 % high with gear off at ss_hot.** An off bit's floating drain fed the on bits
 through reverse conduction on a shared source node. Fix: one source switch per bit.
@@ -145,6 +145,36 @@ lost overdrive near 0.8 V. Fix: low-vt switches and 4 um units.
 above its own source node. Fix: a folded cascode.
 
 **147 nA of leakage with gear off at ff_hot.** An L = 0.15 um gear source switch. Fix: L = 0.5 um.
+
+**The gear's end left 24 to 32 fC on vctrl over five cycles, and 0.5 us of relock.** With ref
+and fb aligned, the gear end gave -8 fC in its own cycle, then 9.5, 10.4, 11.2, 6.3 and 1.7 fC
+at N = 16 (`benches/model/gear_pulse.sp`, tt). Three causes, found one after another in that run
+with the pump's nodes probed: (1) the source-switched gear units' source nodes floated when the
+gear ended and bled through the units into du for 100 ns, which also lifted dump by 30 mV
+through the steering; clamping them made it worse, since an off bit's source then fed the dump
+leg. (2) Steering the gear units' current to the rails instead swung their drains by 0.5 to
+1.7 V, and their gate-drain charge kicked pref by -40 mV and t by +60 mV, which took 100 ns to
+settle; a 200 kohm isolation of the gear's bias only stretched that into -0.5 fC a cycle for
+0.6 us. (3) The logic moves gear one gate delay after a ref edge, while the detector's pulses
+steer the pump to vctrl, so the steering switches' charge went straight to vctrl (-10.7 fC at
+N = 8). And in gear each cycle left 4 to 7 fC more than the static currents over the pulses,
+because the up gear ran 2.2 % above the dn gear and lifted dump by 15 mV; at the gear's end that
+offset of about 100 ps in phase left with it. Fix: the gear units always run and are steered,
+per bit (gear and m_i), into the bit's drain or to a park node held at vctrl by its own leg
+(eight reference legs into R_b / 8), so no node floats and no drain swings more than the park's
+offset; the pump's gear line is delayed 3 ns by an RC so the steering moves while the pump is
+idle; the up gear units are 0.89 of five units' width so the gear matches within 1 % at 0.5 V;
+a dummy of 2/3 the width on each steering switch's bit side takes back its channel charge, which
+else dropped dump by 18 mV and left -1.8, -0.8, -0.4 fC over the next cycles. The gear end now
+gives -0.5 fC in its own cycle and under 0.2 fC after it, and the in-gear excess is 0.25 to
+0.36 fC (the same run, tt, `scripts/model_bench.py`'s block runs driven alone). The park leg and
+the always-on gear cost about 0.45 mW.
+
+**The gear-end run read 250 to 360 fC in the gear's cycle at ff_cold and ss_hot.** Its idle
+reference run held ref and fb low, so the detector kept the state the operating point gave its
+flops; with dn left high the idle run drew 50 nA from vctrl in gear and 9 to 12 nA after it,
+and the difference made the model's gear end 300 fC too large there (model_match_relock 40 %
+at ff_cold in the CI run of f5e51ff). Fix: the idle run holds the detector in reset.
 
 ## Detector and receiver
 
