@@ -9,7 +9,7 @@ Ring-supply regulator with the ring as load: band sweep, vctrl steps, band steps
 * mode 0 walks the bands 0 to 31, one every hold, and raises vctrl by dv from ts after each
 * band change until the next; mode 1 starts at band 31, drops all lines to band 0 at t0 and
 * raises them again tband later. Single points alter the sources in place.
-.param vc=0.4 dv=0.01 mode=0 hold=40n t0=40n ts=20n tr=100p tband=250n
+.param vc=0.4 dv=0.01 mode=0 hold=40n t0=40n ts=20n tr=100p tband=190n
 
 * supply, with a 1 MHz ripple when asked, and bias from the same rail
 Vdd vdd 0 sin({vdd} 0 1meg 20n)
@@ -152,13 +152,15 @@ let jm = 0
 * and, being the same linear filter on both, leaves the delay alone. Where that spacing
 * is too long for the window (a slow ring) the point is measured again on its own, as the
 * difference of a run with the step and one without, which cancels the ripple outright.
+* Steps of up to 100 ps are 20 or more to the regulator's time constant; the ring's edges
+* take shorter ones where it runs fast.
 foreach level 0.40 0.60
   alterparam vc = $level
   alterparam dv = 0.01
   alterparam mode = 0
   alterparam hold = 40n
   reset
-  tran 20p 1.33u 0 50p
+  tran 20p 1.33u 0 100p
   linearize v(vrf) v(vcf) v(vring) v(vctrl) v(xreg.fb) v(vdd) v(xring.r1) v(xring.r2) v(xring.r3) v(xring.r4) v(xring.r5)
   let vddv = v(vdd)[0]
   let iy = integ(v(vrf))
@@ -266,7 +268,7 @@ alterparam dv = 0
 alterparam mode = 0
 alterparam hold = 20n
 reset
-tran 20p 0.69u 0 50p
+tran 20p 0.69u 0 100p
 linearize v(vrf) v(vring) v(vctrl) v(xreg.fb) v(xring.r1) vreg#branch vring#branch
 let iy = integ(v(vrf))
 let k = 0
@@ -315,16 +317,17 @@ destroy all
 * string discharge vring.
 alterparam mode = 1
 reset
-* Each level is held 250 ns and its final value read over the last 30 ns, so a settling
-* time up to 220 ns is read as it is, and a longer one reads at least that.
-tran 20p 0.55u 0 50p
+* Each level is held 190 ns and its final value read over the last 30 ns, so a settling
+* time up to 160 ns, past the specification's limit, is read as it is, and a longer one
+* reads at least that.
+tran 20p 0.43u 0 100p
 linearize v(vring)
 let settle = 0
 foreach edge 0 1
-  let tstep = 40e-9 + $edge*250.1e-9
+  let tstep = 40e-9 + $edge*190.1e-9
   let i0 = floor(tstep/$dt)
-  let i1 = floor((tstep + 250e-9)/$dt)
-  let ia = floor((tstep + 220e-9)/$dt)
+  let i1 = floor((tstep + 190e-9)/$dt)
+  let ia = floor((tstep + 160e-9)/$dt)
   let yf = mean(v(vring)[$&ia,$&i1])
   let seg = v(vring)[$&i0,$&i1]
   let tseg = time[$&i0,$&i1] - tstep
@@ -418,7 +421,7 @@ while j lt nslow
   let j = j + 1
 end
 
-* ---- 1 MHz, 10 mV supply ripple at the bands of the DVFS points
+* ---- 1 MHz, 50 mV supply ripple at the bands of the DVFS points
 * The band nearest each DVFS frequency in the sweep at 0.50 V. Far below the regulator's
 * crossover its loop gain holds the supply ripple off vring ("Phase-Locked Loops,
 * Lecture 46: Supply Regulated VCO, Part III", IIT Madras).
@@ -446,7 +449,7 @@ end
 alter @vc1[pulse] = [ 0.5 0.5 15n 0.5n 0.5n 1 2 ]
 alter @vc2[pulse] = [ 0 0 15n 0.5n 0.5n 3n 2 ]
 alter @vc3[pulse] = [ 0 0 15n 0.5n 0.5n 3n 2 ]
-alter @vdd[sin] = [ $&vddv 0.01 1meg 20n ]
+alter @vdd[sin] = [ $&vddv 0.05 1meg 20n ]
 let j = 0
 while j lt 5
   let band_now = dvfs_bands[j]
@@ -475,11 +478,13 @@ while j lt 5
     alter @vb0[pulse] = [ $&line $&line 0 100p 100p 1 2 ]
     let line = vddv*(floor(band_now/2) - 2*floor(band_now/4))
     alter @vb1[pulse] = [ $&line $&line 0 100p 100p 1 2 ]
-    tran 20p 0.57u 0 100p
+    tran 20p 0.32u 0 100p
     linearize v(vring)
 
-    * 1 MHz component of vring over half a period (70 to 570 ns), by least squares on a
-    * constant, the sine and the cosine of the supply's ripple
+    * 1 MHz component of vring over a quarter period (70 to 320 ns), by least squares on
+    * a constant, the sine and the cosine of the supply's ripple. The regulator is linear
+    * at 50 mV, and against that ripple the slow tail of the start is small enough for a
+    * quarter period (at tt within 0.7 dB of 10 mV over half a period, band by band).
     let i0 = floor(70e-9/$dt)
     let i1 = length(time) - 1
     let ph = 2*pi*1e6*(time[$&i0,$&i1] - 20e-9)
@@ -498,7 +503,7 @@ while j lt 5
     let det = m11*(m22*m33 - m23*m23) - m12*(m12*m33 - m23*m13) + m13*(m12*m23 - m22*m13)
     let cb = (m11*(r2*m33 - m23*r3) - r1*(m12*m33 - m23*m13) + m13*(m12*r3 - r2*m13))/det
     let cc = (m11*(m22*r3 - r2*m23) - m12*(m12*r3 - r2*m13) + r1*(m12*m23 - m22*m13))/det
-    let rdb = 20*log10(sqrt(cb^2 + cc^2)/0.01)
+    let rdb = 20*log10(sqrt(cb^2 + cc^2)/0.05)
     let vr = mean(yr)
     let fd = 400 + 100*j
     echo "dvfs $&fd MHz band $&band_now vring_v $&vr ripple_db $&rdb"
