@@ -79,7 +79,7 @@ Ctile tile_clk 0 500f
 .nodeset v(xreg.xea.o2)=0.7 v(xreg.xea.vcn)=0.96 v(xreg.xea.vcp)=0.84 v(xreg.xea.x1)=1.46
 .nodeset v(xreg.xea.x2)=1.46 v(xreg.xea.pl)=1.1 v(xreg.xpass.nl)=0.8
 
-.option method=trap klu bypass=1 noopiter
+.option method=trap klu bypass=1
 
 .control
 save v(clk) v(vctrl) v(xreg.fb) v(vring) i(vprobe)
@@ -156,6 +156,9 @@ let v0 = 0
 let tlast_stop = -1
 let good_start = 0
 let bad_starts = 0
+let no_bypass = 0
+let bad_run = 0
+let bypass_on = 1
 let tmax = 0
 let tend = 0
 let tlimit = 0
@@ -301,7 +304,7 @@ while phase lt 3
     end
     let attempt = 0
     let shrink = 1
-    option bypass=1
+    let bypass_on = 1 - no_bypass
     let restart = 1
     while restart
       let restart = 0
@@ -309,10 +312,15 @@ while phase lt 3
       let tlimit = tset + 5e-6 + (need + 1)*est
       let tmax = est/spc/shrink
       let tend = tset + (need + 0.75)*est
+      if bypass_on
+        option bypass=1
+      else
+        option bypass=0
+      end
       alter @ipre[pulse] = [ $&ipre 0 0 10p 10p 1 2 ]
       destroy all
       delete all
-      stop when time > $&tend
+      stop when time > 1p
       tran $&tmax 1m 0 $&tmax
       let nprev = 0
       let tprev = 0
@@ -320,20 +328,39 @@ while phase lt 3
       let going = 1
       let running = 0
 
-      * The operating point can land on a collapsed solution, with vring near 0.3 V and
-      * the bias off its working point, most often cold. The transient climbs out of it in
-      * about 20 ns, so such a point runs again without the start-up aid and settles 40 ns.
+      * With device bypass the operating point can land on a collapsed solution, vring near
+      * 0.2 V and the bias off its working point, at every point when cold. The transient
+      * pauses at its first step to look. Such a point runs again without bypass, which
+      * finds the working point; after three such points in a row the run drops bypass.
+      * Without bypass a collapsed point runs without the start-up aid and settles 40 ns,
+      * the time the transient takes to climb out of it.
       let v0 = v(vring)[0]
       let good_start = abs(v0/vt - 1) lt 0.05
+      if bypass_on
+        let bad_run = (bad_run + 1)*(1 - good_start)
+      end
       if good_start lt 1
         let bad_starts = bad_starts + 1
-        let tset = max(tset, 40e-9)
-        let tlimit = tset + 5e-6 + (need + 1)*est
-        if abs(ipre) gt 0
-          let ipre = 0
+        if bypass_on
+          let bypass_on = 0
+          let no_bypass = bad_run ge 3
+          let attempt = attempt - 1
           let restart = 1
           let going = 0
+        else
+          let tset = max(tset, 40e-9)
+          let tlimit = tset + 5e-6 + (need + 1)*est
+          if abs(ipre) gt 0
+            let ipre = 0
+            let restart = 1
+            let going = 0
+          end
         end
+      end
+      if going
+        delete all
+        stop when time > $&tend
+        resume
       end
       while going
         let n = length(time)
@@ -365,7 +392,7 @@ while phase lt 3
             quit 1
           end
           let shrink = 2*shrink
-          option bypass=0
+          let bypass_on = 0
           let restart = 1
           let rises = 0
         end
@@ -423,7 +450,7 @@ while phase lt 3
             quit 1
           end
           let shrink = 2*shrink
-          option bypass=0
+          let bypass_on = 0
           let running = 0
           let restart = 1
           let seen = tmax*spc
@@ -508,7 +535,7 @@ while phase lt 3
       let direct = direct + 1
       let drift_max = max(drift_max, abs(drift))
     end
-    echo "point mode $&pmode band $&pk vctrl_v $&plevel running $&running f_mhz $&f vring_v $&vr err_mv $&err_mv full_swing $&swing_ok usable $&ok drift_pct $&drift ring_ma $&irun ipre $&ipre iop $&iop est $&est vt $&vt tset $&tset steps $&steps_total"
+    echo "point mode $&pmode band $&pk vctrl_v $&plevel running $&running f_mhz $&f vring_v $&vr err_mv $&err_mv full_swing $&swing_ok usable $&ok drift_pct $&drift ring_ma $&irun ipre $&ipre iop $&iop est $&est vt $&vt tset $&tset bypass $&bypass_on steps $&steps_total"
     let pending = 0
   end
 

@@ -121,6 +121,13 @@ far below this point (freq_high is 1385 MHz or more), so a smaller top of the ba
 a wider pass device would both serve; the range is kept until the drawn oscillator cell shows
 how much of it the extracted ring needs.
 
+**Every operating point of the tuning bench collapsed at -40 C (tt, c4cd364).** With ngspice's
+device bypass the operating-point search failed at each point and gmin stepping ended at vring
+0.21 V with the bias off its working point, so each point settled 40 ns from there: 36 000 time
+points at -40 C against 15 000 at 105 C, and band 31's top read 1765 MHz against 1755 MHz from a
+working-point start without bypass. Fix: a point whose operating point collapses runs again
+without bypass, and the run drops bypass after three such points in a row.
+
 ## Charge pump
 
 **Floor current leaked into the control window.** Node x sat 39 mV above vctrl at 0.35 V (I_u 12 %
