@@ -248,3 +248,28 @@ at N = 8 to 16 (the ring's log slope falls by about 1.4 over that range), with R
 (rb_len 184); the gear units follow each bit, so gear is still x6. Now 2.37 to 3.80 MHz, phase
 margin at least 59.9 degrees and 47.2 while geared (signoff sim model at the three corners,
 2026-12-22).
+
+## Loop model
+
+**The model's 1 ns step settled in 0.481 us against 0.721 us on the whole transistor loop at tt,
+0.182 against 0.241 at ss_hot, and peaked 120 to 180 ps low at ss_hot and ff_cold
+(model_match 33.3, 24.4 and 17.2 %, CI run of e6cfb39 on a clean clone).** The ring slope and
+regulator gain agreed within 2 %. Run (a)'s own filter charge a cycle, C1 vc1 + C2 vctrl from one
+ref edge to the next, showed the cause: the pump leaves about 6.7 uA a second of phase error
+(tt), not the 8.7 uA of its static tables, and -0.17 fC at no error at tt, +0.74 at ss_hot and
+-1.34 at ff_cold, where the model had +0.04, +1.4 and about -0.3. The settled phase error, and so
+the peak measured from it, moved with that offset, and the smaller slope left a larger, slower
+overshoot that crossed the 100 ps band later. A detector and pump run with the node held through
+10 ohm (the gear-end run's form) could not show it: with trap integration that node and the switch
+lines ring from step to step, and the charge a cycle jumped by up to 1.5 fC between phase errors
+20 ps apart. Fix: the model bench holds the detector and pump at seven phase errors from -400 to
+400 ps (N = 8, 12, 16) behind the real filter with vc1 held, integrates four cycles with gear
+integration, and the model adds the measured charge beyond the static pulses at each cycle's
+error. On run (a)'s blocks with these runs on the same circuits the step gives 5.5, 16.2 and
+0.7 % at tt, ss_hot and ff_cold (peaks 1051, 959 and 1153 ps against 1029, 946 and 1162; settling
+0.681, 0.202 and 0.581 us against 0.721, 0.241 and 0.581).
+
+**The detector's reset width read -19.8 ns at ff_cold (model bench, CI run of e6cfb39),** so the
+model ended both pump pulses at the later edge. up and dn come out of the reset at 0 high there,
+and the second fall counted was the first pulse's. Fix: the edges are counted from 20 ns on, and
+the bench refuses a width outside 0 to 2 ns (159 ps at ff_cold now).
