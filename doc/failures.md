@@ -257,11 +257,11 @@ margin at least 59.9 degrees and 47.2 while geared (signoff sim model at the thr
 regulator gain agreed within 2 %. Run (a)'s own filter charge a cycle, C1 vc1 + C2 vctrl from one
 ref edge to the next, showed the cause: the pump leaves about 6.7 uA a second of phase error
 (tt), not the 8.7 uA of its static tables, and -0.17 fC at no error at tt, +0.74 at ss_hot and
--1.34 at ff_cold, where the model had +0.04, +1.4 and about -0.3. The settled phase error, and so
+-1.34 at ff_cold, where the model had +0.03, +1.39 and +0.23. The settled phase error, and so
 the peak measured from it, moved with that offset, and the smaller slope left a larger, slower
 overshoot that crossed the 100 ps band later. A detector and pump run with the node held through
 10 ohm (the gear-end run's form) could not show it: with trap integration that node and the switch
-lines ring from step to step, and the charge a cycle jumped by up to 1.5 fC between phase errors
+lines ring from step to step, and the charge a cycle jumped by up to 1.7 fC between phase errors
 20 ps apart. Fix: the model bench holds the detector and pump at seven phase errors from -400 to
 400 ps (N = 8, 12, 16) behind the real filter with vc1 held, integrates four cycles with gear
 integration, and the model adds the measured charge beyond the static pulses at each cycle's
