@@ -273,3 +273,11 @@ error. On run (a)'s blocks with these runs on the same circuits the step gives 5
 model ended both pump pulses at the later edge. up and dn come out of the reset at 0 high there,
 and the second fall counted was the first pulse's. Fix: the edges are counted from 20 ns on, and
 the bench refuses a width outside 0 to 2 ns (159 ps at ff_cold now).
+
+**The model relocked run (b)'s change at ff_cold in 2.017 us against 1.437 us in the settling run
+(model_match_relock 40.4 %, CI run of e6cfb39).** At the gear's end the model's phase error jumped
+to -4150 ps, the settling run's to +155 ps: that corner's gear-end run gave -314 and +271 fC
+(N = 8 and 16) for the gear end's own cycle, against -6 and -8 fC at tt, and the model put it on
+C2 (75 mV on vctrl). With that cycle's charge anywhere from -8 to +5 fC the model relocks in
+1.557 us (8.4 %). Fix: the detector's reset width read again (above) and the pump's steered gear
+units; the gear-end run of the new pump gives +3.0 and +5.3 fC for that cycle at ff_cold.
