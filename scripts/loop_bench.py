@@ -32,6 +32,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -45,7 +46,8 @@ REF_EDGE = 0.5e-9 / 0.8          # 0 to 100 % time of a 0.5 ns 10-90 % edge
 CONTROL_EDGE = 100e-12
 RUN_A_LENGTH = 1.6e-6
 LOCKED_WINDOW = 0.5e-6           # power, spur and duty are read over the last 0.5 us
-MAX_STEP = "50p"                 # 32 points an 800 MHz cycle; 20 ps moved the frequency by 0.14 %
+MAX_STEP = "50p"                 # 25 points an 800 MHz cycle; at 20 ps the ring alone runs 0.5 % faster
+SOLVER = "method=trap klu"       # for the loop's decks: KLU is a fifth faster there (it would break .noise)
 CORNERS = {"tt": 1.80, "ss_hot": 1.71, "ff_cold": 1.89, "ss_cold": 1.71, "ff_hot": 1.89,
            "tt_cold": 1.80, "tt_hot": 1.80}
 
@@ -57,6 +59,10 @@ def prepare(folder, corner):
     benchlib.prepare(folder, corner, LEVELS, set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", decks)))
 
 
+SPENT = []                       # (run name, seconds) of every ngspice run of the bench
+SPENT_LOCK = threading.Lock()
+
+
 def ngspice(folder, deck, name, stimulus):
     """Run benches/loop/DECK in FOLDER/NAME with the given stimulus; return the log and seconds."""
     run = folder / name
@@ -65,6 +71,8 @@ def ngspice(folder, deck, name, stimulus):
     if not logic.exists():
         logic.symlink_to(ROOT / "benches/loop/logic.spice")
     log, seconds, _ = benchlib.Runner(folder).run(ROOT / "benches/loop" / deck, name, stimulus)
+    with SPENT_LOCK:
+        SPENT.append((name, seconds))
     if (run / "wave.txt").exists():
         flush_subnormals(run / "wave.txt")
     return log, seconds
@@ -131,9 +139,32 @@ CONTROL_NAMES = ["s0", "s1", "s2", "s3", "s4", "s5", "s6", "b0", "b1", "m0", "m1
                  "pre", "gear", "cp_en", "pfd_rst", "div_rst", "out_en"]
 
 
+RING_TRIALS = {}                 # (band, vctrl) -> the ring-alone trial that ran or runs it
+RING_TRIALS_LOCK = threading.Lock()
+
+
 def cal_trial(folder, tag, vdd, band, vctrl, divide, release=None):
     """Ring frequency at a band and control voltage; with release, also the divider's latency.
-    Trials without a release run the regulated ring alone, which is what the search measures."""
+    Trials without a release run the regulated ring alone, which is what the search measures:
+    the same deck for every ratio, so each band and voltage runs once and the searches share it."""
+    if release is None:
+        key = (folder, band, f"{vctrl:.5f}")
+        with RING_TRIALS_LOCK:
+            job = RING_TRIALS.get(key)
+            owner = job is None
+            if owner:
+                job = RING_TRIALS[key] = concurrent.futures.Future()
+        if not owner:
+            return job.result()
+        try:
+            job.set_result(ring_trial(folder, tag, vdd, band, vctrl, divide))
+        except BaseException as error:
+            job.set_exception(error)
+        return job.result()
+    return ring_trial(folder, tag, vdd, band, vctrl, divide, release)
+
+
+def ring_trial(folder, tag, vdd, band, vctrl, divide, release=None):
     stop = 160e-9 if release is not None else 100e-9
     levels = {**band_lines(band), **ratio_lines(divide), "out_en": 1, "div_rst": 1}
     schedule = [(0.0, levels)]
@@ -219,12 +250,11 @@ def loop_stimulus(vdd, start, stop, schedule, first_edge, window=None, saves=Non
     analysis = ["run"]
     if window:
         analysis.append(f"meas tran supply_a avg i(Vdd) from={window[0]:.6e} to={window[1]:.6e}")
-    # KLU is a fifth faster on these decks; it would break .noise
     return "\n".join([
         reference_source(vdd, stop, first_edge),
         control_sources(schedule, vdd, CONTROL_NAMES),
         f".ic v(xdut.vctrl)={start['vctrl']:.5f} v(xdut.vc1)={start['vctrl']:.5f} v(xdut.xvco.xosc.r1)=0",
-        ".option method=trap klu",
+        f".option {SOLVER}",
         f".tran {MAX_STEP} {stop:.6e}",
         ".control",
         f"save {saves} i(Vdd)",
@@ -245,7 +275,7 @@ def first_fb(folder, tag, vdd, cal, schedule, release):
     """The first fb edge after the release, from the same deck cut short, and the receiver's delay.
     The reference stays low until after that edge, in this run and in the main one, because its
     breakpoints change ngspice's time steps and so the ring's phase by up to half a nanosecond."""
-    stop = release + 60e-9
+    stop = release + 40e-9        # the reference's edge at release + 35 ns reaches the pin about 0.4 ns later
     stimulus = loop_stimulus(vdd, cal, stop, [item for item in schedule if item[0] <= release], release + 35e-9,
                              saves="v(ref) v(fb) v(refsrc)")
     stimulus = stimulus.replace("rusage all", f"meas tran fb_first when v(fb)={vdd / 2} rise=1 from={release:.6e}\n"
@@ -417,7 +447,7 @@ def logic_run(folder, deck, tag, vdd, codes, saves, extra, max_step):
         wr_en,
         logic_models(vdd),
         *extra,
-        ".option method=trap klu",
+        f".option {SOLVER}",
         f".tran {max_step} {stop:.6e}",
         ".control", *relock_control(vdd, saves, stop), ".endc", ""])
     run = folder / tag
@@ -668,19 +698,22 @@ def main():
               f"divider latency {found['latency'] * 1e9:.3f} ns")
     band16 = min(cal[16]["kept"] + 1, 31)
 
-    # run (a) beside the two-run form of run (b); the model's block runs (two ngspice processes)
-    # once the settling run and run (t) are done, beside the rest of run (a)
+    # run (a) beside the two-run form of run (b), run (a) first because it is the longest; with two
+    # workers run (t) follows the settling run. The model's block runs (two ngspice processes) once
+    # the settling run and run (t) are done, beside the rest of run (a) if it still runs.
     def settling_runs():
         fit = ring_fit(folder, vdd)
         return fit, settle_b(folder, vdd, {8: cal[8], 16: cal[16]}, band16, fit)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        first = pool.submit(run_a, folder, vdd, cal[12])
         second = pool.submit(settling_runs)
         third = pool.submit(run_t, folder, vdd, cal[16])
-        first = pool.submit(run_a, folder, vdd, cal[12])
         fit, b = second.result()
         t = third.result()
+        started = time.time()
         blocks = model_blocks(folder, vdd, arguments.corner) if with_model else None
+        blocks_seconds = time.time() - started
         a = first.result()
 
     # run (a): phase step on the whole transistor loop
@@ -761,6 +794,10 @@ def main():
 
     # run cost
     print(f"# ring fit: {fit['seconds'] / 60:.2f} minutes")
+    calibration = [seconds for name, seconds in SPENT if name.startswith("cal")]
+    print(f"# calibration: {len(calibration)} runs, {sum(calibration) / 60:.2f} minutes in all; "
+          f"model's block runs: {blocks_seconds / 60:.2f} minutes in two processes; "
+          f"ngspice minutes of the bench's own runs in all: {sum(seconds for _, seconds in SPENT) / 60:.1f}")
     for tag, run in (("a", a), ("b", b), ("t", t)):
         points = steps(run["log"])
         print(f"run_{tag}_minutes = {(run['seconds'] + run['pre_seconds']) / 60:.2f}")
