@@ -79,7 +79,9 @@ Ctile tile_clk 0 500f
 .nodeset v(xreg.xea.o2)=0.7 v(xreg.xea.vcn)=0.96 v(xreg.xea.vcp)=0.84 v(xreg.xea.x1)=1.46
 .nodeset v(xreg.xea.x2)=1.46 v(xreg.xea.pl)=1.1 v(xreg.xpass.nl)=0.8
 
-.option method=trap klu bypass=1
+* Newton gets 400 iterations at the operating point before gmin stepping, which it needs
+* at 27 C; cold, where it fails in any case, the run drops back to 100.
+.option method=trap klu bypass=1 itl1=400
 
 .control
 save v(clk) v(vctrl) v(xreg.fb) v(vring) i(vprobe)
@@ -316,6 +318,9 @@ while phase lt 3
         option bypass=1
       else
         option bypass=0
+      end
+      if no_bypass
+        option itl1=100
       end
       alter @ipre[pulse] = [ $&ipre 0 0 10p 10p 1 2 ]
       destroy all
