@@ -594,9 +594,11 @@ def gear_figures(log, filter_normal):
 
 
 # the gear's end in lock: ref and fb aligned, the gear falling one logic delay after ref edge
-# GEAR_END_CYCLE, then GEAR_TAIL cycles; once with the pump pulsing and once with it idle
-GEAR_END_CYCLE = 4
-GEAR_TAIL = 16
+# GEAR_END_CYCLE, then GEAR_TAIL cycles; once with the pump pulsing and once with it idle. The
+# pulses move dump to its level in lock over about six cycles at ss_hot (R_b / 4 and its
+# capacitor), so the gear ends after ten and its excess is the mean of the three cycles before.
+GEAR_END_CYCLE = 10
+GEAR_TAIL = 12
 GEAR_HELD_VCTRL = 0.5
 
 
@@ -611,7 +613,7 @@ def gear_pulse_stimulus(vdd, logic_delay):
             points += [(rise, "0"), (rise + edge, high), (rise + REF_PERIOD / 2, high),
                        (rise + REF_PERIOD / 2 + edge, "0")]
         return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
-    # the idle run holds ref and fb low (pclk = 0), so the detector never fires
+    # the idle run holds ref and fb low (pclk = 0) and the deck holds the detector in reset
     high = f"{{pclk*{vdd:.4g}}}"
     end = first + GEAR_END_CYCLE * REF_PERIOD + logic_delay
     lines = [f"Vref refs 0 {clock(cycles)}", f"Vfb fbs 0 {clock(cycles)}",
@@ -651,7 +653,7 @@ def gear_pulse_figures(log, pump, reset_width):
                  for gear in (0, 1)]
         found[str(ratio)] = {
             "normal_excess": sum(charge[1, k] for k in range(cycles - 3, cycles)) / 3 - plain[0],
-            "gear_excess": charge[1, GEAR_END_CYCLE - 1] - plain[1],
+            "gear_excess": sum(charge[1, k] for k in range(GEAR_END_CYCLE - 3, GEAR_END_CYCLE)) / 3 - plain[1],
             "end_tail": [pulses[k] - settled for k in range(GEAR_END_CYCLE, cycles)]}
     return found
 
