@@ -3,8 +3,9 @@
 
 * Gain knob. I_u = vctrl / (8 R_b) plus 1 %, so k R / R_b = 0.0058 at rb_len = 184
 * (R_b = 87.4 kohm) and scales as 1 / R_b. R_b is 0.53 kohm plus 472 ohm per um of rb_len at tt.
-* All five R_b units use it, so the x and dump legs stay at vctrl. Set with the DAC's weights
-* below for the model's -3 dB bandwidth of 2 to 4.5 MHz over bands, ratios and corners.
+* Every R_b unit (reference, dump and park legs) uses it, so x, dump and park stay at vctrl. Set
+* with the DAC's weights below for the model's -3 dB bandwidth of 2 to 4.5 MHz over bands, ratios
+* and corners.
 .param rb_len=184
 
 * follower amplifier, folded so pref can sit above the input pair (ff_hot, 0.25 V in)
@@ -50,13 +51,27 @@ XMC t pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2
 XNC t gv dr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 XNR dr t vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7  $ 4 units, 1.4 uA/um
 
-* dump leg, four times the reference leg into R_b / 4
-XMD gd pref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
-XND gd gd dump vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.4 pd=68.6 ps=77.2
+* dump leg, sixteen times the reference leg into R_b / 16 (5.5 kohm): between pulses the on bits'
+* up and dn currents meet here, and their mismatch in gear (1 to 3 % of 50 uA) moved dump, and the
+* charge the steering shares with vctrl, by 15 mV at R_b / 4
+XMD gd pref vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=2 nf=64 ad=37.12 as=37.7 pd=274.3 ps=278.6
+XND gd gd dump vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=64 ad=37.12 as=37.7 pd=274.3 ps=278.6
 XRD0 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
 XRD1 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
 XRD2 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
 XRD3 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD4 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD5 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD6 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD7 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD8 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD9 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD10 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD11 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD12 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD13 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD14 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
+XRD15 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * park leg, eight times the reference leg into R_b / 8: the gear units' current waits here while
@@ -234,19 +249,19 @@ Cw_vctrl vctrl vss 5f
 Cw_du0 du0 vss 2f
 Cw_dd0 dd0 vss 2f
 Cw_gu0 gu0 vss 2f
-Cw_gd0 gn0 vss 2f
+Cw_gn0 gn0 vss 2f
 Cw_du1 du1 vss 2f
 Cw_dd1 dd1 vss 2f
 Cw_gu1 gu1 vss 2f
-Cw_gd1 gn1 vss 2f
+Cw_gn1 gn1 vss 2f
 Cw_du2 du2 vss 2f
 Cw_dd2 dd2 vss 2f
 Cw_gu2 gu2 vss 2f
-Cw_gd2 gn2 vss 2f
+Cw_gn2 gn2 vss 2f
 Cw_du3 du3 vss 2f
 Cw_dd3 dd3 vss 2f
 Cw_gu3 gu3 vss 2f
-Cw_gd3 gn3 vss 2f
+Cw_gn3 gn3 vss 2f
 Cw_gk gk vss 5f
 Cw_gj gj vss 2f
 Cw_gdl gdl vss 3f

@@ -171,11 +171,14 @@ per bit (gear and m_i), into the bit's drain or to a park node held at vctrl by 
 (eight reference legs into R_b / 8), so no node floats and no drain swings more than the park's
 offset; the pump's gear line is delayed 3 ns by an RC so the steering moves while the pump is
 idle; the up gear units are 0.89 of five units' width so the gear matches within 1 % at 0.5 V;
+the dump leg is sixteen reference legs into R_b / 16, so what mismatch is left moves dump a
+quarter as far (at ss_hot the gear end then leaves -0.9 to -1.2 fC, from -3.1 to -3.5 and a
+five-cycle tail);
 a dummy of 2/3 the width on each steering switch's bit side takes back its channel charge, which
 else dropped dump by 18 mV and left -1.8, -0.8, -0.4 fC over the next cycles. The gear end now
 gives -0.5 fC in its own cycle and under 0.2 fC after it, and the in-gear excess is 0.25 to
 0.36 fC (the same run, tt, `scripts/model_bench.py`'s block runs driven alone). The park leg and
-the always-on gear cost about 0.45 mW.
+the always-on gear cost about 0.45 mW, the stiffer dump leg 0.12 mW.
 
 **The gear-end run read 250 to 360 fC in the gear's cycle at ff_cold and ss_hot.** Its idle
 reference run held ref and fb low, so the detector kept the state the operating point gave its
