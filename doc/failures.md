@@ -270,7 +270,8 @@ lines ring from step to step, and the charge a cycle jumped by up to 1.7 fC betw
 integration, and the model adds the measured charge beyond the static pulses at each cycle's
 error. On run (a)'s blocks with these runs on the same circuits the step gives 5.5, 16.2 and
 0.7 % at tt, ss_hot and ff_cold (peaks 1051, 959 and 1153 ps against 1029, 946 and 1162; settling
-0.681, 0.202 and 0.581 us against 0.721, 0.241 and 0.581).
+0.681, 0.202 and 0.581 us against 0.721, 0.241 and 0.581). The loop bench at tt on the pump of
+89a0d88 then gave 6.10 % (peak 1049 against 1084 ps, settling 0.701 against 0.661 us).
 
 **The detector's reset width read -19.8 ns at ff_cold (model bench, CI run of e6cfb39),** so the
 model ended both pump pulses at the later edge. up and dn come out of the reset at 0 high there,
