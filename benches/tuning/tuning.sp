@@ -159,7 +159,6 @@ let tlast_stop = -1
 let good_start = 0
 let bad_starts = 0
 let no_bypass = 0
-let bad_run = 0
 let bypass_on = 1
 let tmax = 0
 let tend = 0
@@ -336,19 +335,16 @@ while phase lt 3
       * With device bypass the operating point can land on a collapsed solution, vring near
       * 0.2 V and the bias off its working point, at every point when cold. The transient
       * pauses at its first step to look. Such a point runs again without bypass, which
-      * finds the working point; after three such points in a row the run drops bypass.
+      * finds the working point; after three such points the run drops bypass.
       * Without bypass a collapsed point runs without the start-up aid and settles 40 ns,
       * the time the transient takes to climb out of it.
       let v0 = v(vring)[0]
       let good_start = abs(v0/vt - 1) lt 0.05
-      if bypass_on
-        let bad_run = (bad_run + 1)*(1 - good_start)
-      end
       if good_start lt 1
         let bad_starts = bad_starts + 1
         if bypass_on
           let bypass_on = 0
-          let no_bypass = bad_run ge 3
+          let no_bypass = bad_starts ge 3
           let attempt = attempt - 1
           let restart = 1
           let going = 0
@@ -411,6 +407,8 @@ while phase lt 3
             let running = 1
           else
             if rises ge 2
+              * a running ring's limit follows its measured period, not the estimate
+              let tlimit = max(tlimit, tset + 5e-6 + (need + 1)*seen)
               let tend = trise + (max(need - rises, 0) + 0.75)*seen
               let going = tend lt tlimit
             else
