@@ -10,14 +10,14 @@ so run (b) takes the specification's two-run form:
 - settle_b, the settling run: every analog block in transistors except the ring and the feedback
   divider, which follow ring_fit's curves at the corner and the divider's measured first-edge
   latency, with the logic co-simulated through d_cosim from reset to the relock at point 4
-  (7.9 minutes at tt, 10.0 at ss_hot, with three runs sharing the machine);
+  (6.4 minutes at tt beside the bench's two other runs, the machine loaded 10 to 12 on 8 cores);
 - run_t, transistors alone: N = 16 at the calibrated code and voltage, started in lock with fb
   0.15 ns late. Its first ten ref cycles show 16 ring cycles in every fb period and a pump charge
   that follows each cycle's phase error, and its last 25 give the locked figures at 800 MHz
-  (14.4 minutes at tt, 13.6 at ss_hot).
+  (12.5 minutes at tt in the same run).
 
 Run (a), the 1 ns reference step at N = 12 that model_match compares with the model, stays on the
-whole transistor loop (19.3 minutes at tt, 19.7 at ss_hot, 42 to 47 time points a second), its
+whole transistor loop (18.8 minutes at tt in the same run, 48 time points a second), its
 logic lines held by sources as they stand after a preset, because that is the model's own step.
 The model's block runs (two ngspice processes) start once the settling run and run (t) are done,
 beside the rest of run (a). The comment lines printed ahead of the figures name the run that
@@ -48,6 +48,13 @@ RUN_A_LENGTH = 1.6e-6
 LOCKED_WINDOW = 0.5e-6           # power, spur and duty are read over the last 0.5 us
 MAX_STEP = "50p"                 # 25 points an 800 MHz cycle; at 20 ps the ring alone runs 0.5 % faster
 SOLVER = "method=trap klu"       # for the loop's decks: KLU is a fifth faster there (it would break .noise)
+# The ring fit and the settling run take the charge floor of the time step's error at 3e-14 C
+# against ngspice's 1e-14: a fifth fewer Newton iterations in the settling run (260 096 against
+# 320 437 at tt), whose figures moved by less than their resolution (lock_error 22.60 against
+# 23.27 ps, relock 1.476 against 1.477 us, lock flag, gate and relock_match the same; circuits of
+# e6cfb39). The transistor runs and the calibration keep 1e-14: there the pump's charge per cycle
+# follows the step's tolerances (doc/failures.md).
+SETTLE_SOLVER = "method=trap klu chgtol=3e-14"
 CORNERS = {"tt": 1.80, "ss_hot": 1.71, "ff_cold": 1.89, "ss_cold": 1.71, "ff_hot": 1.89,
            "tt_cold": 1.80, "tt_hot": 1.80}
 
@@ -447,7 +454,7 @@ def logic_run(folder, deck, tag, vdd, codes, saves, extra, max_step):
         wr_en,
         logic_models(vdd),
         *extra,
-        f".option {SOLVER}",
+        f".option {SETTLE_SOLVER}",
         f".tran {max_step} {stop:.6e}",
         ".control", *relock_control(vdd, saves, stop), ".endc", ""])
     run = folder / tag
@@ -515,7 +522,7 @@ def ring_fit(folder, vdd):
         at += RING_FIT_HOLD
     stop = at
     source = "Vring vring 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
-    stimulus = "\n".join([source, f".tran 20p {stop:.6e} 0 25p", ".control", "run",
+    stimulus = "\n".join([source, f".option {SETTLE_SOLVER}", f".tran 20p {stop:.6e} 0 25p", ".control", "run",
                           "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                           "wrdata ring.txt v(clk) i(Vring)", ".endc", ""])
     log, seconds = ngspice(folder, "ring_fit.sp", "ring_fit", stimulus)

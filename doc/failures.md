@@ -33,6 +33,19 @@ more points, not fewer (100 ps doubled the rejected steps). Fix so far: KLU, a f
 the same deck, and the locked window of run (b) cut from 1 us to the specification's 0.5 us. The
 runs are still over budget; see the README's cost table.
 
+**Run (t)'s pump charge follows ngspice's step tolerances (tt, loop bench on the circuits of
+e6cfb39).** To cut run (t)'s cost, chgtol 3e-14 (against ngspice's 1e-14) took a third of its
+Newton iterations but moved its static phase error from -54 to -14 ps and the pump charge against
+phase error over its first ten cycles from 9.5 to 6.9 uA; chgtol 1e-13 left the phase error sitting
+at +125 ps with no correction, and moved run (a)'s peak from 1029 to 1091 ps and its settling from
+0.721 to 0.621 us; reltol 2e-3 gave +101 ps. Tighter is not steadier: chgtol 5e-15 gave -76 ps and
+10.5 uA, and reltol 5e-4 corrected about 100 ps a cycle where the default corrects 30, overshot to
+-339 ps and was still outside 100 ps of its mean in the last 25 cycles. Cause: the pump's pulses
+last a few hundred picoseconds and the step's error control decides how much of their charge a run
+counts, so the locked figures of run (t) (static_phase, its lock_error, spur, duty) are not
+converged in the time step. Open. The transistor runs and the calibration keep the default
+tolerances; the settling run, whose figures moved less than their resolution at 3e-14, takes it.
+
 **A 350 ps phase kick when the gear ended (tt, loop run b).** The gear switch across half of R
 (40 um, L = 0.15) gave its channel and overlap charge to vc1 and, through R/2, to vctrl at each
 edge, 46 to 82 mV ns of vctrl over three corners, which the ring turns into 300 to 400 ps.
