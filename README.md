@@ -126,10 +126,11 @@ shared with other runs, one ngspice thread a run).
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| loop (runs a, settling, t and the model's blocks beside) | 22.6 | 22.6 | 30.0 (stopped at the spur tool) | 10 a run, two side by side |
-| loop run (a), by hand; in CI of f5e51ff | 19.3; 19.1 | 19.7; 17.0 | 23.8; 14.0 | |
-| loop settling run, by hand; in CI | 7.9; 12.1 | 10.0; 10.9 | 8.9; 6.2 | |
-| loop run (t), by hand; in CI | 14.4; 16.1 | 13.6; 14.1 | 14.5; 9.5 | |
+| loop (runs a, settling, t and the model's blocks beside), wall; core-minutes. tt: bench of 78669f9 (before it, of e6cfb39) on the circuits of e6cfb39, `POMREL_LOOP_WORKERS=3 python3 scripts/loop_bench.py --corner tt`, 2026-12-22, machine loaded 7 to 12 on 8 cores; ss_hot, ff_cold: earlier runs, by hand | 21.0; 45.1 (before: 21.6; 52.4) | 22.6 | 30.0 (stopped at the spur tool) | 10 a run, two side by side; about 25 core-minutes |
+| loop run (a), by hand; in CI of f5e51ff | 18.8 (before: 19.0); 19.1 | 19.7; 17.0 | 23.8; 14.0 | |
+| loop settling run, by hand; in CI | 6.4 (before: 7.4); 12.1 | 10.0; 10.9 | 8.9; 6.2 | |
+| loop run (t), by hand; in CI | 12.5 (before: 12.7); 16.1 | 13.6; 14.1 | 14.5; 9.5 | |
+| loop calibration, its trials one after another | 4.7 (before: 6.5) | | | |
 | model (block runs in two processes, then the model) | 5.1 | 4.7 | 5.1 | 5 |
 | tuning (three temperatures) | 5.7 | 5.2 | 7.5 | 3 |
 | reg | 6.0 | 4.8 | 6.1 | 5 |
