@@ -281,11 +281,12 @@ while phase lt 3
         end
       end
     end
-    * Without an estimate the regulator needs 20 to 40 ns of its own. A check that fails only
-    * by its amplifier inputs is repeated with that settling time before it counts.
+    * Without an estimate the regulator settles 20 ns of its own, enough for band 31 at
+    * 0.60 V to regulate within 1.5 mV. A check that fails only by its amplifier inputs is
+    * repeated with 40 ns before it counts.
     let tset = 1.5e-9
     if abs(ipre) eq 0
-      let tset = 40e-9
+      let tset = 20e-9
     end
     let again = 1
     while again
