@@ -48,13 +48,11 @@ RUN_A_LENGTH = 1.6e-6
 LOCKED_WINDOW = 0.5e-6           # power, spur and duty are read over the last 0.5 us
 MAX_STEP = "50p"                 # 25 points an 800 MHz cycle; at 20 ps the ring alone runs 0.5 % faster
 SOLVER = "method=trap klu"       # for the loop's decks: KLU is a fifth faster there (it would break .noise)
-# The ring fit and the settling run take the charge floor of the time step's error at 3e-14 C
-# against ngspice's 1e-14: a fifth fewer Newton iterations in the settling run (260 096 against
-# 320 437 at tt), whose figures moved by less than their resolution (lock_error 22.60 against
-# 23.27 ps, relock 1.476 against 1.477 us, lock flag, gate and relock_match the same; circuits of
-# e6cfb39). The transistor runs and the calibration keep 1e-14: there the pump's charge per cycle
-# follows the step's tolerances (doc/failures.md).
-SETTLE_SOLVER = "method=trap klu chgtol=3e-14"
+# Looser step tolerances were measured and left: a charge floor of 3e-14 C against ngspice's 1e-14
+# took a fifth of the settling run's Newton iterations at tt with its figures there within their
+# resolution, but moved its lock_error from 30.18 to 46.27 ps at ss_hot and from 13.68 to 42.31 ps
+# at ff_cold (relock 1.437 to 1.457 us); in run (t) it moved the pump's charge per cycle
+# (doc/failures.md).
 CORNERS = {"tt": 1.80, "ss_hot": 1.71, "ff_cold": 1.89, "ss_cold": 1.71, "ff_hot": 1.89,
            "tt_cold": 1.80, "tt_hot": 1.80}
 
@@ -454,7 +452,7 @@ def logic_run(folder, deck, tag, vdd, codes, saves, extra, max_step):
         wr_en,
         logic_models(vdd),
         *extra,
-        f".option {SETTLE_SOLVER}",
+        f".option {SOLVER}",
         f".tran {max_step} {stop:.6e}",
         ".control", *relock_control(vdd, saves, stop), ".endc", ""])
     run = folder / tag
@@ -522,7 +520,7 @@ def ring_fit(folder, vdd):
         at += RING_FIT_HOLD
     stop = at
     source = "Vring vring 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
-    stimulus = "\n".join([source, f".option {SETTLE_SOLVER}", f".tran 20p {stop:.6e} 0 25p", ".control", "run",
+    stimulus = "\n".join([source, f".tran 20p {stop:.6e} 0 25p", ".control", "run",
                           "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                           "wrdata ring.txt v(clk) i(Vring)", ".endc", ""])
     log, seconds = ngspice(folder, "ring_fit.sp", "ring_fit", stimulus)

@@ -43,8 +43,10 @@ at +125 ps with no correction, and moved run (a)'s peak from 1029 to 1091 ps and
 -339 ps and was still outside 100 ps of its mean in the last 25 cycles. Cause: the pump's pulses
 last a few hundred picoseconds and the step's error control decides how much of their charge a run
 counts, so the locked figures of run (t) (static_phase, its lock_error, spur, duty) are not
-converged in the time step. Open. The transistor runs and the calibration keep the default
-tolerances; the settling run, whose figures moved less than their resolution at 3e-14, takes it.
+converged in the time step. The settling run (behavioural ring) at 3e-14 kept its figures at tt
+(lock_error 22.60 against 23.27 ps) but not at ss_hot (46.27 against 30.18 ps) or ff_cold (42.31
+against 13.68 ps, relock 1.457 against 1.437 us). Open: every run of the loop bench keeps ngspice's
+default tolerances.
 
 **A 350 ps phase kick when the gear ended (tt, loop run b).** The gear switch across half of R
 (40 um, L = 0.15) gave its channel and overlap charge to vc1 and, through R/2, to vctrl at each
