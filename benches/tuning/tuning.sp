@@ -103,6 +103,9 @@ let e_lo = vector(32)*0
 let e_hi = vector(32)*0
 let d_lo = vector(32)*0
 let d_hi = vector(32)*0
+let c_lo = vector(32)*0
+let c_hi = vector(32)*0
+let c_min = 0
 let usable = vector(32)*0
 let filled = vector(32)*0
 let fill_pass = 0
@@ -660,6 +663,8 @@ while phase lt 3
         let vhi = v_hi[k]
         let use = usable[k]
         echo "band $&k usable $&use f_lo_mhz $&flo f_hi_mhz $&fhi vctrl_lo_v $&vlo vctrl_hi_v $&vhi checked 1"
+        let c_lo[k] = flo
+        let c_hi[k] = fhi
 
         * Bands 31 and the even ones are checked first, then the odd ones in between.
         * An odd band whose neighbours are both usable over the whole window lies
@@ -694,6 +699,8 @@ while phase lt 3
               let flo = f_lo[k]
               let fhi = f_hi[k]
               echo "band $&k usable 1 f_lo_mhz $&flo f_hi_mhz $&fhi vctrl_lo_v 0.4 vctrl_hi_v 0.6 checked 0"
+              let c_lo[k] = flo
+              let c_hi[k] = fhi
               let k = k - 2
               let filling = 1
             end
@@ -797,6 +804,52 @@ while phase lt 3
           let plevel = v_hi[pk]
         else
           if holes eq 0
+            * A check reads up to about 1 % low, and the top and bottom of the window by
+            * different amounts, which moves an overlap by up to about a point. So every
+            * pair within a point of the smallest by the checks alone is measured directly,
+            * then the pair that sets the figure.
+            let c_min = 1e9
+            let j = lowest_band
+            while j lt 31
+              if usable[j]*usable[j + 1]
+                let span = c_hi[j] - c_lo[j]
+                let share = 0
+                if span gt 0
+                  let share = 100*(c_hi[j] - c_lo[j + 1])/span
+                end
+                let c_min = min(c_min, share)
+              end
+              let j = j + 1
+            end
+            let j = 30
+            while j ge lowest_band
+              if (plevel lt 0)*usable[j]*usable[j + 1]
+                let span = c_hi[j] - c_lo[j]
+                let share = 0
+                if span gt 0
+                  let share = 100*(c_hi[j] - c_lo[j + 1])/span
+                end
+                if share le c_min + 1
+                  if d_hi[j] lt 1
+                    let pk = j
+                    let plevel = v_hi[pk]
+                  else
+                    if d_lo[j] lt 1
+                      let pk = j
+                      let plevel = v_lo[pk]
+                    else
+                      if d_lo[j + 1] lt 1
+                        let pk = j + 1
+                        let plevel = v_lo[pk]
+                      end
+                    end
+                  end
+                end
+              end
+              let j = j - 1
+            end
+          end
+          if (holes eq 0)*(plevel lt 0)
             if d_hi[pair_band] lt 1
               let pk = pair_band
               let plevel = v_hi[pk]
