@@ -141,7 +141,16 @@ device bypass the operating-point search failed at each point and gmin stepping 
 0.21 V with the bias off its working point, so each point settled 40 ns from there: 36 000 time
 points at -40 C against 15 000 at 105 C, and band 31's top read 1765 MHz against 1755 MHz from a
 working-point start without bypass. Fix: a point whose operating point collapses runs again
-without bypass, and the run drops bypass after three such points in a row.
+without bypass, and the run drops bypass after three such points.
+
+**The tuning bench stopped at band 0, 0.40 V, -40 C (tt, 8022318).** The point's 20-cycle run had a
+time limit set from an estimated period 11 % short of the real one. Fix: a running ring's limit
+follows its measured period.
+
+**The tuning bench missed the pair of bands with the smallest overlap at ff_cold, 105 C (91.37 %
+against 90.88 %, b14deb9).** The pair was picked on check readings, which run up to about 1 % low
+and unevenly between the window's ends. Fix: every pair within a point of the smallest by the
+checks is measured directly.
 
 ## Charge pump
 
