@@ -42,7 +42,8 @@ Vout vhs 0 {vhold}
 Rout vhs vctrl 10
 Cw_vctrl vctrl 0 30f
 
-.option method=trap
+* gear integration: with trap the charge a cycle rang by up to 1 fC from cycle to cycle at ff_cold
+.option method=gear
 
 .include stimulus.spice
 .end
