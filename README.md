@@ -132,7 +132,7 @@ shared with other runs, one ngspice thread a run).
 | loop run (t), by hand; in CI | 12.5 (before: 12.7); 16.1 | 13.6; 14.1 | 14.5; 9.5 | |
 | loop calibration, its trials one after another | 4.7 (before: 6.5) | | | |
 | model (block runs in two processes, then the model) | 5.1 | 4.7 | 5.1 | 5 |
-| tuning (three temperatures; d9609dc, machine load 10 to 16 on 8 cores) | 5.3 | 5.2 | 4.7 | 3 |
+| tuning (three temperatures; 19771ce, machine load 13 to 17 on 8 cores) | 5.3 | 6.7 | 4.8 | 3 |
 | reg (9e1a2e1, machine load about 7) | 4.1 | 3.6 | 4.9 | 5 |
 | pfdcp, a run (10 mismatch samples too) | 0.6 to 5 | 0.6 to 5 | 0.6 | 1 a run |
 | bias | 0.1 | 0.1 | 0.1 | 1 |
