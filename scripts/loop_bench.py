@@ -10,14 +10,14 @@ so run (b) takes the specification's two-run form:
 - settle_b, the settling run: every analog block in transistors except the ring and the feedback
   divider, which follow ring_fit's curves at the corner and the divider's measured first-edge
   latency, with the logic co-simulated through d_cosim from reset to the relock at point 4
-  (6.4 minutes at tt beside the bench's two other runs, the machine loaded 10 to 12 on 8 cores);
+  (7.0 minutes at tt beside the bench's two other runs, the machine loaded 11 to 18 on 8 cores);
 - run_t, transistors alone: N = 16 at the calibrated code and voltage, started in lock with fb
   0.15 ns late. Its first ten ref cycles show 16 ring cycles in every fb period and a pump charge
   that follows each cycle's phase error, and its last 25 give the locked figures at 800 MHz
-  (12.5 minutes at tt in the same run).
+  (11.4 minutes at tt in the same run).
 
 Run (a), the 1 ns reference step at N = 12 that model_match compares with the model, stays on the
-whole transistor loop (18.8 minutes at tt in the same run, 48 time points a second), its
+whole transistor loop (16.3 minutes at tt in the same run, 56 time points a second), its
 logic lines held by sources as they stand after a preset, because that is the model's own step.
 The model's block runs (two ngspice processes) start once the settling run and run (t) are done,
 beside the rest of run (a). The comment lines printed ahead of the figures name the run that

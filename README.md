@@ -126,11 +126,11 @@ shared with other runs, one ngspice thread a run).
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| loop (runs a, settling, t and the model's blocks beside), wall; core-minutes. tt: bench of 78669f9 (before it, of e6cfb39) on the circuits of e6cfb39, `POMREL_LOOP_WORKERS=3 python3 scripts/loop_bench.py --corner tt`, 2026-12-22, machine loaded 7 to 12 on 8 cores; ss_hot, ff_cold: earlier runs, by hand | 21.0; 45.1 (before: 21.6; 52.4) | 22.6 | 30.0 (stopped at the spur tool) | 10 a run, two side by side; about 25 core-minutes |
-| loop run (a), by hand; in CI of f5e51ff | 18.8 (before: 19.0); 19.1 | 19.7; 17.0 | 23.8; 14.0 | |
-| loop settling run, by hand; in CI | 6.4 (before: 7.4); 12.1 | 10.0; 10.9 | 8.9; 6.2 | |
-| loop run (t), by hand; in CI | 12.5 (before: 12.7); 16.1 | 13.6; 14.1 | 14.5; 9.5 | |
-| loop calibration, its trials one after another | 4.7 (before: 6.5) | | | |
+| loop (runs a, settling, t and the model's blocks beside), wall; core-minutes. tt: bench of d1c998d (before it, of e6cfb39) on the circuits of e6cfb39, `POMREL_LOOP_WORKERS=3 python3 scripts/loop_bench.py --corner tt`, 2026-12-22, machine loaded 11 to 18 on 8 cores by other runs (3 to 7 before); ss_hot, ff_cold: earlier runs, by hand | 18.8; 45.9 (before: 21.6; 52.4) | 22.6 | 30.0 (stopped at the spur tool) | 10 a run, two side by side; about 25 core-minutes |
+| loop run (a), by hand; in CI of f5e51ff | 16.3 (before: 19.0); 19.1 | 19.7; 17.0 | 23.8; 14.0 | |
+| loop settling run, by hand; in CI | 7.0 (before: 7.4); 12.1 | 10.0; 10.9 | 8.9; 6.2 | |
+| loop run (t), by hand; in CI | 11.4 (before: 12.7); 16.1 | 13.6; 14.1 | 14.5; 9.5 | |
+| loop calibration, its trials one after another | 5.2 in 14 trials (before: 6.5 in 24) | | | |
 | model (block runs in two processes, then the model) | 5.1 | 4.7 | 5.1 | 5 |
 | tuning (three temperatures; 19771ce, machine load 13 to 17 on 8 cores) | 5.3 | 6.7 | 4.8 | 3 |
 | reg (9e1a2e1, machine load about 7) | 4.1 | 3.6 | 4.9 | 5 |
