@@ -38,12 +38,12 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - ``gear`` input on ``cp`` and ``lf``: Icp x 6 and R x 0.31 for the first 48 reference cycles
        after the loop closes (sized in the model, see DR14).
-     - the model's ``relock_preset`` (worst of the 20 pairs) and ``relock_drift``: 1.50, 1.60 and
-       2.02 us, and 1.52, 1.60 and 2.18 us at tt, ss_hot and ff_cold (``signoff sim
-       signoff/pomrel.toml model``, commit 2fa8135), since the model carries the charge that the
-       pump's gear units pass to vctrl after the gear ends (0.74 to 0.88 us without it, f602aac):
-       open, on ``signoff/pending``; loop run (b)'s settling run, 1.48 us at tt and 1.56 us at
-       ss_hot
+     - the model's ``relock_preset`` (worst of the 20 pairs) and ``relock_drift``: 0.70, 1.00 and
+       1.34 us, and 0.92, 1.30 and 1.36 us at tt, ss_hot and ff_cold (``signoff sim
+       signoff/pomrel.toml model``, commit 6cb85b9), with the pump's gear rebuilt so that its end
+       leaves under 1.5 fC on vctrl (89a0d88, 443a883); loop run (b)'s settling run relocks in
+       0.72, 0.88 and 1.28 us at tt, ss_hot and ff_cold (``signoff sim signoff/pomrel.toml
+       loop``, commit 443a883)
    * - DR4
      - With a fixed pump current the loop gain follows Kvco = vring K_ring / vctrl, so the -3 dB
        bandwidth spans about 1.8 to 6.8 MHz over bands and corners.
@@ -140,9 +140,9 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - The gear's length, strength and end are set in the model over all 20 pairs, the worst
        stored code and the drift relocks: the pump at six times its current and the filter's R at
-       0.31 for 48 reference cycles, ending on a ref edge at its count.
-     - the model's relock rows (figures under DR3: open since the gear end's charge is in the
-       model); loop run (b) ``relock_us``
+       0.31 for 48 reference cycles, ending on a ref edge at its count. The pump moves its gear
+       steering 3 ns after that edge, once the detector's pulses are over.
+     - the model's relock rows (figures under DR3); loop run (b) ``relock_us`` (figures under DR3)
    * - DR15
      - ``out_en`` comes from ref-clocked logic. In lock the ring's edges sit at a fixed offset from
        ref, and where that offset meets the gate latch's aperture every opening or closing passes
@@ -162,10 +162,16 @@ bring it, and the row is on ``signoff/pending`` until then.
      - The gear is tuned in the model to 1.25 us or less with 45 degrees or more while geared, run
        (b) starts from the worst stored-code error, and its relock is compared with the model's
        same change.
-     - the model's phase margin while geared: 50.5, 53.4 and 47.2 degrees at tt, ss_hot and
-       ff_cold (``signoff sim signoff/pomrel.toml model``, commit 2fa8135); ``model_match_relock``
-       from the loop bench: 1.4 % at tt and 2.6 % at ss_hot (``signoff sim signoff/pomrel.toml
-       loop``, circuits of 8c2193d)
+     - the model's phase margin while geared: 50.5, 53.4 and 47.3 degrees at tt, ss_hot and
+       ff_cold, and its worst relock (preset or drift) 0.92, 1.30 and 1.36 us (``signoff sim
+       signoff/pomrel.toml model``, commit 6cb85b9): 1.25 us is met at tt only, so this target
+       stays open on ``signoff/pending`` (``gear_relock_margin``). At ff_cold the pump leaves
+       about -1.2 fC a cycle at zero phase error, which puts the locked phase about 200 ps from
+       where it sits in gear, so every relock waits for the gear's end (the model's trace of the
+       preset from point 1 to 0); at ss_hot the worst are drift relocks whose first error is 5 to
+       10 ns.
+       ``model_match_relock`` from the loop bench: 2.85, 2.33 and 3.17 % at tt, ss_hot and
+       ff_cold (commit 443a883)
    * - DR17
      - Writes may come 120 ns apart while a change is dark for about 1.3 us. Lock has counted 25
        cycles when point 4 is written, the new precharge holds ``pfd_rst`` high so ``late`` reads

@@ -23,71 +23,70 @@ within 10 us. The output is gated, on whole pulses, from the write until lock.
 
 Every figure is from the schematic (transistors with junction areas and estimated wire loads) or
 from the model, as the last column says; nothing comes from an extracted layout yet, because
-`osc_core` is not drawn. The limits are the specification's. Each figure was made on
-2026-12-22 by `signoff sim signoff/pomrel.toml BENCH --corner C` (one bench at one corner, the
-machine shared with other runs) on the circuits of the commit named under the table. `signoff
-run` in CI runs them all again; `signoff/pending` lists every row that is not met or not built,
-with its reason, and CI prints it.
+`osc_core` is not drawn. The limits are the specification's. Each figure was made by `signoff sim
+signoff/pomrel.toml BENCH --corner C` (one bench at one corner, the machine shared with other
+runs) on the commit named under the table. `signoff run` in CI runs them all again;
+`signoff/pending` lists every row that is not met or not built, with its reason, and CI prints it.
 
 | row | limit | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
 | freq_low (MHz), worst of -40, 27, 105 C | at most 400 | 13.2 | 5.7 | 29.3 | schematic, tuning (1) |
-| freq_high (MHz), worst of -40, 27, 105 C | at least 800 | 1606 | 1385 | 1836 | schematic, tuning (1) |
+| freq_high (MHz), worst of -40, 27, 105 C | at least 800 | 1607 | 1403 | 1835 | schematic, tuning (1) |
 | band_overlap (%) | at least 20 | 91.1 | 91.2 | 90.9 | schematic, tuning (1) |
 | band_monotonic (mV, smallest step of vring) | at least 1 | 10.5 | 10.1 | 10.5 | schematic, reg (1) |
-| reg_pole (MHz) | at least 30 | 33.8 | 33.0 | 52.0 | schematic, reg (1) |
+| reg_pole (MHz) | at least 30 | 33.7 | 33.0 | 52.1 | schematic, reg (1) |
 | reg_overshoot (%) | at most 10 | 2.2 | 2.3 | 3.3 | schematic, reg (1) |
-| reg_settle (ns, band 0 to 31 and back) | at most 150 | 40.8 | 48.9 | 36.5 | schematic, reg (1) |
-| reg_ripple (dB), stretch | at most -20 | -36.4 | -35.0 | -38.4 | schematic, reg (1) |
+| reg_settle (ns, band 0 to 31 and back) | at most 150 | 40.7 | 49.3 | 36.5 | schematic, reg (1) |
+| reg_ripple (dB), stretch | at most -20 | -36.4 | -34.2 | -38.6 | schematic, reg (1) |
 | dac_dnl (LSB), worst of 40 samples | at most 0.5 | 0.031 | 0.030 | 0.032 | schematic, dac (2) |
 | bias_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic, bias (2) |
 | vpre_drift (mV, -40 to 105 C) | at most 5 | 0.42 | 0.36 | 0.60 | schematic, bias (2) |
-| spur_pfdcp (dBc) | at most -35 | -52.6 | -54.8 | -40.8 | schematic, pfdcp (3) |
-| spur_pfdcp_mismatch (dBc), worst of 10 | at most -35 | -38.6 | -39.6 (by hand) | not run | schematic, pfdcp (3) |
+| spur_pfdcp (dBc) | at most -35 | -50.3 | -54.0 | -38.7 | schematic, pfdcp (3) |
+| spur_pfdcp_mismatch (dBc), worst of 10 | at most -35 | -34.9, missed | not run | not run | schematic, pfdcp (3) |
 | lock_window (wrong readings) | 0 | 0 | 0 | 0 | schematic, pfdcp (3) |
 | gate_no_runt (ps) | at least 500 | 605 | 607 | 601 | schematic, outbuf (2) |
 | loop_bw_low, loop_bw_high (MHz) | 2 to 4.5 | 2.75 to 3.37 | 2.37 to 3.19 | 2.76 to 3.80 | model (4) |
 | phase_margin (deg), stretch | at least 55 | 60.7 | 60.9 | 59.9 | model (4) |
-| relock_preset (us), worst of 20 pairs | at most 1.5 | 1.497 | 1.597, missed | 2.017, missed | model (4) |
-| relock_drift (us) | at most 1.5 | 1.517, missed | 1.597, missed | 2.177, missed | model (4) |
+| relock_preset (us), worst of 20 pairs | at most 1.5 | 0.697 | 0.997 | 1.337 | model (4) |
+| relock_drift (us) | at most 1.5 | 0.917 | 1.297 | 1.357 | model (4) |
 | no_runt_drift (ps) | at least 500 | 596 | 600 | 589 | model (4) |
-| relock_search (us) | at most 10 | 6.38 | 6.50 | 6.82 | model (4) |
-| locks_typical, locks_all_corners (ps) | at most 100 | 20.6 to 30.8 | 6.5 to 30.2 | 13.7 to 33.0 | schematic, loop (5) |
+| relock_search (us) | at most 10 | 5.58 | 5.88 | 6.20 | model (4) |
+| locks_typical, locks_all_corners (ps) | at most 100 | 12.3 to 28.3 | 11.9 to 22.7 | 7.0 to 28.3 | schematic, loop (5) |
 | lock_flag (us from the write) | at most 3 | 1.917 | 1.917 | 1.917 | schematic and logic, loop settling run (5) |
-| no_runt (ps) | at least 500 | 600 | 595 | 613 | schematic, loop (5) |
+| no_runt (ps) | at least 500 | 601 | 595 | 612 | schematic, loop (5) |
 | full_swing (%) | at least 90 | 100 | 100 | 100 | schematic, loop (5) |
-| spur_loop (dBc) | at most -35 | -48.9 | -51.9 | -50.8 | schematic, loop run (t) (5) |
-| power (mW, 800 MHz) | at most 13, tt only | 3.38 | 3.14 | 3.76 | schematic, loop run (t) (5) |
-| model_match (%) | at most 20 | 33.3, missed | 24.4, missed | 17.2 | model against loop run (a) (5) |
-| model_match_relock (%) | at most 20 | 1.4 | 2.6 | 40.4, missed | model against the settling run (5) |
-| static_phase (ps), stretch | reported | -54 | -109 | 34 | schematic, loop run (t) (5) |
-| duty_low, duty_high (%), stretch | 45 to 55 | 48.2 to 49.6 | 47.7 to 48.3 | 49.3 to 50.5 | schematic, loop run (t) (5) |
-| relock_transistors (us), stretch | at most 1.5 | 1.477 | 1.557, missed | 1.437 | schematic and logic, loop settling run (5) |
+| spur_loop (dBc) | at most -35 | -52.0 | -50.0 | -50.9 | schematic, loop run (t) (5) |
+| power (mW, 800 MHz) | at most 13, tt only | 3.78 | 3.44 | 4.27 | schematic, loop run (t) (5) |
+| model_match (%) | at most 20 | 3.17 | 9.31 | 3.52 | model against loop run (a) (5) |
+| model_match_relock (%) | at most 20 | 2.85 | 2.33 | 3.17 | model against the settling run (5) |
+| static_phase (ps), stretch | reported | -32 | -109 | 50 | schematic, loop run (t) (5) |
+| duty_low, duty_high (%), stretch | 45 to 55 | 48.4 to 49.5 | 47.7 to 48.3 | 49.1 to 50.5 | schematic, loop run (t) (5) |
+| relock_transistors (us), stretch | at most 1.5 | 0.717 | 0.877 | 1.277 | schematic and logic, loop settling run (5) |
 | rtl_failures, rtl_scenarios, rtl_reset_x | 0, at least 25, 0 | 0, 71, 0 | no corner | no corner | logic in the model, rtl (6) |
 | jitter (ps rms, estimate) | at most 12 | not built | | | noise bench, waits for the drawn cell |
 | flow_* and logic_power | | not built | | | the logic's OpenROAD flow |
 
-Runs: (1) commit c4cd364, tuning at -40, 27 and 105 C at each corner; (2) commit 984289e (circuits
-unchanged since e998806); (3) circuits of e998806; sign-off runs the mismatch samples at tt only,
-and the ss_hot samples were run by hand; (4) commit 2fa8135; (5) tt and ss_hot: circuits of
-8c2193d with the loop bench and model of 675e0c1 and a959beb; ff_cold: the CI run of f5e51ff on a
-clean clone, whose tt and ss_hot loop figures are the same; (6) commit f602aac. Where a row has a range, it
-spans runs (a), (b) and (t) or the bands and ratios.
+Runs, 2026-12-22 and 23: (1) tuning at commit 19771ce (-40, 27 and 105 C at each corner), reg at
+9e1a2e1; (2) commit 984289e (these circuits have not changed since e998806); (3) commit 6cb85b9
+(pump of 443a883), sign-off runs the mismatch samples at tt only; (4) commit 6cb85b9; (5) the
+loop bench at commit 443a883, each corner alone beside the model benches;
+(6) tree of 7e91ce5. Where a row has a range, it spans runs (a), (b) and (t) or the bands and
+ratios.
 
 What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 
-- relock_preset and relock_drift, and the transistor relock at ss_hot: when the gear ends in
-  lock, the pump's gear units that are switched at their source keep charge on their source
-  nodes and pass it to vctrl through the next five cycles' up pulses (about 24 fC at N = 16, tt),
-  which kicks the phase error out again. The model carries this charge since a959beb, measured by
-  its own block run, and agrees with the transistor relock within 1.4 % at tt and 2.6 % at
-  ss_hot; before, it relocked in 0.74 to 0.88 us. At ff_cold the model overstates it (2.02 us
-  against 1.44 us on transistors). The fix left is in the pump.
-- model_match: the model's phase step settles faster than the transistor loop's (0.48 against
-  0.72 us at tt) with a smaller overshoot; the ring's slope and the regulator's gain it uses agree
-  with run (a) within 1 %.
-- Bench cost: the loop bench's run (a) takes 19 to 24 minutes against a budget of 10, and the
-  tuning and reg benches 5 to 7.5 and 5 to 6 minutes against 3 and 5.
+- spur_pfdcp_mismatch: mismatch sample 2 of 10 at tt gives -34.88 dBc against -35 (-38.6 with
+  the pump before its gear was rebuilt). Its drift with ref and fb aligned, 2.57 mV/us, grew
+  with the rebuilt gear: without the steering switches' dummies the sample gives -36.86, with the
+  dump leg back at four reference legs -35.61. Both are what keep the gear's end clean, so the
+  path of that drift is the next thing to find.
+- The design review's gear target of 1.25 us (DR16) holds at tt only (1.30 us at ss_hot, 1.36
+  at ff_cold); the specification's 1.5 us holds at every corner. At ff_cold the pump's charge a
+  cycle at zero phase error (about -1.2 fC) puts the locked phase about 200 ps from where it sits
+  in gear, so each relock waits for the gear's end.
+- Bench cost: the loop bench takes about 46 core-minutes a corner against about 25, its run (a)
+  16 to 20 minutes against 10, the tuning bench 5 to 7 minutes against 3, and the model bench 4
+  to 5 minutes at a light load and 12 at a heavy one, against 5.
 
 ## Crossing corners
 
@@ -95,8 +94,8 @@ What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 work against the design: ss transistors at -40 C with low-resistance, low-capacitance passives,
 and ff transistors at 105 C with high ones, both at 1.71 V (`benches/crossing/crossing.toml`).
 Figures from `signoff sim benches/crossing/crossing.toml BENCH --corner C --samples 0`,
-2026-12-22: bias, pfdcp and outbuf on the circuits of e998806, tuning and reg at c4cd364, the
-model at 2fa8135.
+2026-12-22 and 23: bias, pfdcp and outbuf on the circuits of e998806 (pfdcp with the pump before
+its gear was rebuilt), tuning and reg at c4cd364, the model at 6cb85b9.
 
 | row | ss_xcold | ff_xhot |
 |---|---|---|
@@ -110,9 +109,9 @@ model at 2fa8135.
 | spur_pfdcp (dBc), lock_window | -52.3, 0 | -51.6, 0 |
 | gate_no_runt (ps) | 596 | 606 |
 | loop_bw (MHz) | 3.35 to 4.09 | 2.17 to 2.94 |
-| phase_margin (deg), geared | 59.5, 46.9 | 61.3, 53.5 |
-| relock_preset, relock_drift (us) | 1.457, 1.497 | 1.557, 1.557 (missed) |
-| no_runt_drift (ps), relock_search (us) | 603, 6.40 | 597, 6.40 |
+| phase_margin (deg), geared | 59.5, 46.9 | 61.3, 53.6 |
+| relock_preset, relock_drift (us) | 0.617, 0.877 | 1.337, 1.337 |
+| no_runt_drift (ps), relock_search (us) | 603, 5.56 | 597, 6.16 |
 
 The regulator's pole falls near dropout: at ss_xcold band 31 at the window's top end asks 1.56 V
 of a 1.71 V rail, and its pole is 24 MHz there (38 MHz at band 30); at ss_hot the same point
@@ -131,7 +130,7 @@ shared with other runs, one ngspice thread a run).
 | loop settling run, by hand; in CI | 7.0 (before: 7.4); 12.1 | 10.0; 10.9 | 8.9; 6.2 | |
 | loop run (t), by hand; in CI | 11.4 (before: 12.7); 16.1 | 13.6; 14.1 | 14.5; 9.5 | |
 | loop calibration, its trials one after another | 5.2 in 14 trials (before: 6.5 in 24) | | | |
-| model (block runs in two processes, then the model) | 5.1 | 4.7 | 5.1 | 5 |
+| model (block runs in two or three processes, then the model; 2b54f57 to 6cb85b9, load 7 to 10; at a load of 15 to 21: 12.5, 11.7, 12.5) | 4.2 | 4.4 to 5.4 | 4.8 | 5 |
 | tuning (three temperatures; 19771ce, machine load 13 to 17 on 8 cores) | 5.3 | 6.7 | 4.8 | 3 |
 | reg (9e1a2e1, machine load about 7) | 4.1 | 3.6 | 4.9 | 5 |
 | pfdcp, a run (10 mismatch samples too) | 0.6 to 5 | 0.6 to 5 | 0.6 | 1 a run |
@@ -140,13 +139,14 @@ shared with other runs, one ngspice thread a run).
 | outbuf | 0.5 | 0.5 | 0.5 | 2 |
 | rtl (no corner) | 0.5 | | | 10 |
 
-The model runs a corner's scenarios about 80 000 to 100 000 times faster than ngspice runs the
-transistor loop (`model_speed_ratio` of the loop bench, 81 876 at tt, 104 404 at ss_hot: run
-(a)'s ngspice seconds over the model's seconds for the same step; 112 000 to 161 000 in the CI
-run of f5e51ff). That CI run took 43 minutes on 8 cores, with about twice as many ngspice
-processes as cores at its peak, and its reg bench ran past a 15-minute time-out at two corners;
-the sum of the minutes above, with the faults' reruns, is over the 200 core-minutes that CI
-allows itself, the loop's run (a) above all.
+The model runs the same step about 150 000 to 320 000 times faster than ngspice runs the
+transistor loop (`model_speed_ratio` of the loop bench: run (a)'s ngspice seconds over the
+model's seconds for the same step; 142 354 at tt, 158 053 at ss_hot and 324 541 at
+ff_cold at 443a883, with the machine loaded 10 to 21 on 8 cores). The CI run of
+f5e51ff took 43 minutes on 8 cores, with about twice as many ngspice processes as cores at its
+peak; the sum of the minutes above, with the faults' reruns, is over the 200 core-minutes that
+CI allows itself, the loop bench above all (`loop_run_cost` and `bench_cost` on the pending
+list).
 
 ## Commands
 
@@ -201,7 +201,7 @@ One subcircuit a file in `spice/`, sizes explained beside each device. The level
 | bias_bm | beta-multiplier bias with start-up, mirrored to every block |
 | ref_rx | Schmitt receiver for the reference through 50 ohm |
 | pfd | tri-state NAND detector; `late` samples `up` and `dn` with full-width clocks delayed about 1.4 ns |
-| cp | current-steering pump whose unit current follows vctrl (I_u = vctrl / 8 R_b); DAC bits of 1, 1, 5 and 7 units on m = N/2 give 5, 6, 6, 7 and 7 units at N = 8 to 16, so the loop gain stays level as the ring's gain grows with frequency; gear x 6 |
+| cp | current-steering pump whose unit current follows vctrl (I_u = vctrl / 8 R_b); DAC bits of 1, 1, 5 and 7 units on m = N/2 give 5, 6, 6, 7 and 7 units at N = 8 to 16, so the loop gain stays level as the ring's gain grows with frequency; gear x 6 from units that always run and are steered, per bit, into the bit's drain or a park node held at vctrl, 3 ns after the gear line moves |
 | lf | 4 kohm and 120 pF with 4 pF, R cut to 0.31 of itself in gear |
 | prechg | drives vctrl and vc1 to 0.5 V x vdd/1.8 from a resistor divider of vdd |
 | reg_ea | folded-cascode error amplifier, PMOS input, tail stepped with the band's segment |
