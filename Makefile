@@ -9,9 +9,13 @@ COSIM := build/cosim/pomrel_cosim.so
 # ngspice's own glue between d_cosim and a Verilated model
 SHIM := $(firstword $(wildcard /usr/local/share/ngspice/scripts/src /usr/share/ngspice/scripts/src))
 
-.PHONY: all tools cosim model test run sizing crossing clean
+.PHONY: all setup tools cosim model test run sizing crossing clean
 
 all: tools cosim model
+
+# packages the build and plots use, installed where missing; a missing tool is named and stops the build
+setup:
+	bash scripts/setup.sh
 
 # the logic for ngspice's d_cosim: Verilated with ngspice's shim, linked as a shared library
 cosim: $(COSIM)
@@ -37,15 +41,19 @@ tools:
 	cmake -S tools -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(TOOLS) -j $$(nproc)
 
-# the tests: the tools' own and the Python benches' measurements, then the whole sign-off, then
-# the list of what is open
-test: tools cosim model
+# the tests: the tools' own and the Python benches' measurements, then the whole sign-off of every
+# configuration in signoff/, then the list of what is open
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: setup
+	$(MAKE) tools cosim model
 	ctest --test-dir $(TOOLS) --output-on-failure
 	for t in tests/*_test.py; do $(PYTHON) $$t || exit 1; done
-	signoff run signoff/pomrel.toml; status=$$?; echo "---- signoff/pending"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # the main job: the transistor loop at one corner, its figures and its plot
-run: tools cosim model
+run: setup
+	$(MAKE) tools cosim model
 	mkdir -p build/loop plots
 	$(PYTHON) scripts/loop_bench.py --corner $(CORNER) --out build/loop/$(CORNER) | tee build/loop/$(CORNER).txt
 	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) plots/lock_$(CORNER).png --title "Pomrel loop, $(CORNER) (schematic, two-run form)"
@@ -61,12 +69,15 @@ sizing:
 # corner), and so are the mismatch samples, which CI runs at its own corners.
 CROSSING_BENCHES ?= bias pfdcp outbuf tuning reg model
 CROSSING_CORNERS ?= ss_xcold ff_xhot
-crossing: tools cosim model
+crossing: setup
+	$(MAKE) tools cosim model
 	mkdir -p build/crossing
-	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	failed=""; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossing/$$bench.$$corner.txt; \
 	  signoff sim benches/crossing/crossing.toml $$bench --corner $$corner --samples 0 --out build/crossing/$$bench.$$corner \
-	    > build/crossing/$$bench.$$corner.txt 2>&1 || echo "$$bench at $$corner: exit $$?"; \
-	  grep -E '^row ' build/crossing/$$bench.$$corner.txt || echo "$$bench at $$corner: no rows"; done; done
+	    > $$log 2>&1 || failed="$$failed $$bench@$$corner"; \
+	  grep -E '^row ' $$log || failed="$$failed $$bench@$$corner(no-rows)"; done; done; \
+	  if [ -n "$$failed" ]; then echo "crossing runs that failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

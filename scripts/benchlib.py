@@ -23,7 +23,10 @@ class BenchError(Exception):
 
 def kit_cells(names):
     """The named standard cells, copied out of the kit's netlist."""
-    text = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_NETLIST).read_text()
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set (scripts/setup.sh names what is missing)")
+    text = Path(root, KIT_NETLIST).read_text()
     found = []
     for name in sorted(names):
         match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)

@@ -13,7 +13,8 @@ using namespace pomrel;
 namespace {
 
 const char* usage =
-    "locktime --wave FILE --ref COL --fb COL --vth V [--from T] [--window N] [--band PS] [--series CSV]";
+    "locktime --wave FILE --ref COL --fb COL --vth V [--from T] [--window N] [--band PS] [--drift PS]\n"
+    "         [--series CSV]";
 
 struct Sample {
     double time;
@@ -53,7 +54,8 @@ void measure(int argc, char** argv, Report& report)
 {
     Options options(argc, argv,
                     {{"wave", true}, {"ref", true}, {"fb", true}, {"vth", true},
-                     {"from", false}, {"window", false}, {"band", false}, {"series", false}});
+                     {"from", false}, {"window", false}, {"band", false}, {"drift", false},
+                     {"series", false}});
     Wave wave = read_wave(options.text("wave"));
     double threshold = options.number("vth");
     double from = options.number("from", wave.time().front());
@@ -61,6 +63,9 @@ void measure(int argc, char** argv, Report& report)
     double band = options.number("band", 100);
     if (!(band > 0))
         throw Error("--band must be positive");
+    double drift_limit = options.number("drift", band / 2);
+    if (!(drift_limit > 0))
+        throw Error("--drift must be positive");
     wave.check_window(from, wave.time().back());
 
     // edges
@@ -102,6 +107,24 @@ void measure(int argc, char** argv, Report& report)
         mean += run[i].error_ps;
     mean /= window;
 
+    // A tail still decaying inside the band would give a settled value that is not one: the
+    // straight line through the last cycles must move less than the drift limit across them.
+    double index_mean = (window - 1) / 2.0, slope_num = 0, slope_den = 0;
+    for (size_t i = tail; i < run.size(); ++i) {
+        double k = static_cast<double>(i - tail) - index_mean;
+        slope_num += k * (run[i].error_ps - mean);
+        slope_den += k * k;
+    }
+    double drift = slope_den > 0 ? slope_num / slope_den * (window - 1) : 0;
+    if (std::fabs(drift) > drift_limit) {
+        char text[200];
+        std::snprintf(text, sizeof text,
+                      "phase error still drifts by %.1f ps across the last %ld cycles (limit %g ps), "
+                      "the record ends before the loop has settled",
+                      drift, window, drift_limit);
+        throw Error(text);
+    }
+
     double lock_error = 0;
     for (size_t i = tail; i < run.size(); ++i)
         lock_error = std::max(lock_error, std::fabs(run[i].error_ps - mean));
@@ -131,6 +154,7 @@ void measure(int argc, char** argv, Report& report)
     report.add("peak_error_ps", peak);
     report.add("settle_us", settle * 1e6);
     report.add("cycles", static_cast<double>(run.size()));
+    report.add("tail_drift_ps", drift);
 }
 
 }  // namespace

@@ -2,7 +2,6 @@ Feedback divider, first fb cycle after the reset release, ratios 8 to 16
 .include ../../spice/div2_tspc.spice
 .include ../../spice/mmd23.spice
 .include ../../spice/divider.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fclk=800e6 mv=8 trel=3.3n
 

@@ -2,7 +2,6 @@ Feedback divider ratio changes while running, every ordered pair of ratios 8 to 
 .include ../../spice/div2_tspc.spice
 .include ../../spice/mmd23.spice
 .include ../../spice/divider.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fclk=800e6 seg=66.9n
 

@@ -2,7 +2,6 @@ Feedback divider ratios 8 to 16 at 400, 800 and 50 MHz, fb pulse, reset latency,
 .include ../../spice/div2_tspc.spice
 .include ../../spice/mmd23.spice
 .include ../../spice/divider.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fclk=800e6 mv=8 trel=3.3n
 

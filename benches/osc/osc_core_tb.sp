@@ -4,7 +4,6 @@ Oscillator cell osc_core: clk frequency, duty cycle, swing and supply currents a
 .include ../../spice/osc_core.spice
 .include ../../spice/div2_tspc.spice
 .include ../../spice/outbuf.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdd vdd 0 {vdd}
 

@@ -1,6 +1,5 @@
 Output gate at 800 MHz with out_en switched at 20 phases across a clock cycle
 .include ../../spice/outbuf.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies: the buffer, and the next stage, which is not counted
 Vdd vdd 0 {vdd}

@@ -1,6 +1,5 @@
 Output buffer at 800 MHz, en edge walked onto the sampling instant by bisection
 .include ../../spice/outbuf.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * en edge centre, in ps after 6.5 ns
 .param offset_ps=200

@@ -1,6 +1,5 @@
 Output buffer at 800 MHz into a kit clkbuf_16, en toggled around the clock edges
 .include ../../spice/outbuf.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fclk=800e6
 

@@ -65,6 +65,13 @@ lock_case("lock_settle.txt",
           "fb 37 ps late, then from 65 ns 837 ps late decaying to 37 ps with 100 ns time constant",
           settle)
 
+# the tail of a slow step response cut short: every cycle of the last 25 within 100 ps of their
+# mean, but the error still falling by about 110 ps across them
+drifting = [37.0] * 3 + [round(37.0 + 400.0 * math.exp(-k / 15.0), 1) for k in range(40)]
+lock_case("lock_drifting.txt",
+          "fb 37 ps late, then from 65 ns 437 ps late decaying to 37 ps with 300 ns time constant, cut at 0.85 us",
+          drifting)
+
 
 # spur: 800 MHz clock whose rising edges carry a 50 MHz phase modulation
 def spur_case(name, dbc):

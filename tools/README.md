@@ -28,7 +28,8 @@ A crossing time is found by linear interpolation between the two samples around 
 ## locktime
 
 ```
-locktime --wave FILE --ref COL --fb COL --vth V [--from T] [--window N] [--band PS] [--series CSV]
+locktime --wave FILE --ref COL --fb COL --vth V [--from T] [--window N] [--band PS] [--drift PS]
+         [--series CSV]
 ```
 
 Every rising edge of fb is paired with the nearest rising edge of ref, provided it lies within half a reference period (the median ref period). The phase error is e = t_fb - t_ref, so a late feedback edge gives a positive error. A sample is counted as being at its ref edge time, and only samples at or after `--from` (default the start of the record) are used. The settled value is the mean of e over the last N samples (`--window`, default 25), and at least N + 1 samples are needed.
@@ -39,7 +40,10 @@ Every rising edge of fb is paired with the nearest rising edge of ref, provided 
 | `static_phase_ps` | the mean itself |
 | `peak_error_ps` | largest \|e - mean\| after `--from` |
 | `settle_us` | from `--from` to the first sample after which e stays within `--band` (default 100 ps) of the mean |
+| `tail_drift_ps` | change of the straight line fitted to the last N samples, from the first to the last |
 | `cycles` | number of paired samples after `--from` |
+
+A record whose last N samples are not settled is refused: the tool fails if any of them lies outside the band, or if the fitted line moves by more than `--drift` (default half the band) across them. A slow tail cut short can sit inside the band and still give a mean that is far from the settled one (a 300 ns decay cut at 0.85 us reads 111 ps against 37 ps in `tests/cases/lock_drifting.txt`).
 
 If e is still outside the band within the last N samples, the loop has not settled and the run is an error. `--series` writes every paired sample of the record (not only those after `--from`) as `time_s,error_ps` rows. The file is written before the settling check, so a loop that fails to settle can still be plotted.
 
