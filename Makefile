@@ -15,7 +15,7 @@ all: tools cosim model
 
 # packages the build and plots use, installed where missing; a missing tool is named and stops the build
 setup:
-	bash scripts/setup.sh
+	PYTHON=$(PYTHON) bash scripts/setup.sh
 
 # the logic for ngspice's d_cosim: Verilated with ngspice's shim, linked as a shared library
 cosim: $(COSIM)
