@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, in readings that had only the 
 the plan and worked concrete cases through it at the worst corner. The table keeps what they could
 show, the fix now in the design, and the test or run that covers it. Severity is high where a
 binding row would fail or pass falsely, medium where a budget or a run would break. Later readings
-added DR12 to DR18. Where the covering bench is still to come, the last column says what will
+added DR12 to DR18, and a review of the landed loop (its netlists, logic, model, sign-off set-up and
+a start from a fresh clone) added DR19 to DR33. Where the covering bench is still to come, the last column says what will
 bring it, and the row is on ``signoff/pending`` until then.
 
 .. list-table::
@@ -188,3 +189,121 @@ bring it, and the row is on ``signoff/pending`` until then.
      - The gear ends at a fixed count, and a preset after a search that does not lock within 3 us
        is a failed calibration: ``lol`` rises and the logic waits for the next write or reset.
      - the logic's bench, a preset that never locks and calibrations that can't succeed (``signoff sim signoff/pomrel.toml rtl``, commit f602aac: 71 scenarios, no failure)
+   * - DR19
+     - The output opens 1.92 us after every point write at every corner, while the phase settles in
+       0.64 to 1.34 us, because lock counts its 32 clean cycles only after the 48-cycle gear ends.
+     - high
+     - Lock counts clean ``late`` cycles from the release, through the gear, and rises no earlier
+       than a few cycles after the gear ends. A model row ``gate_open`` (write to the first whole
+       pulse at the tile) joins, and ``lock_flag`` is held to 1.5 us.
+     - still to come: the logic's lock count and the model's ``gate_open_max_us``; ``gate_open``
+       and ``lock_flag`` are on ``signoff/pending``
+   * - DR20
+     - The pump's dump node was held by a sixteen-fold copy of the reference leg, which carried the
+       follower's offset and the leg's mismatch. In mismatch sample 2 at tt dump sat 23 mV above
+       vctrl, vctrl drifted 2.57 mV/us and ``spur_pfdcp_mismatch`` read -34.88 dBc.
+     - high
+     - A unity-gain buffer from vctrl drives dump and sources and sinks the steered currents. The
+       copy legs and the steering dummies are gone, and the up gear is built from unit fingers like
+       the down gear.
+     - @PUMP@
+   * - DR21
+     - Band 31 at vctrl 0.60 V asks 1.565 V of a 1.71 V rail. At ss_hot it does not regulate and
+       the regulator bench leaves the point out of ``reg_pole``, and at ss, -40 C, 1.71 V its pole
+       is 24.4 MHz. The bottom bands run at 6 to 29 MHz, far below any point.
+     - high
+     - The band plan is set again on the drawn ring's measured curve, so every band regulates at
+       1.71 V with headroom at both window ends, and the unused bottom range goes to finer bands. A
+       point that does not regulate counts against ``reg_pole``.
+     - still to come with the drawn oscillator cell (``band_plan`` on ``signoff/pending``)
+   * - DR22
+     - The ring's nodes carry 66 fF estimated wire loads that halve its speed, and the band plan,
+       ring gain, pump weights and regulator load rest on that guess.
+     - medium
+     - The estimates go when the cell is drawn, and the loop is designed again from the extracted
+       ring's measured gain.
+     - still to come: the drawn cell (``osc_core:spec:osc_reach`` and ``fault_layout`` on
+       ``signoff/pending``)
+   * - DR23
+     - The whole CI took 259 core-minutes (the loop bench about 160), past CI's 120 minutes on a
+       2-core machine.
+     - high
+     - Budget of 200 core-minutes measured, the loop bench at 25 core-minutes a corner or less, the
+       cost table from measured minutes.
+     - @COST@
+   * - DR24
+     - A new user's ``make run`` stopped at the tools' build (no FFTW headers) and then at the plot
+       (no matplotlib), and CI checked three tools of the six the build needs.
+     - high
+     - ``scripts/setup.sh`` installs every package the project uses where it is missing and names
+       any missing tool. ``make run``, ``make test`` and so ``.ci/run`` run it first.
+     - @SETUP@
+   * - DR25
+     - The locked row ``osc_reach`` was never run, because there was no oscillator configuration
+       and CI ran only ``pomrel.toml``.
+     - medium
+     - ``signoff/osc_core.toml`` judges ``osc_reach`` on the schematic until the layout exists, and
+       ``make test`` runs every configuration in ``signoff/``.
+     - ``signoff run signoff/osc_core.toml``: met on the schematic at every corner and both
+       temperature ends, 853 to 1301 MHz (commit c5b6c33); the row stays pending until the cell is
+       drawn
+   * - DR26
+     - The logic's bench and the model tests read a blocks file made on a tree with uncommitted
+       edits and before a later change to the gear-end run, and nothing noticed.
+     - medium
+     - ``tests/cases/make_blocks_tt.sh`` refuses a tree with uncommitted edits to its inputs and
+       records a content hash of them, and ``tests/blocks_case_test.py`` fails when the tree's
+       inputs differ.
+     - @BLOCKS@
+   * - DR27
+     - The search decides at vpre (0.475 V at ss_hot, 0.525 V at ff_cold), so a plan trimmed only
+       at the window's ends can leave band 0 above points 0 to 2 at ff_cold, or band 31 below 800
+       MHz at ss_hot.
+     - high
+     - At every corner and both temperature ends, band 1 runs below 400 MHz and band 30 above 800
+       MHz at vpre, and the tuning bench prints both.
+     - still to come with the band plan (``band_plan`` on ``signoff/pending``)
+   * - DR28
+     - A calibration taken only from the block runs is off by 1.8 to 2.7 MHz a millivolt of control
+       error at 800 MHz, which is the whole of ``model_match``'s margin on a 1 ns step, and a run
+       started in lock no longer is.
+     - high
+     - The block runs give the first estimate, two trials of the loaded ring refine it, and the
+       bench fails if run (t) is more than 0.03 % off frequency in its first ten cycles.
+     - @CAL@
+   * - DR29
+     - A single transistor run at N = 16 giving the step and the locked figures would take 24 to 51
+       minutes as one job.
+     - medium
+     - Two jobs side by side stay. The phase step runs at N = 8, each run stops at settling plus 25
+       cycles, and power is read over 1 us.
+     - @COST@
+   * - DR30
+     - Counting lock whenever ``pfd_rst`` and ``div_rst`` are low lets lock rise after a failed
+       calibration's time-out, or in a search trial whose band is within 0.44 % of the point.
+     - medium
+     - Lock counts only in a preset's closed loop, never in a search trial or after a failed
+       calibration.
+     - still to come with the lock count of DR19 (``lock_count`` on ``signoff/pending``)
+   * - DR31
+     - At ss_xcold 800 MHz needs band 30 of 31, so no band is spare at the top, and ``model_match``
+       read 25.25 % there.
+     - medium
+     - The spare band at each end holds at the crossing corners too, and the loop bench runs once
+       at both crossing corners after the bands are set again.
+     - still to come with the band plan (``band_plan`` on ``signoff/pending``)
+   * - DR32
+     - The logic runs on the received reference, so with the reference stopped while locked
+       ``lock`` stays high and ``lol`` low for as long as it is away.
+     - high
+     - A watchdog in the fb domain raises ``lol`` and drops ``lock`` when more than a few fb edges
+       pass with no reference edge.
+     - still to come (``lost_reference`` on ``signoff/pending``)
+   * - DR33
+     - Reset clears the output gate at once in the circuit, which cut 6 pulses under 500 ps
+       (shortest 155 ps) over 20 reset phases at 800 MHz, while the model waits for ring edges that
+       never come at point 0.
+     - medium
+     - Reset enters the gate through the ring-clock flops like ``out_en``, with a time-out for a
+       stopped ring, and the model follows the circuit.
+     - still to come (``reset_runt`` on ``signoff/pending``)
