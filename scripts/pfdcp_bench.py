@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["bias_bm", "ref_rx", "pfd", "cp", "lf", "reg_ea", "reg_pass", "band_dac", "osc_core", "outbuf",
           "div2_tspc"]
 LEVELS = ["vreg", "vco"]
-DECKS = {"detector": "benches/pfdcp/detector.sp", "vco": "benches/pfdcp/vco_gain.sp"}
+DECKS = {"detector": "benches/pfdcp/detector.sp", "vco": "benches/pfdcp/vco_gain.sp", "dump": "benches/cp/dump.sp"}
 # A failed gmin or source stepping is only a warning when a later method converges.
 FAILURE = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted"
                      r"|(?!.*stepping failed).*\bfailed\b", re.I)
@@ -50,7 +50,7 @@ def prepare(folder, corner):
 
 
 def start(folder, name, parts):
-    """Both decks run at once, each in its own folder, one thread each."""
+    """The decks run at once, each in its own folder, one thread each."""
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     body = (ROOT / DECKS[name]).read_text().split("\n")
@@ -171,8 +171,8 @@ def main():
     started = time.time()
     parts = prepare(folder, arguments.corner)
 
-    runs = [start(folder, name, parts) for name in ("detector", "vco")]
-    detector, vco = [finish(*run) for run in runs]
+    runs = [start(folder, name, parts) for name in ("detector", "vco", "dump")]
+    detector, vco, dump = [finish(*run) for run in runs]
 
     ripple_mv = max(number(detector, f"ripple_50mhz_mv_at_{tag}") for tag in ("v035", "v050", "v065"))
     errors = number(detector, "window_errors")
@@ -183,6 +183,9 @@ def main():
 
     for line in detector.split("\n"):
         if re.match(r"(ripple|drift|late)_\w+ = ", line):
+            print(line)
+    for line in dump.split("\n"):
+        if re.match(r"dump_\w+ = ", line):
             print(line)
     print(f"ripple_50mhz_max_mv = {ripple_mv:.5g}")
     print(f"band31_gain = {band_gain:.5g}")

@@ -51,44 +51,21 @@ XMC t pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2
 XNC t gv dr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 XNR dr t vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7  $ 4 units, 1.4 uA/um
 
-* dump leg, sixteen times the reference leg into R_b / 16 (5.5 kohm): between pulses the on bits'
-* up and dn currents meet here, and their mismatch in gear (1 to 3 % of 50 uA) moved dump, and the
-* charge the steering shares with vctrl, by 15 mV at R_b / 4
-XMD gd pref vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=2 nf=64 ad=37.12 as=37.7 pd=274.3 ps=278.6
-XND gd gd dump vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=64 ad=37.12 as=37.7 pd=274.3 ps=278.6
-XRD0 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD1 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD2 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD3 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD4 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD5 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD6 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD7 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD8 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD9 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD10 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD11 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD12 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD13 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD14 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRD15 dump vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* dump buffer: vctrl in unity gain through two stages, the second class A
+XBT bt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XBV bo vctrl bt bt sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XBD ba dump bt bt sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XBMA ba ba vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XBMB bo ba vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XBO dump bo vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XBS dump pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XBR bo bz vss sky130_fd_pr__res_high_po w=0.69 l=2
+XBC bz dump sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* park leg, eight times the reference leg into R_b / 8: the gear units' current waits here while
-* their bit is not geared, so a gear edge moves their drains by the up and dn gear's mismatch times
-* R_b / 8 (2 % of 100 uA, about 20 mV) and not by the 0.5 to 1.7 V of a rail: their gates and
-* sources never move, pref and t feel only that step through the overlap capacitance
-XMK gk pref vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 nf=32 ad=18.56 as=19.14 pd=137.2 ps=141.5
-XNK gk gk park vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=32 ad=18.56 as=19.14 pd=137.2 ps=141.5
-XRK0 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRK1 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRK2 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRK3 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRK4 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRK5 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRK6 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XRK7 park vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
-XCK park vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ holds park through the steering's charge
+* dump and the parked gear share the buffer: the parked units' up and dn currents cancel to their
+* mismatch, a few uA, and a second buffer would only add its own offset
+XCD0 dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF each, holds dump through a pulse and sets the buffer's dominant pole
+XCD1 dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * gear delayed by about 3 ns: the logic moves gear one gate delay after a ref edge, while the
 * detector's pulses run, and a steering edge then sends its switches' charge straight into vctrl
@@ -139,28 +116,24 @@ XQ3in g3 gb3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * that reached vctrl for five cycles; drains steered to the rails kicked pref and t by 40 to 60 mV
 * through their gate-drain capacitance, which took 100 ns to settle).
 XU0 du0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit 4/2, 0.7 uA/um, Vdsat 0.2 V
-XG0 gu0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=17.8 l=2 nf=6 ad=2.581 as=3.4413 pd=19.54 ps=26.053  $ 5 units of gear, always on, 3 um fingers
+XG0 gu0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74  $ 5 units of gear, always on, 3 um fingers
 XGS0 gu0 g0 du0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gear on: into the bit's drain
-XGSD0 du0 gb0 du0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy, 2/3 of XGS: takes back its channel and overlap charge, which else drops dump by 18 mV
-XGO0 gu0 gb0 park vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not geared: to park
+XGO0 gu0 gb0 dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not geared: to park
 XSU0 du0 m0 sup vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 0.6 um per unit, under 20 mV in gear
 XU1 du1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG1 gu1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=17.8 l=2 nf=6 ad=2.581 as=3.4413 pd=19.54 ps=26.053
+XG1 gu1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 XGS1 gu1 g1 du1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XGSD1 du1 gb1 du1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGO1 gu1 gb1 park vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGO1 gu1 gb1 dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSU1 du1 m1 sup vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XU2 du2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XG2 gu2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=89.0 l=2 nf=30 ad=12.905 as=13.7653 pd=97.7 ps=104.213
+XG2 gu2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
 XGS2 gu2 g2 du2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74
-XGSD2 du2 gb2 du2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XGO2 gu2 gb2 park vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XGO2 gu2 gb2 dump vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSU2 du2 m2 sup vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=20 ad=1.74 as=1.914 pd=17.8 ps=19.58
 XU3 du3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XG3 gu3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=124.6 l=2 nf=42 ad=18.067 as=18.9273 pd=136.78 ps=143.293
+XG3 gu3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=2 nf=35 ad=20.88 as=20.88 pd=154.4 ps=154.4
 XGS3 gu3 g3 du3 vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XGSD3 du3 gb3 du3 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XGO3 gu3 gb3 park vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGO3 gu3 gb3 dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSU3 du3 m3 sup vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.15 nf=28 ad=2.436 as=2.61 pd=24.92 ps=26.7
 
 * dn dac, the same weights and gear. Its switches stay regular-vt because an off bit's drain
@@ -168,26 +141,22 @@ XSU3 du3 m3 sup vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.15 nf=28 ad=2.436 as=
 XD0 dd0 t vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit 2/4, long L for 0.3 V of headroom
 XGD0 gn0 t vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74  $ 5 units of gear, always on
 XGDS0 gn0 g0 dd0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gear on: from the bit's drain
-XGDSD0 dd0 gb0 dd0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ dummy, 2/3 of XGDS
-XGDO0 gn0 gb0 park vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not geared: from park
+XGDO0 gn0 gb0 dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not geared: from park
 XSD0 dd0 m0 sdn vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XD1 dd1 t vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGD1 gn1 t vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XGDS1 gn1 g1 dd1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XGDSD1 dd1 gb1 dd1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGDO1 gn1 gb1 park vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGDO1 gn1 gb1 dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSD1 dd1 m1 sdn vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XD2 dd2 t vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XGD2 gn2 t vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
 XGDS2 gn2 g2 dd2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74
-XGDSD2 dd2 gb2 dd2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XGDO2 gn2 gb2 park vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XGDO2 gn2 gb2 dump vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSD2 dd2 m2 sdn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=20 ad=1.74 as=1.914 pd=17.8 ps=19.58
 XD3 dd3 t vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
 XGD3 gn3 t vss vss sky130_fd_pr__nfet_01v8 w=70 l=4 nf=35 ad=10.44 as=10.44 pd=82.44 ps=82.44
 XGDS3 gn3 g3 dd3 vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XGDSD3 dd3 gb3 dd3 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XGDO3 gn3 gb3 park vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGDO3 gn3 gb3 dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSD3 dd3 m3 sdn vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=28 ad=2.436 as=2.61 pd=24.92 ps=26.7
 
 * steering, the same lvt switches on both sides so their charge kicks match
@@ -235,9 +204,12 @@ Cw_cmpb cmpb vss 2f
 Cw_floor floor vss 2f
 Cw_normal normal vss 2f
 Cw_gv gv vss 5f
-Cw_gd gd vss 3f
 Cw_dr dr vss 2f
-Cw_dump dump vss 10f
+Cw_dump dump vss 15f
+Cw_bt bt vss 3f
+Cw_ba ba vss 3f
+Cw_bo bo vss 3f
+Cw_bz bz vss 2f
 Cw_sup sup vss 5f
 Cw_sdn sdn vss 5f
 Cw_enb enb vss 3f
@@ -262,10 +234,8 @@ Cw_du3 du3 vss 2f
 Cw_dd3 dd3 vss 2f
 Cw_gu3 gu3 vss 2f
 Cw_gn3 gn3 vss 2f
-Cw_gk gk vss 5f
 Cw_gj gj vss 2f
 Cw_gdl gdl vss 3f
-Cw_park park vss 10f
 Cw_gb0 gb0 vss 2f
 Cw_g0 g0 vss 3f
 Cw_gb1 gb1 vss 2f
