@@ -1,9 +1,8 @@
-* Charge pump, unit current vctrl / (8 R_b), steered to vctrl or dump
+* Charge pump, unit current vctrl / (4 R_b), steered to vctrl or dump
 .subckt cp up upb dn dnb en gear m0 m1 m2 m3 vctrl pb nb vdd vss
 
-* Gain knob. I_u = vctrl / (8 R_b) plus 1 %, so k R / R_b = 0.0058 at rb_len = 184
-* (R_b = 87.4 kohm) and scales as 1 / R_b. R_b is 0.53 kohm plus 472 ohm per um of rb_len at tt.
-* Every R_b unit (reference, dump and park legs) uses it, so x, dump and park stay at vctrl. Set
+* Gain knob. I_u = vctrl / (4 R_b) plus 1 %, 1.45 uA at vctrl 0.5 V and rb_len = 184 (R_b =
+* 87.4 kohm), and scales as 1 / R_b. R_b is 0.53 kohm plus 472 ohm per um of rb_len at tt. Set
 * with the DAC's weights below for the model's -3 dB bandwidth of 2 to 4.5 MHz over bands, ratios
 * and corners.
 .param rb_len=184
@@ -42,34 +41,43 @@ XSWN vctrl normal vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XSWF vfl floor vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference leg, I_ref = vctrl / R_b, gv one lvt Vgs above x
-XMX gv pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7  $ 4 units, 0.7 uA/um at vctrl 0.5 V
-XNB gv gv x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7  $ 0.7 uA/um at vctrl 0.5 V
+XMX gv pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7  $ 4 units, 0.36 uA/um at vctrl 0.5 V
+XNB gv gv x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7  $ 0.36 uA/um at vctrl 0.5 V
 XRB x vss vss sky130_fd_pr__res_high_po w=0.69 l={rb_len}
 
 * dn reference: XNC copies XNB, so XNR sees the drain voltage of the dn sinks
 XMC t pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 XNC t gv dr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XNR dr t vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7  $ 4 units, 1.4 uA/um
+XNR dr t vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.7  $ 4 units, 0.7 uA/um
 
-* dump buffer: vctrl in unity gain through two stages, the second class A
-XBT bt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XBV bo vctrl bt bt sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+* dump buffer. Between pulses the on bits' up and dn currents meet at dump, so the buffer carries
+* their mismatch, but while one side is steered to vctrl it must take the other side's whole
+* current, up to 7 units x 6 (80 uA at 0.65 V and tt). Dump must sit within a few mV of vctrl,
+* since every mV there is 0.2 fC a cycle shared through the source nodes. The input pair is PMOS
+* lvt to keep its tail in saturation at 0.65 V and ss_hot. The second stage is class A, a
+* current source above an NMOS, so it sources at most its bias (111 to 113 uA, 1.2 times the
+* largest step, 93 uA at ff_cold) and sinks without limit.
+XBT bt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 20 uA, two copies of pb
+XBV bo vctrl bt bt sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ 80 um2 a side, moderate inversion
 XBD ba dump bt bt sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-XBMA ba ba vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBMB bo ba vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XBO dump bo vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XBS dump pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XBMA ba ba vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=6 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 72 um2: at 18 um2 its mismatch gave 2.6 mV of offset at 1 sigma, now 1.8
+XBMB bo ba vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=6 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XBO dump bo vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32  $ 12 x XBMA's current a square, so bo sits at ba and the pair's drains match
+XBS dump pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ 12 copies of pb
+
+* Miller compensation, 1 pF: 10 to 16 MHz of loop bandwidth and 58 to 61 degrees at every corner
+* over the window. The 1.5 kohm puts the zero in the left half plane.
 XBR bo bz vss sky130_fd_pr__res_high_po w=0.69 l=2
 XBC bz dump sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-* dump and the parked gear share the buffer: the parked units' up and dn currents cancel to their
-* mismatch, a few uA, and a second buffer would only add its own offset
-XCD0 dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF each, holds dump through a pulse and sets the buffer's dominant pole
+* Dump also holds the parked gear, whose up and dn currents cancel to their mismatch of a few uA;
+* a second buffer for a separate park node would only add its own offset and 140 uA.
+XCD0 dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 2 pF in all, so a 10 ns pulse in gear moves dump by under 100 mV
 XCD1 dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * gear delayed by about 3 ns: the logic moves gear one gate delay after a ref edge, while the
 * detector's pulses run, and a steering edge then sends its switches' charge straight into vctrl
-* (10 fC at N = 8); 3 ns later the pump is idle and that charge goes to dump and park
+* (10 fC at N = 8); 3 ns later the pump is idle and that charge goes to dump
 XJ1p gj gear vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJ1n gj gear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRJ gj gr vss sky130_fd_pr__res_high_po w=0.35 l=33  $ 30 kohm
@@ -108,17 +116,19 @@ XQ3in g3 gb3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * and vring K_ring = f dln f / dln vring grows with f = N x 50 MHz: the measured log slope falls
 * from 3.4 to 3.8 at 400 MHz to 2.4 to 3.2 at 800 MHz over ss_hot, tt and ff_cold, so Icp rises
 * by 7/5 from N = 8 to 16 instead of 2. Gear adds 5 units to each unit of a bit (Icp x 6, sized
-* in the loop model for relock time against the margin while geared). The gear's 3 um fingers
-* give more current a micron than the 4 um units, so a unit's gear part is 0.89 of five units'
-* width (17.8 um): x6 on up as on dn, within 1 % at vctrl 0.5 V. The gear units always run and
-* are steered: into the bit's drain while gear and the bit are high, else to park, which sits at
-* vctrl. No node floats and no gate or source moves at a gear edge (a switched source kept charge
-* that reached vctrl for five cycles; drains steered to the rails kicked pref and t by 40 to 60 mV
-* through their gate-drain capacitance, which took 100 ns to settle).
-XU0 du0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit 4/2, 0.7 uA/um, Vdsat 0.2 V
-XG0 gu0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74  $ 5 units of gear, always on, 3 um fingers
+* in the loop model for relock time against the margin while geared). A unit's gear part is five
+* fingers of the unit's own 4/2, as the dn gear is five of its 2/4, so x6 holds on both sides by
+* construction. The gear units always run and are steered: into the bit's drain while gear and
+* the bit are high, else to dump. No node floats and no gate or source moves at a gear edge (a
+* switched source kept charge that reached vctrl for five cycles; drains steered to the rails
+* kicked pref and t by 40 to 60 mV through their gate-drain capacitance, which took 100 ns to
+* settle). The steering switches have no dummies: their edge charge goes to dump, which the buffer
+* restores before the next ref edge, and a dummy's 2/3 of the switch's width added to the bit's
+* drain, and so to the source node that each pulse switches.
+XU0 du0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit 4/2, 0.36 uA/um at 0.5 V, Vdsat 0.2 V
+XG0 gu0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74  $ 5 units of gear, always on
 XGS0 gu0 g0 du0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gear on: into the bit's drain
-XGO0 gu0 gb0 dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not geared: to park
+XGO0 gu0 gb0 dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not geared: to dump
 XSU0 du0 m0 sup vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 0.6 um per unit, under 20 mV in gear
 XU1 du1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XG1 gu1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
@@ -141,7 +151,7 @@ XSU3 du3 m3 sup vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.15 nf=28 ad=2.436 as=
 XD0 dd0 t vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit 2/4, long L for 0.3 V of headroom
 XGD0 gn0 t vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74  $ 5 units of gear, always on
 XGDS0 gn0 g0 dd0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gear on: from the bit's drain
-XGDO0 gn0 gb0 dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not geared: from park
+XGDO0 gn0 gb0 dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ not geared: from dump
 XSD0 dd0 m0 sdn vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XD1 dd1 t vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGD1 gn1 t vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
