@@ -136,12 +136,12 @@ XGS1 gu1 g1 du1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6
 XGO1 gu1 gb1 dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSU1 du1 m1 sup vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XU2 du2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-XG2 gu2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
+XG2 gu2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
 XGS2 gu2 g2 du2 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=19.74 ps=19.74
 XGO2 gu2 gb2 dump vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSU2 du2 m2 sup vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=20 ad=1.74 as=1.914 pd=17.8 ps=19.58
 XU3 du3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=2 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
-XG3 gu3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=2 nf=35 ad=20.88 as=20.88 pd=154.4 ps=154.4
+XG3 gu3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=2 nf=35 ad=20.88 as=20.88 pd=154.44 ps=154.44
 XGS3 gu3 g3 du3 vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32
 XGO3 gu3 gb3 dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSU3 du3 m3 sup vss sky130_fd_pr__nfet_01v8_lvt w=16.8 l=0.15 nf=28 ad=2.436 as=2.61 pd=24.92 ps=26.7
