@@ -78,10 +78,11 @@ foreach g 0 1
     end
     if $n = 16
       if $g = 0
-        * unit current per volt of vctrl (1.38 uA/V measured at tt, 1 / (8 R_b)) and the floor below the window
-        let iu035 = up035 / (16 * 0.35)
-        let iu050 = up050 / (16 * 0.50)
-        let iu065 = up065 / (16 * 0.65)
+        * unit current per volt of vctrl, Icp being 7 units at N = 16 (2.9 uA/V at tt, 1 / (4 R_b)),
+        * and the floor below the window
+        let iu035 = up035 / (7 * 0.35)
+        let iu050 = up050 / (7 * 0.50)
+        let iu065 = up065 / (7 * 0.65)
         let up020 = 1e6 * iup[0]
         echo "iu_v035_ua_per_v = $&iu035"
         echo "iu_v050_ua_per_v = $&iu050"

@@ -64,8 +64,7 @@ let reading = 0
 let k = 0
 
 * Ripple at three control voltages, each from its operating point with the pump's dump node
-* preset to the filter's level, where the switching holds it. Left at its operating point the
-* dump node took 200 ns to settle in some mismatch samples. Four reference cycles settle the
+* preset to the filter's level, where its buffer holds it. Four reference cycles settle the
 * pattern and the next two are used, within 2 % of the settled 50 MHz component. The drift is the mean change over one cycle,
 * from the pump's small mismatch moving C1, and is taken out before the 50 MHz component is
 * found, because a straight-line fit would also take in the sawtooth's own slope. A step of

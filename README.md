@@ -201,7 +201,7 @@ One subcircuit a file in `spice/`, sizes explained beside each device. The level
 | bias_bm | beta-multiplier bias with start-up, mirrored to every block |
 | ref_rx | Schmitt receiver for the reference through 50 ohm |
 | pfd | tri-state NAND detector; `late` samples `up` and `dn` with full-width clocks delayed about 1.4 ns |
-| cp | current-steering pump whose unit current follows vctrl (I_u = vctrl / 8 R_b); DAC bits of 1, 1, 5 and 7 units on m = N/2 give 5, 6, 6, 7 and 7 units at N = 8 to 16, so the loop gain stays level as the ring's gain grows with frequency; gear x 6 from units that always run and are steered, per bit, into the bit's drain or a park node held at vctrl, 3 ns after the gear line moves |
+| cp | current-steering pump whose unit current follows vctrl (I_u = vctrl / 4 R_b); DAC bits of 1, 1, 5 and 7 units on m = N/2 give 5, 6, 6, 7 and 7 units at N = 8 to 16, so the loop gain stays level as the ring's gain grows with frequency; gear x 6 from five unit fingers a unit on both sides, always running and steered, per bit, into the bit's drain or to dump, 3 ns after the gear line moves; a two-stage unity-gain buffer holds dump at vctrl |
 | lf | 4 kohm and 120 pF with 4 pF, R cut to 0.31 of itself in gear |
 | prechg | drives vctrl and vc1 to 0.5 V x vdd/1.8 from a resistor divider of vdd |
 | reg_ea | folded-cascode error amplifier, PMOS input, tail stepped with the band's segment |
