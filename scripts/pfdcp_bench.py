@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Detector and pump bench: reference spur from the locked ripple on vctrl, and the late flag's window."""
+"""Detector and pump bench: reference spur from the locked ripple on vctrl, the late flag's window, and dump against vctrl."""
 
 import argparse
 import math

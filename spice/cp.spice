@@ -53,11 +53,11 @@ XNR dr t vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps
 * dump buffer. Between pulses the on bits' up and dn currents meet at dump, so the buffer carries
 * their mismatch, but while one side is steered to vctrl it must take the other side's whole
 * current, up to 7 units x 6 (80 uA at 0.65 V and tt). Dump must sit within a few mV of vctrl,
-* since every mV there is 0.2 fC a cycle shared through the source nodes. The input pair is PMOS
+* since every mV there is about 0.2 fC a cycle shared through the source nodes. The input pair is PMOS
 * lvt to keep its tail in saturation at 0.65 V and ss_hot. The second stage is class A, a
 * current source above an NMOS, so it sources at most its bias (111 to 113 uA, 1.2 times the
 * largest step, 93 uA at ff_cold) and sinks without limit.
-XBT bt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 20 uA, two copies of pb
+XBT bt pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 18 uA, two copies of pb
 XBV bo vctrl bt bt sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48  $ 80 um2 a side, moderate inversion
 XBD ba dump bt bt sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 XBMA ba ba vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=6 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 72 um2: at 18 um2 its mismatch gave 2.6 mV of offset at 1 sigma, now 1.8
@@ -65,7 +65,7 @@ XBMB bo ba vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=6 nf=2 ad=1.74 as=3.48 pd=
 XBO dump bo vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32  $ 12 x XBMA's current a square, so bo sits at ba and the pair's drains match
 XBS dump pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06  $ 12 copies of pb
 
-* Miller compensation, 1 pF: 10 to 16 MHz of loop bandwidth and 58 to 61 degrees at every corner
+* Miller compensation, 1 pF: 10 to 16 MHz of loop bandwidth and 57 to 61 degrees at every corner
 * over the window. The 1.5 kohm puts the zero in the left half plane.
 XBR bo bz vss sky130_fd_pr__res_high_po w=0.69 l=2
 XBC bz dump sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -122,9 +122,11 @@ XQ3in g3 gb3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 * the bit are high, else to dump. No node floats and no gate or source moves at a gear edge (a
 * switched source kept charge that reached vctrl for five cycles; drains steered to the rails
 * kicked pref and t by 40 to 60 mV through their gate-drain capacitance, which took 100 ns to
-* settle). The steering switches have no dummies: their edge charge goes to dump, which the buffer
-* restores before the next ref edge, and a dummy's 2/3 of the switch's width added to the bit's
-* drain, and so to the source node that each pulse switches.
+* settle). The steering switches have no dummies, because a dummy of 2/3 the switch's width added
+* its capacitance to the bit's drain and so to the source node that every pulse switches. Their
+* edge charge now goes to dump, and the buffer's recovery leaves 0.4 to 0.6 fC on vctrl in the
+* gear end's cycle and 0.2 to 0.5 fC in the next over the corners, against 0.3 and 0.1 at tt
+* with the dummies and the copy leg.
 XU0 du0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit 4/2, 0.36 uA/um at 0.5 V, Vdsat 0.2 V
 XG0 gu0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74  $ 5 units of gear, always on
 XGS0 gu0 g0 du0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ gear on: into the bit's drain

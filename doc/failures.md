@@ -210,6 +210,21 @@ flops; with dn left high the idle run drew 50 nA from vctrl in gear and 9 to 12 
 and the difference made the model's gear end 300 fC too large there (model_match_relock 40 %
 at ff_cold in the CI run of f5e51ff). Fix: the idle run holds the detector in reset.
 
+**spur_pfdcp_mismatch missed at tt in mismatch sample 2 (-34.88 dBc against -35).** With ref
+and fb aligned, vctrl drifted 2.57 mV/us at 0.65 V in that sample. Dump was held by sixteen copies
+of the reference leg, which carried the follower's offset and the leg's mismatch, so dump sat
+23 mV above vctrl. Every pulse switches the source nodes and the bits' drains (about 0.28 pF with
+the steering dummies) from dump to vctrl, and they shared 6.4 fC a cycle with the filter. With
+dump forced to vctrl by an ideal source the drift fell to -0.06 mV/us. Fix: a two-stage
+unity-gain buffer drives dump from vctrl, and the parked gear units moved onto dump, so both copy
+legs went. The steering dummies went too, because their edge charge now lands on a driven node,
+and the up gear is five unit fingers a unit like the dn gear (gear mismatch 0.53 % against
+1.35 % at tt in `benches/cp/cp_dc.sp`). Over the 10 samples at tt dump now sits -1.5 to 3.1 mV
+from vctrl at 0.50 V (1.7 mV at 1 sigma), sample 2 gives -55.2 dBc with a drift of -0.89 mV/us,
+and the worst sample gives -49.6 dBc (`signoff sim signoff/pomrel.toml pfdcp --corner tt`,
+948d90a). With the buffer's mirror at 18 um2 instead of 72, twelve seeds of the pump bench gave
+2.6 mV at 1 sigma against 1.8.
+
 ## Detector and receiver
 
 **Reset width spread 1.9 times over corners (162 to 305 ps).** Narrow devices spread more, and the
