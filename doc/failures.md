@@ -222,8 +222,12 @@ and the up gear is five unit fingers a unit like the dn gear (gear mismatch 0.53
 1.35 % at tt in `benches/cp/cp_dc.sp`). Over the 10 samples at tt dump now sits -1.5 to 3.1 mV
 from vctrl at 0.50 V (1.7 mV at 1 sigma), sample 2 gives -55.2 dBc with a drift of -0.89 mV/us,
 and the worst sample gives -49.6 dBc (`signoff sim signoff/pomrel.toml pfdcp --corner tt`,
-948d90a). With the buffer's mirror at 18 um2 instead of 72, twelve seeds of the pump bench gave
-2.6 mV at 1 sigma against 1.8.
+d39ea18). With the buffer's mirror at 18 um2 instead of 72, twelve seeds of the pump bench gave
+2.6 mV at 1 sigma against 1.8. Without the dummies the gear's end leaves more on vctrl while the
+buffer restores dump (0.52 and 0.27 fC in its first two cycles at N = 8, tt, against 0.29 and
+0.04), so relock_preset at tt is one cycle later (0.717 us against 0.697) and one cycle sooner at
+ss_hot and ff_cold (0.957 and 1.317 us). The pump draws 300 uA at tt against 307 (`signoff sim
+signoff/pomrel.toml model`, 70d4863 against 588cd07; `benches/cp/cp_dc.sp`).
 
 ## Detector and receiver
 
