@@ -595,8 +595,8 @@ def gear_figures(log, filter_normal):
 
 # the gear's end in lock: ref and fb aligned, the gear falling one logic delay after ref edge
 # GEAR_END_CYCLE, then GEAR_TAIL cycles; once with the pump pulsing and once with it idle. The
-# pulses move dump to its level in lock over about six cycles at ss_hot (R_b / 4 and its
-# capacitor), so the gear ends after ten and its excess is the mean of the three cycles before.
+# gear ends after ten cycles, once the pulses have brought the pump's nodes to their level in
+# lock, and its excess is the mean of the three cycles before.
 GEAR_END_CYCLE = 10
 GEAR_TAIL = 12
 GEAR_HELD_VCTRL = 0.5
