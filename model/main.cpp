@@ -20,7 +20,9 @@ const char* usage =
     "pomrel_model --blocks FILE [--gear-current X] [--gear-r X] COMMAND [options]\n"
     "  (the two what-if options are for sizing: geared pump current and R over normal)\n"
     "  bench                      every figure of the model bench at the blocks' corner\n"
-    "  step [--band B --vctrl V]  1 ns reference step at N = 12 from a preset lock (loop run a)\n"
+    "  step [--ratio N] [--length S] [--band B --vctrl V]\n"
+    "                             1 ns reference step at N (8) from a preset lock, run S seconds (1.6e-6)\n"
+    "                             after the release (loop run a)\n"
     "  relock [--from P --to Q] [--code K | --offset D] [--resolution]\n"
     "                             locked at point P (0), write to point Q (4) whose stored code is K, or\n"
     "                             the searched code plus D (1): loop run b by default; --resolution speeds\n"
@@ -29,6 +31,7 @@ const char* usage =
     "                             edge is PS off; --phase F sets that phase within the ring's cycle (0 to 1)\n"
     "  (step and relock take --series CSV for the phase error of every fb edge)\n"
     "  linear                     bandwidth and phase margin of every usable band\n"
+    "  calibrate [--ratio N]      band, kept band, vctrl and the ring's slope at N (8) from the block curves\n"
     "  gear                       relock over all pairs, searched codes and codes one band and a count high";
 
 const double window_low = 0.40, window_high = 0.60;   // usable control window
@@ -140,6 +143,27 @@ bool calibrate(const Blocks& blocks, int temperature, int ratio, int& band, doub
     if (band < 0)
         return false;
     return control_for(blocks, temperature, band, target, 0.0, 1.0, control);
+}
+
+// The search's band and control voltage for N, the band it may keep within one count of the
+// target, and the ring's slope against vctrl there, from the block curves alone.
+int command_calibrate(const Blocks& blocks, int ratio)
+{
+    int band;
+    double control;
+    if (!calibrate(blocks, blocks.temperature, ratio, band, control))
+        throw Error("no band at vpre for N = " + std::to_string(ratio));
+    const RingCurve& ring = blocks.ring.at(blocks.temperature);
+    auto made = [&](int k, double v) {
+        double supply = blocks.vring_at(k, v);
+        return supply < ring.freq.x.front() ? 0.0 : ring.freq(supply);
+    };
+    double target = ratio / blocks.ref_period;
+    double vpre = blocks.precharge_at(blocks.temperature);
+    int kept = band < 31 && made(band + 1, vpre) <= target * (1 + 1.0 / 32) ? band + 1 : band;
+    double slope = (made(band, control + 2e-3) - made(band, control - 2e-3)) / 4e-3;
+    std::printf("band = %d\nkept_band = %d\nvctrl_v = %.5f\nslope_hz_per_v = %.6e\n", band, kept, control, slope);
+    return 0;
 }
 
 // ---------------------------------------------------------------- runs with the logic
@@ -451,14 +475,17 @@ int command_bench(const Blocks& blocks, Overrides gear)
     return 0;
 }
 
-int command_step(const Blocks& blocks, Overrides gear, int band, double control)
+int command_step(const Blocks& blocks, Overrides gear, int ratio, double length, int band, double control)
 {
-    const int ratio = 12;
+    if (ratio < 8 || ratio > 16 || ratio % 2 != 0)
+        throw Error("--ratio must be 8, 10, 12, 14 or 16");
+    if (!(length > 0))
+        throw Error("--length must be positive");
     if (band < 0) {
         if (!calibrate(blocks, blocks.temperature, ratio, band, control))
-            throw Error("no band at vpre for N = 12");
+            throw Error("no band at vpre for N = " + std::to_string(ratio));
     }
-    const double release = 65e-9, length = 1.6e-6, step = 1e-9;
+    const double release = 65e-9, step = 1e-9;
     auto prepare = [&](Simulation& sim) {
         Lines held;
         held.band = band;
@@ -487,7 +514,7 @@ int command_step(const Blocks& blocks, Overrides gear, int band, double control)
     total_events += dry.events + sim.events;
     write_series(sim, blocks.ref_period);
     Settling found = settling(sim, release, release + length, blocks.ref_period);
-    std::printf("# N = 12, band %d, vctrl %.4f V, first fb edge %.3f ns after the release\n", band, control,
+    std::printf("# N = %d, band %d, vctrl %.4f V, first fb edge %.3f ns after the release\n", ratio, band, control,
                 (dry.fb_edges.front() - release) * 1e9);
     std::printf("peak_error_ps = %.1f\n", found.peak * 1e12);
     std::printf("settle_us = %.3f\n", found.settle * 1e6);
@@ -581,8 +608,8 @@ int main(int argc, char** argv)
     try {
         std::string blocks_path, command;
         Overrides gear;
-        int band = -1, code = -1, from = 0, to = 4, offset = 1;
-        double control = 0, first_error = std::nan("");
+        int band = -1, code = -1, from = 0, to = 4, offset = 1, ratio = 8;
+        double control = 0, first_error = std::nan(""), length = 1.6e-6;
         bool resolution = false;
         double fraction = -1;
         for (int i = 1; i < argc; ++i) {
@@ -598,6 +625,10 @@ int main(int argc, char** argv)
                 gear.current_ratio = std::stod(value());
             else if (word == "--gear-r")
                 gear.r_ratio = std::stod(value());
+            else if (word == "--ratio")
+                ratio = std::stoi(value());
+            else if (word == "--length")
+                length = std::stod(value());
             else if (word == "--band")
                 band = std::stoi(value());
             else if (word == "--vctrl")
@@ -637,7 +668,9 @@ int main(int argc, char** argv)
         if (command == "bench")
             status = command_bench(blocks, gear);
         else if (command == "step")
-            status = command_step(blocks, gear, band, control);
+            status = command_step(blocks, gear, ratio, length, band, control);
+        else if (command == "calibrate")
+            status = command_calibrate(blocks, ratio);
         else if (command == "relock")
             status = command_relock(blocks, gear, from, to, code, offset, first_error, resolution, fraction);
         else if (command == "gear")

@@ -52,16 +52,20 @@ cmake --build build/model -j
 
 ```
 build/model/pomrel_model --blocks B bench                 # the bench's figures
-build/model/pomrel_model --blocks B step [--band K --vctrl V] [--series CSV]
+build/model/pomrel_model --blocks B step [--ratio N] [--length S] [--band K --vctrl V] [--series CSV]
+build/model/pomrel_model --blocks B calibrate [--ratio N]    # the search's band and vctrl at N
 build/model/pomrel_model --blocks B relock [--from P --to Q] [--code K | --offset D] [--resolution]
                                            [--first-error PS | --phase F] [--series CSV]
 build/model/pomrel_model --blocks B linear                # bandwidth and margin, every band
 build/model/pomrel_model --blocks B gear                  # all pairs, searched codes and the worst code
 ```
 
-`step` is the loop bench's run (a): N = 12, the reference 1 ns late against the first fb edge
-after the release, 1.6 us, and it prints `peak_error_ps` and `settle_us` as `locktime` defines
-them. Without `--band` it uses the band the search would keep and the vctrl that makes 600 MHz.
+`step` is the loop bench's run (a): the reference 1 ns late against the first fb edge after the
+release at N = 8 (`--ratio`), run for 1.6 us after the release (`--length`, in seconds), and it
+prints `peak_error_ps` and `settle_us` as `locktime` defines them. Without `--band` it uses the
+band the search would keep and the vctrl that makes N x 50 MHz. `calibrate` prints that band and
+vctrl, the band the search may keep within one count of the target, and the ring's slope against
+vctrl there; the loop bench starts its calibration trials from these.
 `relock` is run (b): locked at point 0, the write to point 4 whose stored code is the searched
 one plus one band, and it prints `relock_us` and `out_en_us`. `--resolution` adds the search's
 count resolution to that error (see below). The ring's phase when the divider is released
