@@ -66,6 +66,7 @@ class Runner:
     def __init__(self, folder):
         self.folder = Path(folder)
         self.times = []
+        self.cpu = []
 
     def run(self, deck, name, stimulus):
         """The deck's title line, the folder's includes, the deck's body, and stimulus.spice
@@ -81,15 +82,20 @@ class Runner:
         (run / "run.sp").write_text(text)
         (run / "stimulus.spice").write_text(stimulus)
         started = time.time()
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
-        log = done.stdout + done.stderr
-        (run / "run.log").write_text(log)
-        errors = [line for line in log.split("\n") if FAILURE.match(line)]
-        if done.returncode != 0 or errors:
-            raise BenchError(f"ngspice failed in {run}: {(errors or ['exit code %d' % done.returncode])[0].strip()}")
-        points = sum(int(found) for found in re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", log))
+        # The child is reaped with wait4 for its own CPU time, which a shared machine's wall time
+        # overstates.
+        with open(run / "run.log", "w") as output:
+            child = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=output, stderr=subprocess.STDOUT,
+                                     env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        log = (run / "run.log").read_text(errors="replace")
         seconds = time.time() - started
+        self.cpu.append((name, usage.ru_utime + usage.ru_stime))
+        errors = [line for line in log.split("\n") if FAILURE.match(line)]
+        if child.returncode != 0 or errors:
+            raise BenchError(f"ngspice failed in {run}: {(errors or ['exit code %d' % child.returncode])[0].strip()}")
+        points = sum(int(found) for found in re.findall(r"(?m)^\s*Transient timepoints\s*=\s*(\d+)", log))
         self.times.append((name, seconds, points))
         return log, seconds, points
 

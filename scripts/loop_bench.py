@@ -30,6 +30,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -44,8 +45,11 @@ LEVELS = ["vreg", "vco", "divider", "pll_analog"]
 REF_PERIOD = 20e-9
 REF_EDGE = 0.5e-9 / 0.8          # 0 to 100 % time of a 0.5 ns 10-90 % edge
 CONTROL_EDGE = 100e-12
+STEP_RATIO = 8
 RUN_A_LENGTH = 1.6e-6
-LOCKED_WINDOW = 0.5e-6           # power, spur and duty are read over the last 0.5 us
+LOCKED_WINDOW = 1e-6             # power, spur and duty are read over run t's last 1 us
+SETTLE_WINDOW = 25               # reference cycles that locktime reads the locked figures over
+FREQUENCY_TOLERANCE = 3e-4       # run t's ring against N x 50 MHz before the loop's first correction
 MAX_STEP = "50p"                 # 25 points an 800 MHz cycle; at 20 ps the ring alone runs 0.5 % faster
 SOLVER = "method=trap klu"       # for the loop's decks: KLU is a fifth faster there (it would break .noise)
 # Looser step tolerances were measured and left: a charge floor of 3e-14 C against ngspice's 1e-14
@@ -53,6 +57,7 @@ SOLVER = "method=trap klu"       # for the loop's decks: KLU is a fifth faster t
 # resolution, but moved its lock_error from 30.18 to 46.27 ps at ss_hot and from 13.68 to 42.31 ps
 # at ff_cold (relock 1.437 to 1.457 us); in run (t) it moved the pump's charge per cycle
 # (doc/failures.md).
+STARTED = time.time()
 CORNERS = {"tt": 1.80, "ss_hot": 1.71, "ff_cold": 1.89, "ss_cold": 1.71, "ff_hot": 1.89,
            "tt_cold": 1.80, "tt_hot": 1.80}
 
@@ -64,7 +69,7 @@ def prepare(folder, corner):
     benchlib.prepare(folder, corner, LEVELS, set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", decks)))
 
 
-SPENT = []                       # (run name, seconds) of every ngspice run of the bench
+SPENT = []                       # (run name, CPU seconds) of every ngspice run of the bench
 SPENT_LOCK = threading.Lock()
 
 
@@ -75,9 +80,12 @@ def ngspice(folder, deck, name, stimulus):
     logic = run / "logic.spice"
     if not logic.exists():
         logic.symlink_to(ROOT / "benches/loop/logic.spice")
-    log, seconds, _ = benchlib.Runner(folder).run(ROOT / "benches/loop" / deck, name, stimulus)
-    with SPENT_LOCK:
-        SPENT.append((name, seconds))
+    runner = benchlib.Runner(folder)
+    try:
+        log, seconds, _ = runner.run(ROOT / "benches/loop" / deck, name, stimulus)
+    finally:
+        with SPENT_LOCK:
+            SPENT.extend(runner.cpu)
     if (run / "wave.txt").exists():
         flush_subnormals(run / "wave.txt")
     return log, seconds
@@ -144,6 +152,7 @@ CONTROL_NAMES = ["s0", "s1", "s2", "s3", "s4", "s5", "s6", "b0", "b1", "m0", "m1
                  "pre", "gear", "cp_en", "pfd_rst", "div_rst", "out_en"]
 
 
+CAL_TRIALS = 2
 RING_TRIALS = {}                 # (band, vctrl) -> the ring-alone trial that ran or runs it
 RING_TRIALS_LOCK = threading.Lock()
 
@@ -211,40 +220,55 @@ def ring_trial(folder, tag, vdd, band, vctrl, divide, release=None):
     return frequency, value(log, "fb_first"), value(log, "ref_at")
 
 
-def calibrate(folder, vdd, divide):
-    """The band search of the logic, done on the regulated ring: the highest band at vpre whose
-    frequency is at most N x 50 MHz, then the control voltage that gives N x 50 MHz there."""
+def next_control(trials, target, slope):
+    """The control voltage for the target frequency from the (vctrl, frequency) trials so far: the
+    secant through the last two where they are far enough apart to give a slope, else the given
+    slope through the last one."""
+    if not trials or not slope > 0 or not target > 0:
+        raise BenchError("no trial or no slope to correct the control voltage from")
+    control, frequency = trials[-1]
+    if not frequency > 0:
+        raise BenchError(f"the ring gave no frequency at {control:.4f} V")
+    if len(trials) >= 2:
+        (v0, f0), (v1, f1) = trials[-2:]
+        if abs(v1 - v0) >= 0.2e-3:
+            measured = (f1 - f0) / (v1 - v0)
+            if not slope / 3 < measured < slope * 3:
+                raise BenchError(f"the ring's slope between {v0:.4f} and {v1:.4f} V is {measured / 1e9:.2f} GHz/V, "
+                                 f"against {slope / 1e9:.2f} from the block curves")
+            slope = measured
+    return control + (target - frequency) / slope
+
+
+def calibrate(folder, vdd, divide, estimate):
+    """The search's band and the control voltage for N x 50 MHz, from the block curves' estimate,
+    refined by trials of the loaded ring with the divider. At 800 MHz 1 mV of control is 2 to 3 MHz,
+    finer than the block curves, whose ring ran from an ideal supply."""
     vpre = 0.5 * vdd / 1.8
     target = divide / REF_PERIOD
-    code, trials = 0, {}
-    for bit in (16, 8, 4, 2, 1):
-        frequency, _, _ = cal_trial(folder, f"cal{divide}_band{code | bit}", vdd, code | bit, vpre, divide)
-        trials[code | bit] = frequency
-        if frequency <= target:          # a ring too slow to count reads 0, as the search scores it
-            code |= bit
-    # The search counts fb edges over 32 ref cycles, so it may keep the band above when that band
-    # runs within one count (1/32) of the target.
-    kept = code
-    if code < 31:
-        above = trials.get(code + 1)
-        if above is None:
-            above, _, _ = cal_trial(folder, f"cal{divide}_band{code + 1}", vdd, code + 1, vpre, divide)
-        if above <= target * (1 + 1 / 32):
-            kept = code + 1
-    low, _, _ = cal_trial(folder, f"cal{divide}_low", vdd, code, vpre, divide)
-    high, _, _ = cal_trial(folder, f"cal{divide}_high", vdd, code, vpre + 0.1, divide)
-    if not (0 < low < high):
-        raise BenchError(f"N = {divide}: band {code} gives no rising tuning curve ({low:.3g} and {high:.3g} Hz)")
-    vctrl = vpre + 0.1 * (target - low) / (high - low)
+    band, kept = int(estimate["band"]), int(estimate["kept_band"])
     release = 40e-9
-    frequency, fb_first, ref_at = cal_trial(folder, f"cal{divide}_lock", vdd, code, vctrl, divide, release)
-    if fb_first is None or ref_at is None:
-        raise BenchError(f"N = {divide}: the divider gave no fb edge after its release")
-    # The ring alone runs about 0.5 % away from the ring with the divider and output buffer on it,
-    # so the control voltage is corrected once more on the loaded ring.
-    corrected = vctrl + 0.1 * (target - frequency) / (high - low)
-    return {"band": code, "kept": kept, "vctrl": corrected, "frequency": frequency, "latency": fb_first - release,
-            "vpre": vpre}
+    trials, found = [], None
+    control = estimate["vctrl_v"]
+    for k in range(CAL_TRIALS):
+        frequency, fb_first, ref_at = cal_trial(folder, f"cal{divide}_trial{k + 1}", vdd, band, control, divide, release)
+        if fb_first is None or ref_at is None:
+            raise BenchError(f"N = {divide}: the divider gave no fb edge after its release")
+        trials.append((control, frequency))
+        found = (frequency, fb_first)
+        control = next_control(trials, target, estimate["slope_hz_per_v"])
+    return {"band": band, "kept": kept, "vctrl": control, "frequency": found[0], "latency": found[1] - release,
+            "vpre": vpre, "trials": trials, "estimate": estimate["vctrl_v"]}
+
+
+def kept_band(folder, vdd, divide, band):
+    """The band the search keeps: the one above when that runs within one count (1/32) of the
+    target at vpre, because the search counts fb edges over 32 ref cycles."""
+    if band >= 31:
+        return band
+    vpre = 0.5 * vdd / 1.8
+    above, _, _ = cal_trial(folder, f"cal{divide}_band{band + 1}", vdd, band + 1, vpre, divide)
+    return band + 1 if above <= divide / REF_PERIOD * (1 + 1 / 32) else band
 
 
 # ---------------------------------------------------------------- loop runs
@@ -301,9 +325,9 @@ def aligned_first_edge(fb, receiver_delay, error):
 
 
 def run_a(folder, vdd, cal, step=1e-9):
-    """N = 12 from a preset lock, the reference 1 ns late against the first fb edge."""
+    """N = 8 from a preset lock, the reference 1 ns late against the first fb edge."""
     release = 65e-9
-    schedule = [(0.0, preset(cal["band"], 12)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
+    schedule = [(0.0, preset(cal["band"], STEP_RATIO)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
     fb, receiver, pre_seconds = first_fb(folder, "align_a", vdd, cal, schedule, release)
     first = aligned_first_edge(fb, receiver, -step)
     stop = release + RUN_A_LENGTH
@@ -334,7 +358,7 @@ def last_time(wave):
 
 
 def gate_opening(run, vdd):
-    """Where out_en rose after the write, which must be before the locked window starts."""
+    """Where out_en rose after the write: once, and by the run's end."""
     times = []
     with open(run["folder"] / "wave.txt") as handle:
         names = handle.readline().split()
@@ -350,9 +374,6 @@ def gate_opening(run, vdd):
             level = high
     if not times:
         raise BenchError("out_en never rose after the write: the lock count never reached 32 in run b")
-    if times[0] > run["window"][0]:
-        raise BenchError(f"out_en rose only {(times[0] - run['write']) * 1e6:.3f} us after the write, "
-                         "inside the locked window of run b")
     if len(times) > 1:
         raise BenchError(f"out_en rose {len(times)} times after the write: lock was lost in run b")
     return times[0]
@@ -368,6 +389,7 @@ WRITE_GAP = 2 * REF_PERIOD
 WRITE_PHASE = 7.3e-9             # writes land this long after a reference edge at the source
 POINT_WRITE_AFTER_LOCK = 43e-9
 RELOCK_LIMIT = 4.0e-6            # longest the relock may take before the run gives up
+LOCK_FLAG_TAIL = 3               # reference cycles after the lock flag, so out_en is in the record
 
 
 def logic_models(vdd):
@@ -408,9 +430,11 @@ def write_port(first_edge, writes, vdd):
 
 def relock_control(vdd, saves, stop):
     """ngspice commands for run (b) with the logic: run to the lock flag at point 0, write point 4
-    a little later, and run to 0.55 us after the lock flag rises again."""
+    a little later, and run to a few cycles after the lock flag rises again. The lock flag needs
+    32 cycles in the lock window after the gear's end, which is later than the relock's settling
+    plus 25 cycles at every corner run so far; locktime fails the run where it is not."""
     half = vdd / 2
-    tail = LOCKED_WINDOW + 0.05e-6
+    tail = LOCK_FLAG_TAIL * REF_PERIOD
     lines = [
         f"save {saves}",
         f"stop when v(lock) > {half:.4f}", "run",
@@ -468,7 +492,7 @@ def logic_run(folder, deck, tag, vdd, codes, saves, extra, max_step):
     end = min(found["t_end"], last)
     return {"log": log, "seconds": seconds, "pre_seconds": 0.0, "write": found["t_write"],
             "lock_a": found["t_lock_a"], "lock_b": found["t_lock_b"], "stop": end,
-            "window": (end - LOCKED_WINDOW, end), "folder": run}
+            "folder": run}
 
 
 def settle_b(folder, vdd, cal, band16, fit):
@@ -570,20 +594,43 @@ def behaviour(vdd, fit, latencies, frequencies):
 
 def run_t(folder, vdd, cal16):
     """Transistors alone at N = 16, started in lock with the calibrated code and voltage and fb
-    late by START_ERROR: the ring cycles in each of the first ten fb periods, the change of vc1 over
-    them against the sign of their phase error, then 25 locked cycles for the figures."""
+    late by START_ERROR: the ring's frequency before the loop's first correction, the ring cycles
+    in each of the first ten fb periods and the pump's charge over them against their phase error,
+    and 1 us of locked figures, its last 25 cycles for the phase."""
     release = 65e-9
     schedule = [(0.0, preset(cal16["band"], 16)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
     fb, receiver, pre_seconds = first_fb(folder, "align_t", vdd, cal16, schedule, release)
     first = aligned_first_edge(fb, receiver, START_ERROR)
-    # as the deck gets it, so that the locked window ends on the wave's last point
-    stop = float(f"{fb + (CHECK_CYCLES + 25 + 0.6) * REF_PERIOD:.6e}")
+    # The run is locked from its start, so the locked window begins just after the first fb edge
+    # and holds the first ten cycles too. The stop is rounded as the deck gets it, so that the
+    # window ends on the wave's last point.
+    stop = float(f"{fb + (LOCKED_WINDOW / REF_PERIOD + 0.6) * REF_PERIOD:.6e}")
     saves = "v(ref) v(fb) v(late) v(out_en) v(clk_out) v(xdut.clk) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
     window = (stop - LOCKED_WINDOW, stop)
     stimulus = loop_stimulus(vdd, cal16, stop, schedule, first, window=window, saves=saves)
     log, seconds = ngspice(folder, "loop.sp", "run_t", stimulus)
     return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "fb": fb,
             "stop": stop, "window": window, "band": cal16["band"], "folder": folder / "run_t"}
+
+
+def frequency_offset(edges, start, end, target):
+    """The mean frequency of the rising edges between start and end, as a fraction off target."""
+    inside = [t for t in edges if start <= t <= end]
+    if len(inside) < 8:
+        raise BenchError(f"only {len(inside)} ring edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0]) / target - 1
+
+
+def start_offset(run, vdd, divide):
+    """run t's ring from the divider's release to the first ref edge at the detector, the loop's
+    first correction, against N x 50 MHz."""
+    table = benchlib.read_table(run["folder"] / "wave.txt")
+    times = table["time"]
+    ref = [t for t in rising_edges(times, table["v(ref)"], vdd / 2) if t > run["release"]]
+    if not ref:
+        raise BenchError("run t has no ref edge after the release")
+    ring = rising_edges(times, table["v(xdut.clk)"], vdd / 2)
+    return frequency_offset(ring, run["release"], ref[0], divide / REF_PERIOD)
 
 
 def first_cycles(run, vdd, divide):
@@ -646,7 +693,13 @@ def model_blocks(folder, vdd, corner):
     place = folder / "model"
     model_bench.prepare(place, corner)
     temperature = int(round(float(os.environ.get("SIGNOFF_TEMP", model_bench.CORNERS.get(corner, (vdd, 27))[1]))))
-    blocks, _, _ = model_bench.measure(place, vdd, temperature)
+    try:
+        blocks, _, _ = model_bench.measure(place, vdd, temperature)
+    finally:
+        runner = model_bench.RUNNERS.get(place.resolve())
+        if runner is not None:
+            with SPENT_LOCK:
+                SPENT.extend((f"blocks_{name}", cpu) for name, cpu in runner.cpu)
     blocks["corner"] = corner
     path = place / "blocks.json"
     path.write_text(json.dumps(blocks, indent=1))
@@ -689,36 +742,44 @@ def main():
     arguments = parser.parse_args()
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS.get(arguments.corner, 1.8)))
     folder = Path(arguments.out or ROOT / "build/loop" / arguments.corner).resolve()
+    for needed, remedy in ((model_binary(), "make model"), (ROOT / "scripts/model_bench.py", "the model bench")):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing ({remedy}): the calibration and model_match need it")
     prepare(folder, arguments.corner)
-    with_model = model_binary().exists() and (ROOT / "scripts/model_bench.py").exists()
-
-    # calibration
     workers = int(os.environ.get("POMREL_LOOP_WORKERS", "3"))
+
+    # block runs (two ngspice processes) beside the ring fit
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        fit_job = pool.submit(ring_fit, folder, vdd)
+        blocks = model_blocks(folder, vdd, arguments.corner)
+        fit = fit_job.result()
+
+    # calibration from the block curves, refined on the loaded ring
+    estimates = {divide: model_run(blocks, "calibrate", "--ratio", divide)[0] for divide in (STEP_RATIO, 16)}
+    for divide, estimate in estimates.items():
+        for name in ("band", "kept_band", "vctrl_v", "slope_hz_per_v"):
+            if name not in estimate:
+                raise BenchError(f"the model's calibration at N = {divide} printed no {name}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {divide: pool.submit(calibrate, folder, vdd, divide) for divide in (8, 12, 16)}
+        jobs = {divide: pool.submit(calibrate, folder, vdd, divide, estimates[divide]) for divide in estimates}
+        kept16 = pool.submit(kept_band, folder, vdd, 16, int(estimates[16]["band"]))
         cal = {divide: job.result() for divide, job in jobs.items()}
+        cal[16]["kept"] = kept16.result()
     for divide, found in cal.items():
-        print(f"# N = {divide}: band {found['band']} (the search may keep {found['kept']}), "
-              f"{found['frequency'] / 1e6:.1f} MHz loaded before the last correction, vctrl {found['vctrl']:.4f} V, "
+        trials = ", ".join(f"{f / 1e6:.2f} MHz at {v:.4f} V" for v, f in found["trials"])
+        print(f"# N = {divide}: band {found['band']} (the search may keep {found['kept']}), block curves "
+              f"{found['estimate']:.4f} V, trials {trials}, vctrl {found['vctrl']:.4f} V, "
               f"divider latency {found['latency'] * 1e9:.3f} ns")
     band16 = min(cal[16]["kept"] + 1, 31)
 
     # run (a) beside the two-run form of run (b), run (a) first because it is the longest; with two
-    # workers run (t) follows the settling run. The model's block runs (two ngspice processes) once
-    # the settling run and run (t) are done, beside the rest of run (a) if it still runs.
-    def settling_runs():
-        fit = ring_fit(folder, vdd)
-        return fit, settle_b(folder, vdd, {8: cal[8], 16: cal[16]}, band16, fit)
-
+    # workers run (t) follows the settling run
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        first = pool.submit(run_a, folder, vdd, cal[12])
-        second = pool.submit(settling_runs)
+        first = pool.submit(run_a, folder, vdd, cal[STEP_RATIO])
+        second = pool.submit(settle_b, folder, vdd, {8: cal[8], 16: cal[16]}, band16, fit)
         third = pool.submit(run_t, folder, vdd, cal[16])
-        fit, b = second.result()
+        b = second.result()
         t = third.result()
-        started = time.time()
-        blocks = model_blocks(folder, vdd, arguments.corner) if with_model else None
-        blocks_seconds = time.time() - started
         a = first.result()
 
     # run (a): phase step on the whole transistor loop
@@ -737,6 +798,10 @@ def main():
     wave_t = t["folder"] / "wave.txt"
     lock_t = tool("locktime", "--wave", wave_t, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", vdd / 2,
                   "--from", t["release"], "--series", t["folder"] / "phase.csv")
+    offset = start_offset(t, vdd, 16)
+    if abs(offset) > FREQUENCY_TOLERANCE:
+        raise BenchError(f"run t's ring ran {offset * 100:+.3f} % off 800 MHz before the loop's first correction, "
+                         f"against {FREQUENCY_TOLERANCE * 100:.2f} %: it was not started in lock")
     counts, pump, correlation = first_cycles(t, vdd, 16)
     if any(count != 16 for count in counts):
         raise BenchError(f"run t counted {counts} ring cycles in its first fb periods, not 16 each")
@@ -751,11 +816,13 @@ def main():
     if supply is None:
         raise BenchError("the supply current over run t's locked window was not measured")
 
-    print(f"# run a: whole transistor loop, N = 12, band {cal[12]['band']}, reference 1 ns late at the first fb edge")
+    print(f"# run a: whole transistor loop, N = {STEP_RATIO}, band {cal[STEP_RATIO]['band']}, "
+          "reference 1 ns late at the first fb edge")
     print(f"# run b: settling run (behavioural ring and divider, logic co-simulated), N = 8 to 16, "
           f"stored code {band16} against the calibrated {cal[16]['band']}")
     print(f"# run b: lock at point 0 {b['lock_a'] * 1e6:.3f} us into the run, point 4 written at "
           f"{b['write'] * 1e6:.3f} us, out_en rose {(opened - b['write']) * 1e6:.3f} us after the write")
+    print(f"# run t: ring {offset * 100:+.4f} % off 800 MHz from the release to the first ref edge")
     print(f"# run t: transistors alone, N = 16, band {t['band']}, ring cycles in its first {CHECK_CYCLES} fb periods "
           f"{counts}; pump charge against phase error over them {pump * 1e6:.2f} uA (correlation {correlation:.3f})")
     print(f"lock_error_ps = {lock_a['lock_error_ps']:.2f}")
@@ -776,38 +843,40 @@ def main():
     print(f"settle_a_us = {lock_a['settle_us']:.3f}")
 
     # the model against run (a) and run (b)
-    if blocks is None:
-        print(f"# model: {model_binary()} or scripts/model_bench.py is missing, so model_error_pct and "
-              "relock_match_pct are not measured")
-    else:
-        step, step_seconds = model_run(blocks, "step")
-        error = first_error(b, vdd)
-        relock, _ = model_run(blocks, "relock", "--from", 0, "--to", 4, "--code", band16,
-                              "--first-error", f"{error * 1e12:.1f}")
-        for name in ("peak_error_ps", "settle_us"):
-            if name not in step:
-                raise BenchError(f"the model's step printed no {name}")
-        if "relock_us" not in relock:
-            raise BenchError("the model's relock printed no relock_us")
-        peak = abs(step["peak_error_ps"] - lock_a["peak_error_ps"]) / lock_a["peak_error_ps"]
-        settle = abs(step["settle_us"] - lock_a["settle_us"]) / lock_a["settle_us"]
-        print(f"# model step: peak {step['peak_error_ps']:.1f} ps, settles in {step['settle_us']:.3f} us; "
-              f"relock from a first error of {error * 1e12:.0f} ps: {relock['relock_us']:.3f} us")
-        print(f"model_error_pct = {100 * max(peak, settle):.2f}")
-        print(f"relock_match_pct = {100 * abs(relock['relock_us'] - lock_b['settle_us']) / lock_b['settle_us']:.2f}")
-        print(f"model_speed_ratio = {a['seconds'] / step_seconds:.0f}")
+    step, step_seconds = model_run(blocks, "step", "--ratio", STEP_RATIO, "--length", f"{a['stop'] - a['release']:.6e}")
+    error = first_error(b, vdd)
+    relock, _ = model_run(blocks, "relock", "--from", 0, "--to", 4, "--code", band16,
+                          "--first-error", f"{error * 1e12:.1f}")
+    for name in ("peak_error_ps", "settle_us"):
+        if name not in step:
+            raise BenchError(f"the model's step printed no {name}")
+    if "relock_us" not in relock:
+        raise BenchError("the model's relock printed no relock_us")
+    peak = abs(step["peak_error_ps"] - lock_a["peak_error_ps"]) / lock_a["peak_error_ps"]
+    settle = abs(step["settle_us"] - lock_a["settle_us"]) / lock_a["settle_us"]
+    print(f"# model step: peak {step['peak_error_ps']:.1f} ps, settles in {step['settle_us']:.3f} us; "
+          f"relock from a first error of {error * 1e12:.0f} ps: {relock['relock_us']:.3f} us")
+    print(f"model_error_pct = {100 * max(peak, settle):.2f}")
+    print(f"relock_match_pct = {100 * abs(relock['relock_us'] - lock_b['settle_us']) / lock_b['settle_us']:.2f}")
+    print(f"model_speed_ratio = {a['seconds'] / step_seconds:.0f}")
 
-    # run cost
-    print(f"# ring fit: {fit['seconds'] / 60:.2f} minutes")
-    calibration = [seconds for name, seconds in SPENT if name.startswith("cal")]
-    print(f"# calibration: {len(calibration)} runs, {sum(calibration) / 60:.2f} minutes in all; "
-          f"model's block runs: {blocks_seconds / 60:.2f} minutes in two processes; "
-          f"ngspice minutes of the bench's own runs in all: {sum(seconds for _, seconds in SPENT) / 60:.1f}")
+    # run cost, in CPU minutes
+    def minutes(*prefixes):
+        return sum(cpu for name, cpu in SPENT if name.startswith(prefixes)) / 60
+
+    for label, prefixes in (("model's block runs", ("blocks_",)), ("ring fit", ("ring_fit",)),
+                            ("calibration", ("cal",)), ("run a and its alignment", ("run_a", "align_a")),
+                            ("settling run", ("settle_b",)), ("run t and its alignment", ("run_t", "align_t"))):
+        print(f"# CPU minutes, {label}: {minutes(*prefixes):.2f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"# core-minutes of the bench: {total / 60:.2f} (ngspice {minutes('') :.2f}, "
+          f"wall {(time.time() - STARTED) / 60:.2f} minutes)")
     for tag, run in (("a", a), ("b", b), ("t", t)):
         points = steps(run["log"])
-        print(f"run_{tag}_minutes = {(run['seconds'] + run['pre_seconds']) / 60:.2f}")
         if points:
-            print(f"run_{tag}_steps_per_s = {points / run['seconds']:.0f}")
+            print(f"# run {tag}: {points / run['seconds']:.0f} time points a second")
     return 0
 
 
