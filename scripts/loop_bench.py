@@ -9,19 +9,25 @@ so run (b) takes the specification's two-run form:
 
 - settle_b, the settling run: every analog block in transistors except the ring and the feedback
   divider, which follow ring_fit's curves at the corner and the divider's measured first-edge
-  latency, with the logic co-simulated through d_cosim from reset to the relock at point 4
-  (7.0 minutes at tt beside the bench's two other runs, the machine loaded 11 to 18 on 8 cores);
+  latency, with the logic co-simulated through d_cosim from reset to the relock at point 4. It
+  ends a few cycles after the lock flag rises again, which comes after the relock's settling
+  plus the 25 cycles that its figures are read over.
 - run_t, transistors alone: N = 16 at the calibrated code and voltage, started in lock with fb
-  0.15 ns late. Its first ten ref cycles show 16 ring cycles in every fb period and a pump charge
-  that follows each cycle's phase error, and its last 25 give the locked figures at 800 MHz
-  (11.4 minutes at tt in the same run).
+  0.15 ns late and run for 1 us. The ring's frequency before the loop's first correction must be
+  within 0.03 % of 800 MHz, its first ten ref cycles show 16 ring cycles in every fb period and a
+  pump charge that follows each cycle's phase error, and the whole 1 us gives power, spur and duty.
 
-Run (a), the 1 ns reference step at N = 12 that model_match compares with the model, stays on the
-whole transistor loop (16.3 minutes at tt in the same run, 56 time points a second), its
-logic lines held by sources as they stand after a preset, because that is the model's own step.
-The model's block runs (two ngspice processes) start once the settling run and run (t) are done,
-beside the rest of run (a). The comment lines printed ahead of the figures name the run that
-makes each one.
+Run (a), the 1 ns reference step at N = 8 that model_match compares with the model's own step at
+the same ratio and length, runs on the whole transistor loop with its logic lines held by sources
+as they stand after a preset. It keeps its 1.6 us: the step's phase error drifts by about 100 ps
+over the microsecond after it first settles, so a run cut at settling plus 25 cycles would read
+its locked figures on that drift.
+
+The model's block runs come first, because the calibration starts from their curves: the band and
+control voltage for N = 8 and 16 from the model, then two or three trials in the loop's deck with
+the loop open for each, and one trial of the ring alone for the band the search may keep at
+N = 16. Then run (a), the settling run and run (t) go side by side. The comment lines ahead of the figures name the run
+that makes each one, and the comment lines at the end give each part's CPU minutes.
 """
 
 import argparse
@@ -152,72 +158,38 @@ CONTROL_NAMES = ["s0", "s1", "s2", "s3", "s4", "s5", "s6", "b0", "b1", "m0", "m1
                  "pre", "gear", "cp_en", "pfd_rst", "div_rst", "out_en"]
 
 
-CAL_TRIALS = 2
-RING_TRIALS = {}                 # (band, vctrl) -> the ring-alone trial that ran or runs it
-RING_TRIALS_LOCK = threading.Lock()
+LOOP_TRIALS = 3
+RELEASE = 65e-9                  # the divider's release and the loop's closing in runs a and t
+RING_SETTLED = 25e-9             # the ring and regulator have settled from their start by then
 
 
-def cal_trial(folder, tag, vdd, band, vctrl, divide, release=None):
-    """Ring frequency at a band and control voltage; with release, also the divider's latency.
-    Trials without a release run the regulated ring alone, which is what the search measures:
-    the same deck for every ratio, so each band and voltage runs once and the searches share it."""
-    if release is None:
-        key = (folder, band, f"{vctrl:.5f}")
-        with RING_TRIALS_LOCK:
-            job = RING_TRIALS.get(key)
-            owner = job is None
-            if owner:
-                job = RING_TRIALS[key] = concurrent.futures.Future()
-        if not owner:
-            return job.result()
-        try:
-            job.set_result(ring_trial(folder, tag, vdd, band, vctrl, divide))
-        except BaseException as error:
-            job.set_exception(error)
-        return job.result()
-    return ring_trial(folder, tag, vdd, band, vctrl, divide, release)
-
-
-def ring_trial(folder, tag, vdd, band, vctrl, divide, release=None):
-    stop = 160e-9 if release is not None else 100e-9
-    levels = {**band_lines(band), **ratio_lines(divide), "out_en": 1, "div_rst": 1}
-    schedule = [(0.0, levels)]
-    if release is not None:
-        schedule.append((release, {"div_rst": 0}))
-    names = [*band_lines(band)] + ([*ratio_lines(divide), "out_en", "div_rst"] if release is not None else [])
-    measures = [f"meas tran t_a when v(clk)={vdd / 2} rise=5 from={stop - 50e-9}",
-                f"meas tran t_b when v(clk)={vdd / 2} rise=15 from={stop - 50e-9}"]
-    if release is not None:
-        measures += [f"meas tran fb_first when v(fb)={vdd / 2} rise=1 from={release}",
-                     f"meas tran ref_at when v(ref)={vdd / 2} rise=1 from=20n"]
+def ring_trial(folder, tag, vdd, band, vctrl):
+    """The regulated ring's frequency alone at a band and control voltage, as the search measures it."""
+    stop = 100e-9
     stimulus = "\n".join([
         f".param vctrl={vctrl:.5f}",
-        reference_source(vdd, stop, 5e-9) if release is not None else "",
-        control_sources(schedule, vdd, names),
+        control_sources([(0.0, band_lines(band))], vdd, [*band_lines(band)]),
         ".ic v(xvco.xosc.r1)=0",
         ".option method=trap",
         f".tran {MAX_STEP} {stop:.6e}",
         ".control", "run",
-        *measures,
+        f"meas tran t_a when v(clk)={vdd / 2} rise=5 from={stop - 50e-9}",
+        f"meas tran t_b when v(clk)={vdd / 2} rise=15 from={stop - 50e-9}",
         ".endc", ""])
-    deck = "cal.sp" if release is not None else "tune.sp"
     try:
-        log, _ = ngspice(folder, deck, tag, stimulus)
+        log, _ = ngspice(folder, "tune.sp", tag, stimulus)
     except BenchError:
         # A ring too slow to give the measured edges reads 0, as the search scores it. Any other
         # error stands.
         log = (folder / tag / "run.log").read_text()
         errors = [line for line in log.split("\n") if benchlib.FAILURE.match(line)]
         if errors and all(line.strip().startswith("Error: measure") for line in errors) and value(log, "t_b") is None:
-            return 0.0, None, None
+            return 0.0
         raise
     start, end = value(log, "t_a"), value(log, "t_b")
     if start is None or end is None or end <= start:
         raise BenchError(f"{tag}: the ring's edges were not measured")
-    frequency = 10 / (end - start)
-    if release is None:
-        return frequency, None, None
-    return frequency, value(log, "fb_first"), value(log, "ref_at")
+    return 10 / (end - start)
 
 
 def next_control(trials, target, slope):
@@ -242,23 +214,50 @@ def next_control(trials, target, slope):
 
 def calibrate(folder, vdd, divide, estimate):
     """The search's band and the control voltage for N x 50 MHz, from the block curves' estimate,
-    refined by trials of the loaded ring with the divider. At 800 MHz 1 mV of control is 2 to 3 MHz,
-    finer than the block curves, whose ring ran from an ideal supply."""
-    vpre = 0.5 * vdd / 1.8
+    refined on the ring in the loop's own deck while the loop is still open. We refine there
+    because 1 mV of control is 2 to 3 MHz at 800 MHz, finer than the block curves, and because the
+    ring ran about 0.05 % faster there than in a deck of its own with the same loads (tt), more
+    than run t may start off. The last trial runs past the divider's release and gives the first
+    fb edge that the main run's reference is aligned to, so it is run at the final voltage."""
     target = divide / REF_PERIOD
-    band, kept = int(estimate["band"]), int(estimate["kept_band"])
-    release = 40e-9
-    trials, found = [], None
-    control = estimate["vctrl_v"]
-    for k in range(CAL_TRIALS):
-        frequency, fb_first, ref_at = cal_trial(folder, f"cal{divide}_trial{k + 1}", vdd, band, control, divide, release)
-        if fb_first is None or ref_at is None:
-            raise BenchError(f"N = {divide}: the divider gave no fb edge after its release")
-        trials.append((control, frequency))
-        found = (frequency, fb_first)
-        control = next_control(trials, target, estimate["slope_hz_per_v"])
-    return {"band": band, "kept": kept, "vctrl": control, "frequency": found[0], "latency": found[1] - release,
-            "vpre": vpre, "trials": trials, "estimate": estimate["vctrl_v"]}
+    band, slope = int(estimate["band"]), estimate["slope_hz_per_v"]
+    control, trials = estimate["vctrl_v"], []
+    for k in range(LOOP_TRIALS):
+        aligned = k > 0
+        found = loop_trial(folder, f"align{divide}_{k + 1}", vdd, band, control, divide, aligned)
+        trials.append((control, found["frequency"]))
+        close = abs(found["frequency"] / target - 1) <= FREQUENCY_TOLERANCE / 2
+        if aligned and (close or k == LOOP_TRIALS - 1):
+            return {"band": band, "kept": int(estimate["kept_band"]), "vctrl": control, "trials": trials,
+                    "estimate": estimate["vctrl_v"], "latency": found["fb"] - RELEASE, **found}
+        if not close:
+            control = next_control(trials, target, slope)
+
+
+def loop_trial(folder, tag, vdd, band, control, divide, aligned):
+    """The ring's frequency in the loop's deck from RING_SETTLED to the divider's release, and with
+    aligned the first fb edge after the release and the receiver's delay. The reference stays low
+    until after that edge, in this run and in the main one, because its breakpoints change
+    ngspice's time steps and so the ring's phase by up to half a nanosecond."""
+    schedule = [(0.0, preset(band, divide)), (RELEASE, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
+    stop = RELEASE + 40e-9 if aligned else RELEASE  # the reference's edge at release + 35 ns reaches the pin about 0.4 ns later
+    stimulus = loop_stimulus(vdd, {"vctrl": control}, stop, schedule, RELEASE + 35e-9,
+                             saves="v(ref) v(fb) v(refsrc) v(xdut.clk)")
+    log, seconds = ngspice(folder, "loop.sp", tag, stimulus)
+    table = benchlib.read_table(folder / tag / "wave.txt")
+    times = table["time"]
+    ring = rising_edges(times, table["v(xdut.clk)"], vdd / 2)
+    frequency = divide / REF_PERIOD * (1 + frequency_offset(ring, RING_SETTLED, RELEASE, divide / REF_PERIOD))
+    if not aligned:
+        return {"frequency": frequency}
+    fb = [edge for edge in rising_edges(times, table["v(fb)"], vdd / 2) if edge > RELEASE]
+    source = rising_edges(times, table["v(refsrc)"], vdd / 2)
+    pin = rising_edges(times, table["v(ref)"], vdd / 2)
+    if not fb or not source or not pin:
+        raise BenchError(f"{tag}: no fb edge or no reference edge within 40 ns of the divider's release")
+    if fb[0] > RELEASE + 35e-9:
+        raise BenchError(f"{tag}: the first fb edge came {(fb[0] - RELEASE) * 1e9:.1f} ns after the release")
+    return {"frequency": frequency, "fb": fb[0], "receiver": pin[0] - source[0]}
 
 
 def kept_band(folder, vdd, divide, band):
@@ -267,7 +266,7 @@ def kept_band(folder, vdd, divide, band):
     if band >= 31:
         return band
     vpre = 0.5 * vdd / 1.8
-    above, _, _ = cal_trial(folder, f"cal{divide}_band{band + 1}", vdd, band + 1, vpre, divide)
+    above = ring_trial(folder, f"cal{divide}_band{band + 1}", vdd, band + 1, vpre)
     return band + 1 if above <= divide / REF_PERIOD * (1 + 1 / 32) else band
 
 
@@ -300,25 +299,6 @@ def preset(band, divide):
             "pfd_rst": 1, "div_rst": 1, "out_en": 1}
 
 
-def first_fb(folder, tag, vdd, cal, schedule, release):
-    """The first fb edge after the release, from the same deck cut short, and the receiver's delay.
-    The reference stays low until after that edge, in this run and in the main one, because its
-    breakpoints change ngspice's time steps and so the ring's phase by up to half a nanosecond."""
-    stop = release + 40e-9        # the reference's edge at release + 35 ns reaches the pin about 0.4 ns later
-    stimulus = loop_stimulus(vdd, cal, stop, [item for item in schedule if item[0] <= release], release + 35e-9,
-                             saves="v(ref) v(fb) v(refsrc)")
-    stimulus = stimulus.replace("rusage all", f"meas tran fb_first when v(fb)={vdd / 2} rise=1 from={release:.6e}\n"
-                                f"meas tran ref_src when v(refsrc)={vdd / 2} rise=1\n"
-                                f"meas tran ref_pin when v(ref)={vdd / 2} rise=1")
-    log, seconds = ngspice(folder, "loop.sp", tag, stimulus)
-    fb, source, pin = value(log, "fb_first"), value(log, "ref_src"), value(log, "ref_pin")
-    if None in (fb, source, pin):
-        raise BenchError(f"{tag}: no fb edge within 35 ns of the divider's release")
-    if fb > release + 35e-9:
-        raise BenchError(f"{tag}: the first fb edge came {(fb - release) * 1e9:.1f} ns after the release")
-    return fb, pin - source, seconds
-
-
 def aligned_first_edge(fb, receiver_delay, error):
     """The reference's first source edge, so that it reaches the detector at fb - error."""
     return fb - error - receiver_delay
@@ -326,14 +306,13 @@ def aligned_first_edge(fb, receiver_delay, error):
 
 def run_a(folder, vdd, cal, step=1e-9):
     """N = 8 from a preset lock, the reference 1 ns late against the first fb edge."""
-    release = 65e-9
+    release = RELEASE
     schedule = [(0.0, preset(cal["band"], STEP_RATIO)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
-    fb, receiver, pre_seconds = first_fb(folder, "align_a", vdd, cal, schedule, release)
-    first = aligned_first_edge(fb, receiver, -step)
+    first = aligned_first_edge(cal["fb"], cal["receiver"], -step)
     stop = release + RUN_A_LENGTH
     stimulus = loop_stimulus(vdd, cal, stop, schedule, first)
     log, seconds = ngspice(folder, "loop.sp", "run_a", stimulus)
-    return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "stop": stop}
+    return {"log": log, "seconds": seconds, "release": release, "stop": stop}
 
 
 def flush_subnormals(wave):
@@ -490,7 +469,7 @@ def logic_run(folder, deck, tag, vdd, codes, saves, extra, max_step):
     if last < found["t_end"] - 1e-9:
         raise BenchError(f"{tag}'s wave ends at {last:.6e} s, before the run's end at {found['t_end']:.6e} s")
     end = min(found["t_end"], last)
-    return {"log": log, "seconds": seconds, "pre_seconds": 0.0, "write": found["t_write"],
+    return {"log": log, "seconds": seconds, "write": found["t_write"],
             "lock_a": found["t_lock_a"], "lock_b": found["t_lock_b"], "stop": end,
             "folder": run}
 
@@ -597,10 +576,10 @@ def run_t(folder, vdd, cal16):
     late by START_ERROR: the ring's frequency before the loop's first correction, the ring cycles
     in each of the first ten fb periods and the pump's charge over them against their phase error,
     and 1 us of locked figures, its last 25 cycles for the phase."""
-    release = 65e-9
+    release = RELEASE
     schedule = [(0.0, preset(cal16["band"], 16)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
-    fb, receiver, pre_seconds = first_fb(folder, "align_t", vdd, cal16, schedule, release)
-    first = aligned_first_edge(fb, receiver, START_ERROR)
+    fb = cal16["fb"]
+    first = aligned_first_edge(fb, cal16["receiver"], START_ERROR)
     # The run is locked from its start, so the locked window begins just after the first fb edge
     # and holds the first ten cycles too. The stop is rounded as the deck gets it, so that the
     # window ends on the wave's last point.
@@ -609,7 +588,7 @@ def run_t(folder, vdd, cal16):
     window = (stop - LOCKED_WINDOW, stop)
     stimulus = loop_stimulus(vdd, cal16, stop, schedule, first, window=window, saves=saves)
     log, seconds = ngspice(folder, "loop.sp", "run_t", stimulus)
-    return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "fb": fb,
+    return {"log": log, "seconds": seconds, "release": release, "fb": fb,
             "stop": stop, "window": window, "band": cal16["band"], "folder": folder / "run_t"}
 
 
@@ -766,10 +745,10 @@ def main():
         cal = {divide: job.result() for divide, job in jobs.items()}
         cal[16]["kept"] = kept16.result()
     for divide, found in cal.items():
-        trials = ", ".join(f"{f / 1e6:.2f} MHz at {v:.4f} V" for v, f in found["trials"])
-        print(f"# N = {divide}: band {found['band']} (the search may keep {found['kept']}), block curves "
-              f"{found['estimate']:.4f} V, trials {trials}, vctrl {found['vctrl']:.4f} V, "
-              f"divider latency {found['latency'] * 1e9:.3f} ns")
+        trials = ", ".join(f"{f / 1e6:.3f} MHz at {v:.5f} V" for v, f in found["trials"])
+        print(f"# N = {divide}: band {found['band']} (the search may keep {found['kept']}), vctrl from the block "
+              f"curves {found['estimate']:.4f} V, ring in the loop's deck {trials}, divider latency "
+              f"{found['latency'] * 1e9:.3f} ns")
     band16 = min(cal[16]["kept"] + 1, 31)
 
     # run (a) beside the two-run form of run (b), run (a) first because it is the longest; with two
@@ -865,8 +844,8 @@ def main():
         return sum(cpu for name, cpu in SPENT if name.startswith(prefixes)) / 60
 
     for label, prefixes in (("model's block runs", ("blocks_",)), ("ring fit", ("ring_fit",)),
-                            ("calibration", ("cal",)), ("run a and its alignment", ("run_a", "align_a")),
-                            ("settling run", ("settle_b",)), ("run t and its alignment", ("run_t", "align_t"))):
+                            ("calibration and alignment", ("cal", "align")), ("run a", ("run_a",)),
+                            ("settling run", ("settle_b",)), ("run t", ("run_t",))):
         print(f"# CPU minutes, {label}: {minutes(*prefixes):.2f}")
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Short tests of the loop bench's arithmetic: the calibration's correction and the start frequency."""
+
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import loop_bench as bench  # noqa: E402
+from benchlib import BenchError  # noqa: E402
+
+
+class NextControl(unittest.TestCase):
+    def test_first_trial_uses_the_given_slope(self):
+        # 10 MHz slow at 4 GHz/V: 2.5 mV up
+        self.assertAlmostEqual(bench.next_control([(0.5, 790e6)], 800e6, 4e9), 0.5025, places=9)
+        # 10 MHz fast: 2.5 mV down
+        self.assertAlmostEqual(bench.next_control([(0.5, 810e6)], 800e6, 4e9), 0.4975, places=9)
+
+    def test_secant_replaces_the_given_slope(self):
+        # the trials give 2 GHz/V, half the block curves' slope: the last 2 MHz take 1 mV, not 0.5
+        trials = [(0.500, 790e6), (0.504, 798e6)]
+        self.assertAlmostEqual(bench.next_control(trials, 800e6, 4e9), 0.505, places=9)
+
+    def test_close_trials_keep_the_given_slope(self):
+        trials = [(0.5, 799.9e6), (0.50005, 799.96e6)]
+        self.assertAlmostEqual(bench.next_control(trials, 800e6, 4e9), 0.50005 + 0.04e6 / 4e9, places=12)
+
+    def test_falling_or_wild_slope_fails(self):
+        with self.assertRaises(BenchError):
+            bench.next_control([(0.500, 800e6), (0.504, 790e6)], 800e6, 4e9)
+        with self.assertRaises(BenchError):
+            bench.next_control([(0.500, 790e6), (0.501, 850e6)], 800e6, 4e9)
+
+    def test_missing_input_fails(self):
+        with self.assertRaises(BenchError):
+            bench.next_control([], 800e6, 4e9)
+        with self.assertRaises(BenchError):
+            bench.next_control([(0.5, 0.0)], 800e6, 4e9)
+        with self.assertRaises(BenchError):
+            bench.next_control([(0.5, 790e6)], 800e6, float("nan"))
+
+
+class FrequencyOffset(unittest.TestCase):
+    def test_known_answer(self):
+        # 1.2504 ns edges against 800 MHz: 0.032 % slow
+        edges = [k * 1.2504e-9 for k in range(40)]
+        offset = bench.frequency_offset(edges, 0.0, 20e-9, 800e6)
+        self.assertAlmostEqual(offset, 1.25 / 1.2504 - 1, places=9)
+        self.assertTrue(offset < -bench.FREQUENCY_TOLERANCE)
+
+    def test_fast_ring_is_positive(self):
+        edges = [k * 1.2496e-9 for k in range(40)]
+        self.assertTrue(bench.frequency_offset(edges, 0.0, 20e-9, 800e6) > bench.FREQUENCY_TOLERANCE)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(BenchError):
+            bench.frequency_offset([k * 1.25e-9 for k in range(40)], 0.0, 5e-9, 800e6)
+        with self.assertRaises(BenchError):
+            bench.frequency_offset([], 0.0, 20e-9, 800e6)
+
+
+if __name__ == "__main__":
+    unittest.main()
