@@ -167,12 +167,20 @@ the logic built for ngspice's d_cosim).
 
 ## The loop runs
 
-The loop bench calibrates the bands it needs as the band search does (the highest band at vpre
-whose ring is at or below N x 50 MHz, then the control voltage that gives N x 50 MHz), then runs:
+The loop bench first runs the model bench's block decks at the corner, for the model's side of
+`model_match` and for the calibration's first estimate. The model picks each band as the band
+search does (the highest band at vpre whose ring is at or below N x 50 MHz) and the control voltage
+that gives N x 50 MHz there. Because 1 mV of control is 2 to 3 MHz at 800 MHz, that voltage is then
+refined by two or three trials in the loop's own deck with the loop still open, until the ring is
+within 0.015 % of N x 50 MHz; the last trial also gives the first fb edge that the main run's
+reference is aligned to. Then it runs:
 
-- Run (a), on the whole transistor loop: N = 12, the reference 1 ns late against the first fb
+- Run (a), on the whole transistor loop: N = 8, the reference 1 ns late against the first fb
   edge after the loop closes, for 1.6 us. Its logic lines are held by sources as they stand after
-  a preset, which is also the model's step; `model_match` compares the two.
+  a preset, which is also the model's step (`pomrel_model step --ratio 8`, same length);
+  `model_match` compares the two. The run is not cut at settling plus 25 cycles, because the
+  step's phase error keeps drifting by about 100 ps for a microsecond after it first settles
+  within 100 ps (in the model at tt), and the locked figures would be read on that drift.
 - Run (b), in the specification's two-run form, because on the whole transistor loop from reset
   it takes about 5.8 us of simulated time and was stopped unfinished after 49 minutes at tt:
   - the settling run: every analog block in transistors except the ring and the feedback divider,
@@ -181,10 +189,14 @@ whose ring is at or below N x 50 MHz, then the control voltage that gives N x 50
     writer restores the stored codes by register writes at the minimum timing, the logic presets
     point 0 and locks, then point 4 (N = 16) is written with a stored code off its calibrated one
     by the worst error a stored code can have (one band plus the search's count resolution). It
-    gives the lock flag, the relock, and `model_match_relock` against the model's same change;
+    gives the lock flag, the relock, and `model_match_relock` against the model's same change.
+    It ends three cycles after the lock flag rises, which needs 32 cycles in the lock window after
+    the gear's end and so comes after the relock's settling plus 25 cycles;
   - run (t), transistors alone: N = 16 at the calibrated code, started in lock with fb 0.15 ns
-    late. Its first ten ref cycles show 16 ring cycles in every fb period and a pump charge that
-    follows each cycle's phase error; its last 0.5 us give power, spur, duty and static phase.
+    late, for 1 us. The bench fails if its ring runs more than 0.03 % off 800 MHz before the
+    loop's first correction. Its first ten ref cycles show 16 ring cycles in every fb period and a
+    pump charge that follows each cycle's phase error; the whole 1 us gives power, spur and duty,
+    and its last 25 cycles the static phase.
 
 Each figure's comment line in the bench's output names the run that made it. The plot below was
 made by `scripts/plot_lock.py` from the tt loop run named under Results (5).
