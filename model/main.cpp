@@ -21,7 +21,7 @@ const char* usage =
     "  (the two what-if options are for sizing: geared pump current and R over normal)\n"
     "  bench                      every figure of the model bench at the blocks' corner\n"
     "  step [--ratio N] [--length S] [--band B --vctrl V]\n"
-    "                             1 ns reference step at N (8) from a preset lock, run S seconds (1.6e-6)\n"
+    "                             1 ns reference step at N (12) from a preset lock, run S seconds (1.6e-6)\n"
     "                             after the release (loop run a)\n"
     "  relock [--from P --to Q] [--code K | --offset D] [--resolution]\n"
     "                             locked at point P (0), write to point Q (4) whose stored code is K, or\n"
@@ -31,7 +31,7 @@ const char* usage =
     "                             edge is PS off; --phase F sets that phase within the ring's cycle (0 to 1)\n"
     "  (step and relock take --series CSV for the phase error of every fb edge)\n"
     "  linear                     bandwidth and phase margin of every usable band\n"
-    "  calibrate [--ratio N]      band, kept band, vctrl and the ring's slope at N (8) from the block curves\n"
+    "  calibrate [--ratio N]      band, kept band, vctrl and the ring's slope at N (12) from the block curves\n"
     "  gear                       relock over all pairs, searched codes and codes one band and a count high";
 
 const double window_low = 0.40, window_high = 0.60;   // usable control window
@@ -608,7 +608,7 @@ int main(int argc, char** argv)
     try {
         std::string blocks_path, command;
         Overrides gear;
-        int band = -1, code = -1, from = 0, to = 4, offset = 1, ratio = 8;
+        int band = -1, code = -1, from = 0, to = 4, offset = 1, ratio = 12;
         double control = 0, first_error = std::nan(""), length = 1.6e-6;
         bool resolution = false;
         double fraction = -1;

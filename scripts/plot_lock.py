@@ -42,7 +42,7 @@ def main():
     arguments = parser.parse_args()
     folder = Path(arguments.run)
 
-    runs = [("run_a", "run (a): whole transistor loop, N = 8, reference 1 ns late", "xdut."),
+    runs = [("run_a", "run (a): whole transistor loop, N = 12, reference 1 ns late", "xdut."),
             ("settle_b", "run (b), settling run: N = 8 to 16 by preset, logic in the loop", ""),
             ("run_t", "run (t): transistors alone from lock, N = 16", "xdut.")]
     figure, axes = plt.subplots(4, len(runs), figsize=(14, 8.5), sharex="col", dpi=90)

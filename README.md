@@ -171,16 +171,19 @@ The loop bench first runs the model bench's block decks at the corner, for the m
 `model_match` and for the calibration's first estimate. The model picks each band as the band
 search does (the highest band at vpre whose ring is at or below N x 50 MHz) and the control voltage
 that gives N x 50 MHz there. Because 1 mV of control is 2 to 3 MHz at 800 MHz, that voltage is then
-refined by two or three trials in the loop's own deck with the loop still open, until the ring is
-within 0.015 % of N x 50 MHz; the last trial also gives the first fb edge that the main run's
-reference is aligned to. Then it runs:
+refined at N = 12 and 16 by two or three trials in the loop's own deck with the loop still open,
+until the ring is within 0.015 % of N x 50 MHz. The last trial also gives the first fb edge that
+the main run's reference is aligned to. Then it runs:
 
-- Run (a), on the whole transistor loop: N = 8, the reference 1 ns late against the first fb
+- Run (a), on the whole transistor loop: N = 12, the reference 1 ns late against the first fb
   edge after the loop closes, for 1.6 us. Its logic lines are held by sources as they stand after
-  a preset, which is also the model's step (`pomrel_model step --ratio 8`, same length);
+  a preset, which is also the model's step (`pomrel_model step`, same ratio and length);
   `model_match` compares the two. The run is not cut at settling plus 25 cycles, because the
   step's phase error keeps drifting by about 100 ps for a microsecond after it first settles
-  within 100 ps (in the model at tt), and the locked figures would be read on that drift.
+  within 100 ps (in the model at tt), and the locked figures would be read on that drift. At
+  N = 8, where it would cost about half, that drift is slower on transistors than in the model
+  (phase error 142 against 79 ps at 1.2 us, tt), so the step settled in 0.420 us against the
+  model's 0.581 and `model_match` read 38 %.
 - Run (b), in the specification's two-run form, because on the whole transistor loop from reset
   it takes about 5.8 us of simulated time and was stopped unfinished after 49 minutes at tt:
   - the settling run: every analog block in transistors except the ring and the feedback divider,
@@ -195,8 +198,8 @@ reference is aligned to. Then it runs:
   - run (t), transistors alone: N = 16 at the calibrated code, started in lock with fb 0.15 ns
     late, for 1 us. The bench fails if its ring runs more than 0.03 % off 800 MHz before the
     loop's first correction. Its first ten ref cycles show 16 ring cycles in every fb period and a
-    pump charge that follows each cycle's phase error; the whole 1 us gives power, spur and duty,
-    and its last 25 cycles the static phase.
+    pump charge that follows each cycle's phase error; the whole 1 us gives power, its last 0.5 us
+    spur and duty, and its last 25 cycles the static phase.
 
 Each figure's comment line in the bench's output names the run that made it. The plot below was
 made by `scripts/plot_lock.py` from the tt loop run named under Results (5).

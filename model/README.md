@@ -61,7 +61,7 @@ build/model/pomrel_model --blocks B gear                  # all pairs, searched 
 ```
 
 `step` is the loop bench's run (a): the reference 1 ns late against the first fb edge after the
-release at N = 8 (`--ratio`), run for 1.6 us after the release (`--length`, in seconds), and it
+release at N = 12 (`--ratio`), run for 1.6 us after the release (`--length`, in seconds), and it
 prints `peak_error_ps` and `settle_us` as `locktime` defines them. Without `--band` it uses the
 band the search would keep and the vctrl that makes N x 50 MHz. `calibrate` prints that band and
 vctrl, the band the search may keep within one count of the target, and the ring's slope against
