@@ -88,6 +88,22 @@ is one of the model bench's block runs, and the model adds each cycle's measured
 the pulses end. The model now relocks that change in 1.497 us against 1.477 us on transistors
 (1.4 %). The pump's gear was then rebuilt (see the charge pump's entry below).
 
+**Run (t) started 0.05 % fast (tt, loop bench at 0d83410).** Calibrated on the ring with its
+divider and output loads in a deck of its own, the control voltage gave 799.47 MHz there, and a
+secant step took it to 800 MHz. In the loop's deck the same voltage ran the ring 0.040 to 0.052 %
+fast, before and after the divider's release, against the 0.03 % that a run started in lock may be
+off. Cause: the ring's frequency follows ngspice's time steps by that much, and the loop's deck
+steps differently. Fix: the trials run in the loop's own deck with the loop still open, and the
+last trial gives the main run's alignment; run (t) then started 0.012 % slow.
+
+**At N = 8 the step's slow tail is slower on transistors than in the model (tt, loop bench at
+15ba728, model_match 38 %).** Run (a) at N = 8 halves the ring's edges and would cost about half.
+Its peak matched (1126.5 against 1071.1 ps), but after the peak the transistor loop's phase error
+stayed near +180 ps until 0.7 us and was 142 ps at 1.2 us and 107 ps at 1.6 us, where the model's
+was 79 and 60 ps. The settled mean over the last 25 cycles was higher, so the transistor run
+settled within 100 ps of it at 0.420 us against the model's 0.581. At N = 12 the two agree (3.2 %
+at tt on the same pump), so run (a) stays at N = 12. Open: what slows the tail at N = 8.
+
 ## Oscillator cell
 
 **Ring stuck at its metastable point in early decks.** `.ic` with `uic` left every node equal, a
