@@ -92,8 +92,9 @@ the pulses end. The model now relocks that change in 1.497 us against 1.477 us o
 divider and output loads in a deck of its own, the control voltage gave 799.47 MHz there, and a
 secant step took it to 800 MHz. In the loop's deck the same voltage ran the ring 0.040 to 0.052 %
 fast, before and after the divider's release, against the 0.03 % that a run started in lock may be
-off. Cause: the ring's frequency follows ngspice's time steps by that much, and the loop's deck
-steps differently. Fix: the trials run in the loop's own deck with the loop still open, and the
+off. The loads were meant to be the same, so we take the cause to be ngspice's time steps, which
+differ between the decks and move the ring's frequency by more than that (0.5 % between maximum
+steps of 20 and 50 ps); it was not tested further. Fix: the trials run in the loop's own deck with the loop still open, and the
 last trial gives the main run's alignment; run (t) then started 0.012 % slow.
 
 **At N = 8 the step's slow tail is slower on transistors than in the model (tt, loop bench at
