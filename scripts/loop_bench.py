@@ -163,7 +163,6 @@ CONTROL_NAMES = ["s0", "s1", "s2", "s3", "s4", "s5", "s6", "b0", "b1", "m0", "m1
 
 LOOP_TRIALS = 3
 RELEASE = 65e-9                  # the divider's release and the loop's closing in runs a and t
-RING_SETTLED = 25e-9             # the ring and regulator have settled from their start by then
 
 
 def ring_trial(folder, tag, vdd, band, vctrl):
@@ -226,36 +225,31 @@ def calibrate(folder, vdd, divide, estimate, refine=True):
     settling run's stand-ins need."""
     target = divide / REF_PERIOD
     band, slope = int(estimate["band"]), estimate["slope_hz_per_v"]
-    control, trials, close = estimate["vctrl_v"], [], False
+    control, trials = estimate["vctrl_v"], []
     for k in range(LOOP_TRIALS if refine else 1):
-        # trials stop at the release until one is close, because only the last needs the fb edge
-        aligned = not refine or close or k == LOOP_TRIALS - 1
-        found = loop_trial(folder, f"align{divide}_{k + 1}", vdd, band, control, divide, aligned)
+        found = loop_trial(folder, f"align{divide}_{k + 1}", vdd, band, control, divide)
         trials.append((control, found["frequency"]))
         close = abs(found["frequency"] / target - 1) <= FREQUENCY_TOLERANCE / 2
-        if aligned:
+        if close or not refine or k == LOOP_TRIALS - 1:
             return {"band": band, "kept": int(estimate["kept_band"]), "vctrl": control, "trials": trials,
                     "estimate": estimate["vctrl_v"], "latency": found["fb"] - RELEASE, **found}
-        if not close:
-            control = next_control(trials, target, slope)
+        control = next_control(trials, target, slope)
 
 
-def loop_trial(folder, tag, vdd, band, control, divide, aligned):
-    """The ring's frequency in the loop's deck from RING_SETTLED to the divider's release, and with
-    aligned the first fb edge after the release and the receiver's delay. The reference stays low
-    until after that edge, in this run and in the main one, because its breakpoints change
-    ngspice's time steps and so the ring's phase by up to half a nanosecond."""
+def loop_trial(folder, tag, vdd, band, control, divide):
+    """The ring's frequency in the loop's deck from the loop's closing to the first fb edge, the
+    first cycle of a run started in lock, and that edge and the receiver's delay. The reference
+    stays low until after that edge, in this run and in the main one, because its breakpoints
+    change ngspice's time steps and so the ring's phase by up to half a nanosecond. The closing
+    itself slows the ring by 0.02 to 0.04 % (tt, ff_cold), so the frequency is not read before it."""
     schedule = [(0.0, preset(band, divide)), (RELEASE, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
-    stop = RELEASE + 40e-9 if aligned else RELEASE  # the reference's edge at release + 35 ns reaches the pin about 0.4 ns later
+    stop = RELEASE + 40e-9        # the reference's edge at release + 35 ns reaches the pin about 0.4 ns later
     stimulus = loop_stimulus(vdd, {"vctrl": control}, stop, schedule, RELEASE + 35e-9,
                              saves="v(ref) v(fb) v(refsrc) v(xdut.clk)")
     log, seconds = ngspice(folder, "loop.sp", tag, stimulus)
     table = benchlib.read_table(folder / tag / "wave.txt")
     times = table["time"]
     ring = rising_edges(times, table["v(xdut.clk)"], vdd / 2)
-    frequency = divide / REF_PERIOD * (1 + frequency_offset(ring, RING_SETTLED, RELEASE, divide / REF_PERIOD))
-    if not aligned:
-        return {"frequency": frequency}
     fb = [edge for edge in rising_edges(times, table["v(fb)"], vdd / 2) if edge > RELEASE]
     source = rising_edges(times, table["v(refsrc)"], vdd / 2)
     pin = rising_edges(times, table["v(ref)"], vdd / 2)
@@ -263,6 +257,7 @@ def loop_trial(folder, tag, vdd, band, control, divide, aligned):
         raise BenchError(f"{tag}: no fb edge or no reference edge within 40 ns of the divider's release")
     if fb[0] > RELEASE + 35e-9:
         raise BenchError(f"{tag}: the first fb edge came {(fb[0] - RELEASE) * 1e9:.1f} ns after the release")
+    frequency = divide / REF_PERIOD * (1 + frequency_offset(ring, RELEASE, fb[0], divide / REF_PERIOD))
     return {"frequency": frequency, "fb": fb[0], "receiver": pin[0] - source[0]}
 
 
@@ -601,7 +596,7 @@ def run_t(folder, vdd, cal16):
 def frequency_offset(edges, start, end, target):
     """The mean frequency of the rising edges between start and end, as a fraction off target."""
     inside = [t for t in edges if start <= t <= end]
-    if len(inside) < 8:
+    if len(inside) < 6:
         raise BenchError(f"only {len(inside)} ring edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
     return (len(inside) - 1) / (inside[-1] - inside[0]) / target - 1
 
