@@ -84,8 +84,8 @@ What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
   at ff_cold); the specification's 1.5 us holds at every corner. At ff_cold the pump's charge a
   cycle at zero phase error (about -1.2 fC) puts the locked phase about 200 ps from where it sits
   in gear, so each relock waits for the gear's end.
-- Bench cost: the loop bench takes about 46 core-minutes a corner against about 25, its run (a)
-  16 to 20 minutes against 10, the tuning bench 5 to 7 minutes against 3, and the model bench 4
+- Bench cost: the loop bench takes 28 to 39 core-minutes a corner against about 25, its run (a)
+  7 to 12 minutes against 10, the tuning bench 5 to 7 minutes against 3, and the model bench 4
   to 5 minutes at a light load and 12 at a heavy one, against 5.
 
 ## Crossing corners
@@ -125,11 +125,12 @@ shared with other runs, one ngspice thread a run).
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
-| loop (runs a, settling, t and the model's blocks beside), wall; core-minutes. tt: bench of d1c998d (before it, of e6cfb39) on the circuits of e6cfb39, `POMREL_LOOP_WORKERS=3 python3 scripts/loop_bench.py --corner tt`, 2026-12-22, machine loaded 11 to 18 on 8 cores by other runs (3 to 7 before); ss_hot, ff_cold: earlier runs, by hand | 18.8; 45.9 (before: 21.6; 52.4) | 22.6 | 30.0 (stopped at the spur tool) | 10 a run, two side by side; about 25 core-minutes |
-| loop run (a), by hand; in CI of f5e51ff | 16.3 (before: 19.0); 19.1 | 19.7; 17.0 | 23.8; 14.0 | |
-| loop settling run, by hand; in CI | 7.0 (before: 7.4); 12.1 | 10.0; 10.9 | 8.9; 6.2 | |
-| loop run (t), by hand; in CI | 11.4 (before: 12.7); 16.1 | 13.6; 14.1 | 14.5; 9.5 | |
-| loop calibration, its trials one after another | 5.2 in 14 trials (before: 6.5 in 24) | | | |
+| loop, CPU core-minutes of the bench and its children (wall minutes); 6cf26c2, `signoff sim signoff/pomrel.toml loop --corner C`, machine load 0.3 to 3.4 on 8 cores | 38.5 (17.0) | 27.8 (12.5) | stopped at run (t)'s start check | 10 a run, two side by side; about 25 core-minutes |
+| loop model's block runs, two processes | 6.6 | 5.8 | | |
+| loop calibration and alignment (trials in the loop's deck), and the ring fit | 4.3 and 0.9 | 3.8 and 0.7 | | |
+| loop run (a), N = 12, 1.6 us | 11.2 | 7.4 | 12.1 | |
+| loop settling run, to the lock flag | 5.3 | 4.1 | 5.0 | |
+| loop run (t), 1 us | 10.2 | 5.9 | 10.5 | |
 | model (block runs in two or three processes, then the model; 2b54f57 to 6cb85b9, load 7 to 10; at a load of 15 to 21: 12.5, 11.7, 12.5) | 4.2 | 4.4 to 5.4 | 4.8 | 5 |
 | tuning (three temperatures; 19771ce, machine load 13 to 17 on 8 cores) | 5.3 | 6.7 | 4.8 | 3 |
 | reg (9e1a2e1, machine load about 7) | 4.1 | 3.6 | 4.9 | 5 |
@@ -171,9 +172,10 @@ The loop bench first runs the model bench's block decks at the corner, for the m
 `model_match` and for the calibration's first estimate. The model picks each band as the band
 search does (the highest band at vpre whose ring is at or below N x 50 MHz) and the control voltage
 that gives N x 50 MHz there. Because 1 mV of control is 2 to 3 MHz at 800 MHz, that voltage is then
-refined at N = 12 and 16 by two or three trials in the loop's own deck with the loop still open,
-until the ring is within 0.015 % of N x 50 MHz. The last trial also gives the first fb edge that
-the main run's reference is aligned to. Then it runs:
+refined at N = 12 and 16 by two or three trials in the loop's own deck, until the ring is within
+0.015 % of N x 50 MHz from the loop's closing to the first fb edge (the closing slows it by 0.02
+to 0.04 %). The last trial also gives the first fb edge that the main run's reference is aligned
+to. Then it runs:
 
 - Run (a), on the whole transistor loop: N = 12, the reference 1 ns late against the first fb
   edge after the loop closes, for 1.6 us. Its logic lines are held by sources as they stand after

@@ -95,7 +95,10 @@ fast, before and after the divider's release, against the 0.03 % that a run star
 off. The loads were meant to be the same, so we take the cause to be ngspice's time steps, which
 differ between the decks and move the ring's frequency by more than that (0.5 % between maximum
 steps of 20 and 50 ps); it was not tested further. Fix: the trials run in the loop's own deck with the loop still open, and the
-last trial gives the main run's alignment; run (t) then started 0.012 % slow.
+last trial gives the main run's alignment; run (t) then started 0.012 % slow. At ff_cold it
+started 0.033 % slow (loop bench at 6cf26c2) with the trials 0.006 % fast before the release:
+closing the loop slows the ring by 0.02 % at tt and 0.04 % at ff_cold, so the trials now read the
+ring from the closing to the first fb edge.
 
 **At N = 8 the step's slow tail is slower on transistors than in the model (tt, loop bench at
 15ba728, model_match 38 %).** Run (a) at N = 8 halves the ring's edges and would cost about half.
