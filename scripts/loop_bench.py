@@ -9,19 +9,27 @@ so run (b) takes the specification's two-run form:
 
 - settle_b, the settling run: every analog block in transistors except the ring and the feedback
   divider, which follow ring_fit's curves at the corner and the divider's measured first-edge
-  latency, with the logic co-simulated through d_cosim from reset to the relock at point 4
-  (7.0 minutes at tt beside the bench's two other runs, the machine loaded 11 to 18 on 8 cores);
+  latency, with the logic co-simulated through d_cosim from reset to the relock at point 4. It
+  ends a few cycles after the lock flag rises again, which comes after the relock's settling
+  plus the 25 cycles that its figures are read over.
 - run_t, transistors alone: N = 16 at the calibrated code and voltage, started in lock with fb
-  0.15 ns late. Its first ten ref cycles show 16 ring cycles in every fb period and a pump charge
-  that follows each cycle's phase error, and its last 25 give the locked figures at 800 MHz
-  (11.4 minutes at tt in the same run).
+  0.15 ns late and run for 1 us. The ring's frequency before the loop's first correction must be
+  within 0.03 % of 800 MHz, its first ten ref cycles show 16 ring cycles in every fb period and a
+  pump charge that follows each cycle's phase error, the whole 1 us gives power, and its last
+  0.5 us spur and duty.
 
-Run (a), the 1 ns reference step at N = 12 that model_match compares with the model, stays on the
-whole transistor loop (16.3 minutes at tt in the same run, 56 time points a second), its
-logic lines held by sources as they stand after a preset, because that is the model's own step.
-The model's block runs (two ngspice processes) start once the settling run and run (t) are done,
-beside the rest of run (a). The comment lines printed ahead of the figures name the run that
-makes each one.
+Run (a), the 1 ns reference step at N = 12 that model_match compares with the model's own step at
+the same ratio and length, runs on the whole transistor loop with its logic lines held by sources
+as they stand after a preset. It keeps its 1.6 us: the step's phase error drifts by about 100 ps
+over the microsecond after it first settles, so a run cut at settling plus 25 cycles would read
+its locked figures on that drift. At N = 8 that drift is slower on transistors than in the model,
+and the step settled in 0.420 us against the model's 0.581 at tt, so it stays at N = 12.
+
+The model's block runs come first, because the calibration starts from their curves: the band and
+control voltage for N = 8, 12 and 16 from the model, then two or three trials in the loop's deck
+with the loop open at N = 12 and 16 and one at N = 8, whose figures only the settling run's
+stand-ins use, and one trial of the ring alone for the band the search may keep at N = 16. Then run (a), the settling run and run (t) go side by side. The comment lines ahead of the figures name the run
+that makes each one, and the comment lines at the end give each part's CPU minutes.
 """
 
 import argparse
@@ -30,6 +38,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -44,8 +53,12 @@ LEVELS = ["vreg", "vco", "divider", "pll_analog"]
 REF_PERIOD = 20e-9
 REF_EDGE = 0.5e-9 / 0.8          # 0 to 100 % time of a 0.5 ns 10-90 % edge
 CONTROL_EDGE = 100e-12
+STEP_RATIO = 12
 RUN_A_LENGTH = 1.6e-6
-LOCKED_WINDOW = 0.5e-6           # power, spur and duty are read over the last 0.5 us
+LOCKED_WINDOW = 1e-6             # power is read over run t's last 1 us
+SPUR_WINDOW = 0.5e-6             # spur and duty over its last 0.5 us, clear of the start error's correction
+SETTLE_WINDOW = 25               # reference cycles that locktime reads the locked figures over
+FREQUENCY_TOLERANCE = 3e-4       # run t's ring against N x 50 MHz before the loop's first correction
 MAX_STEP = "50p"                 # 25 points an 800 MHz cycle; at 20 ps the ring alone runs 0.5 % faster
 SOLVER = "method=trap klu"       # for the loop's decks: KLU is a fifth faster there (it would break .noise)
 # Looser step tolerances were measured and left: a charge floor of 3e-14 C against ngspice's 1e-14
@@ -53,6 +66,7 @@ SOLVER = "method=trap klu"       # for the loop's decks: KLU is a fifth faster t
 # resolution, but moved its lock_error from 30.18 to 46.27 ps at ss_hot and from 13.68 to 42.31 ps
 # at ff_cold (relock 1.437 to 1.457 us); in run (t) it moved the pump's charge per cycle
 # (doc/failures.md).
+STARTED = time.time()
 CORNERS = {"tt": 1.80, "ss_hot": 1.71, "ff_cold": 1.89, "ss_cold": 1.71, "ff_hot": 1.89,
            "tt_cold": 1.80, "tt_hot": 1.80}
 
@@ -64,7 +78,7 @@ def prepare(folder, corner):
     benchlib.prepare(folder, corner, LEVELS, set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", decks)))
 
 
-SPENT = []                       # (run name, seconds) of every ngspice run of the bench
+SPENT = []                       # (run name, CPU seconds) of every ngspice run of the bench
 SPENT_LOCK = threading.Lock()
 
 
@@ -75,9 +89,12 @@ def ngspice(folder, deck, name, stimulus):
     logic = run / "logic.spice"
     if not logic.exists():
         logic.symlink_to(ROOT / "benches/loop/logic.spice")
-    log, seconds, _ = benchlib.Runner(folder).run(ROOT / "benches/loop" / deck, name, stimulus)
-    with SPENT_LOCK:
-        SPENT.append((name, seconds))
+    runner = benchlib.Runner(folder)
+    try:
+        log, seconds, _ = runner.run(ROOT / "benches/loop" / deck, name, stimulus)
+    finally:
+        with SPENT_LOCK:
+            SPENT.extend(runner.cpu)
     if (run / "wave.txt").exists():
         flush_subnormals(run / "wave.txt")
     return log, seconds
@@ -144,107 +161,114 @@ CONTROL_NAMES = ["s0", "s1", "s2", "s3", "s4", "s5", "s6", "b0", "b1", "m0", "m1
                  "pre", "gear", "cp_en", "pfd_rst", "div_rst", "out_en"]
 
 
-RING_TRIALS = {}                 # (band, vctrl) -> the ring-alone trial that ran or runs it
-RING_TRIALS_LOCK = threading.Lock()
+LOOP_TRIALS = 3
+RELEASE = 65e-9                  # the divider's release and the loop's closing in runs a and t
 
 
-def cal_trial(folder, tag, vdd, band, vctrl, divide, release=None):
-    """Ring frequency at a band and control voltage; with release, also the divider's latency.
-    Trials without a release run the regulated ring alone, which is what the search measures:
-    the same deck for every ratio, so each band and voltage runs once and the searches share it."""
-    if release is None:
-        key = (folder, band, f"{vctrl:.5f}")
-        with RING_TRIALS_LOCK:
-            job = RING_TRIALS.get(key)
-            owner = job is None
-            if owner:
-                job = RING_TRIALS[key] = concurrent.futures.Future()
-        if not owner:
-            return job.result()
-        try:
-            job.set_result(ring_trial(folder, tag, vdd, band, vctrl, divide))
-        except BaseException as error:
-            job.set_exception(error)
-        return job.result()
-    return ring_trial(folder, tag, vdd, band, vctrl, divide, release)
-
-
-def ring_trial(folder, tag, vdd, band, vctrl, divide, release=None):
-    stop = 160e-9 if release is not None else 100e-9
-    levels = {**band_lines(band), **ratio_lines(divide), "out_en": 1, "div_rst": 1}
-    schedule = [(0.0, levels)]
-    if release is not None:
-        schedule.append((release, {"div_rst": 0}))
-    names = [*band_lines(band)] + ([*ratio_lines(divide), "out_en", "div_rst"] if release is not None else [])
-    measures = [f"meas tran t_a when v(clk)={vdd / 2} rise=5 from={stop - 50e-9}",
-                f"meas tran t_b when v(clk)={vdd / 2} rise=15 from={stop - 50e-9}"]
-    if release is not None:
-        measures += [f"meas tran fb_first when v(fb)={vdd / 2} rise=1 from={release}",
-                     f"meas tran ref_at when v(ref)={vdd / 2} rise=1 from=20n"]
+def ring_trial(folder, tag, vdd, band, vctrl):
+    """The regulated ring's frequency alone at a band and control voltage, as the search measures it."""
+    stop = 100e-9
     stimulus = "\n".join([
         f".param vctrl={vctrl:.5f}",
-        reference_source(vdd, stop, 5e-9) if release is not None else "",
-        control_sources(schedule, vdd, names),
+        control_sources([(0.0, band_lines(band))], vdd, [*band_lines(band)]),
         ".ic v(xvco.xosc.r1)=0",
         ".option method=trap",
         f".tran {MAX_STEP} {stop:.6e}",
         ".control", "run",
-        *measures,
+        f"meas tran t_a when v(clk)={vdd / 2} rise=5 from={stop - 50e-9}",
+        f"meas tran t_b when v(clk)={vdd / 2} rise=15 from={stop - 50e-9}",
         ".endc", ""])
-    deck = "cal.sp" if release is not None else "tune.sp"
     try:
-        log, _ = ngspice(folder, deck, tag, stimulus)
+        log, _ = ngspice(folder, "tune.sp", tag, stimulus)
     except BenchError:
         # A ring too slow to give the measured edges reads 0, as the search scores it. Any other
         # error stands.
         log = (folder / tag / "run.log").read_text()
         errors = [line for line in log.split("\n") if benchlib.FAILURE.match(line)]
         if errors and all(line.strip().startswith("Error: measure") for line in errors) and value(log, "t_b") is None:
-            return 0.0, None, None
+            return 0.0
         raise
     start, end = value(log, "t_a"), value(log, "t_b")
     if start is None or end is None or end <= start:
         raise BenchError(f"{tag}: the ring's edges were not measured")
-    frequency = 10 / (end - start)
-    if release is None:
-        return frequency, None, None
-    return frequency, value(log, "fb_first"), value(log, "ref_at")
+    return 10 / (end - start)
 
 
-def calibrate(folder, vdd, divide):
-    """The band search of the logic, done on the regulated ring: the highest band at vpre whose
-    frequency is at most N x 50 MHz, then the control voltage that gives N x 50 MHz there."""
-    vpre = 0.5 * vdd / 1.8
+def next_control(trials, target, slope):
+    """The control voltage for the target frequency from the (vctrl, frequency) trials so far: the
+    secant through the last two where they are far enough apart to give a slope, else the given
+    slope through the last one."""
+    if not trials or not slope > 0 or not target > 0:
+        raise BenchError("no trial or no slope to correct the control voltage from")
+    control, frequency = trials[-1]
+    if not frequency > 0:
+        raise BenchError(f"the ring gave no frequency at {control:.4f} V")
+    if len(trials) >= 2:
+        (v0, f0), (v1, f1) = trials[-2:]
+        if abs(v1 - v0) >= 0.2e-3:
+            measured = (f1 - f0) / (v1 - v0)
+            if not slope / 3 < measured < slope * 3:
+                raise BenchError(f"the ring's slope between {v0:.4f} and {v1:.4f} V is {measured / 1e9:.2f} GHz/V, "
+                                 f"against {slope / 1e9:.2f} from the block curves")
+            slope = measured
+    return control + (target - frequency) / slope
+
+
+def calibrate(folder, vdd, divide, estimate, refine=True):
+    """The search's band and the control voltage for N x 50 MHz, from the block curves' estimate,
+    refined on the ring in the loop's own deck while the loop is still open. We refine there
+    because 1 mV of control is 2 to 3 MHz at 800 MHz, finer than the block curves, and because the
+    ring ran about 0.05 % faster there than in a deck of its own with the same loads (tt), more
+    than run t may start off. The last trial runs past the divider's release and gives the first
+    fb edge that the main run's reference is aligned to, so it is run at the final voltage. Without
+    refine, one aligned trial at the estimate gives the band, latency and frequency that the
+    settling run's stand-ins need."""
     target = divide / REF_PERIOD
-    code, trials = 0, {}
-    for bit in (16, 8, 4, 2, 1):
-        frequency, _, _ = cal_trial(folder, f"cal{divide}_band{code | bit}", vdd, code | bit, vpre, divide)
-        trials[code | bit] = frequency
-        if frequency <= target:          # a ring too slow to count reads 0, as the search scores it
-            code |= bit
-    # The search counts fb edges over 32 ref cycles, so it may keep the band above when that band
-    # runs within one count (1/32) of the target.
-    kept = code
-    if code < 31:
-        above = trials.get(code + 1)
-        if above is None:
-            above, _, _ = cal_trial(folder, f"cal{divide}_band{code + 1}", vdd, code + 1, vpre, divide)
-        if above <= target * (1 + 1 / 32):
-            kept = code + 1
-    low, _, _ = cal_trial(folder, f"cal{divide}_low", vdd, code, vpre, divide)
-    high, _, _ = cal_trial(folder, f"cal{divide}_high", vdd, code, vpre + 0.1, divide)
-    if not (0 < low < high):
-        raise BenchError(f"N = {divide}: band {code} gives no rising tuning curve ({low:.3g} and {high:.3g} Hz)")
-    vctrl = vpre + 0.1 * (target - low) / (high - low)
-    release = 40e-9
-    frequency, fb_first, ref_at = cal_trial(folder, f"cal{divide}_lock", vdd, code, vctrl, divide, release)
-    if fb_first is None or ref_at is None:
-        raise BenchError(f"N = {divide}: the divider gave no fb edge after its release")
-    # The ring alone runs about 0.5 % away from the ring with the divider and output buffer on it,
-    # so the control voltage is corrected once more on the loaded ring.
-    corrected = vctrl + 0.1 * (target - frequency) / (high - low)
-    return {"band": code, "kept": kept, "vctrl": corrected, "frequency": frequency, "latency": fb_first - release,
-            "vpre": vpre}
+    band, slope = int(estimate["band"]), estimate["slope_hz_per_v"]
+    control, trials = estimate["vctrl_v"], []
+    for k in range(LOOP_TRIALS if refine else 1):
+        found = loop_trial(folder, f"align{divide}_{k + 1}", vdd, band, control, divide)
+        trials.append((control, found["frequency"]))
+        close = abs(found["frequency"] / target - 1) <= FREQUENCY_TOLERANCE / 2
+        if close or not refine or k == LOOP_TRIALS - 1:
+            return {"band": band, "kept": int(estimate["kept_band"]), "vctrl": control, "trials": trials,
+                    "estimate": estimate["vctrl_v"], "latency": found["fb"] - RELEASE, **found}
+        control = next_control(trials, target, slope)
+
+
+def loop_trial(folder, tag, vdd, band, control, divide):
+    """The ring's frequency in the loop's deck from the loop's closing to the first fb edge, the
+    first cycle of a run started in lock, and that edge and the receiver's delay. The reference
+    stays low until after that edge, in this run and in the main one, because its breakpoints
+    change ngspice's time steps and so the ring's phase by up to half a nanosecond. The closing
+    itself slows the ring by 0.02 to 0.04 % (tt, ff_cold), so the frequency is not read before it."""
+    schedule = [(0.0, preset(band, divide)), (RELEASE, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
+    stop = RELEASE + 40e-9        # the reference's edge at release + 35 ns reaches the pin about 0.4 ns later
+    stimulus = loop_stimulus(vdd, {"vctrl": control}, stop, schedule, RELEASE + 35e-9,
+                             saves="v(ref) v(fb) v(refsrc) v(xdut.clk)")
+    log, seconds = ngspice(folder, "loop.sp", tag, stimulus)
+    table = benchlib.read_table(folder / tag / "wave.txt")
+    times = table["time"]
+    ring = rising_edges(times, table["v(xdut.clk)"], vdd / 2)
+    fb = [edge for edge in rising_edges(times, table["v(fb)"], vdd / 2) if edge > RELEASE]
+    source = rising_edges(times, table["v(refsrc)"], vdd / 2)
+    pin = rising_edges(times, table["v(ref)"], vdd / 2)
+    if not fb or not source or not pin:
+        raise BenchError(f"{tag}: no fb edge or no reference edge within 40 ns of the divider's release")
+    if fb[0] > RELEASE + 35e-9:
+        raise BenchError(f"{tag}: the first fb edge came {(fb[0] - RELEASE) * 1e9:.1f} ns after the release")
+    frequency = divide / REF_PERIOD * (1 + frequency_offset(ring, RELEASE, fb[0], divide / REF_PERIOD))
+    return {"frequency": frequency, "fb": fb[0], "receiver": pin[0] - source[0]}
+
+
+def kept_band(folder, vdd, divide, band):
+    """The band the search keeps: the one above when that runs within one count (1/32) of the
+    target at vpre, because the search counts fb edges over 32 ref cycles."""
+    if band >= 31:
+        return band
+    vpre = 0.5 * vdd / 1.8
+    above = ring_trial(folder, f"cal{divide}_band{band + 1}", vdd, band + 1, vpre)
+    return band + 1 if above <= divide / REF_PERIOD * (1 + 1 / 32) else band
 
 
 # ---------------------------------------------------------------- loop runs
@@ -276,40 +300,20 @@ def preset(band, divide):
             "pfd_rst": 1, "div_rst": 1, "out_en": 1}
 
 
-def first_fb(folder, tag, vdd, cal, schedule, release):
-    """The first fb edge after the release, from the same deck cut short, and the receiver's delay.
-    The reference stays low until after that edge, in this run and in the main one, because its
-    breakpoints change ngspice's time steps and so the ring's phase by up to half a nanosecond."""
-    stop = release + 40e-9        # the reference's edge at release + 35 ns reaches the pin about 0.4 ns later
-    stimulus = loop_stimulus(vdd, cal, stop, [item for item in schedule if item[0] <= release], release + 35e-9,
-                             saves="v(ref) v(fb) v(refsrc)")
-    stimulus = stimulus.replace("rusage all", f"meas tran fb_first when v(fb)={vdd / 2} rise=1 from={release:.6e}\n"
-                                f"meas tran ref_src when v(refsrc)={vdd / 2} rise=1\n"
-                                f"meas tran ref_pin when v(ref)={vdd / 2} rise=1")
-    log, seconds = ngspice(folder, "loop.sp", tag, stimulus)
-    fb, source, pin = value(log, "fb_first"), value(log, "ref_src"), value(log, "ref_pin")
-    if None in (fb, source, pin):
-        raise BenchError(f"{tag}: no fb edge within 35 ns of the divider's release")
-    if fb > release + 35e-9:
-        raise BenchError(f"{tag}: the first fb edge came {(fb - release) * 1e9:.1f} ns after the release")
-    return fb, pin - source, seconds
-
-
 def aligned_first_edge(fb, receiver_delay, error):
     """The reference's first source edge, so that it reaches the detector at fb - error."""
     return fb - error - receiver_delay
 
 
 def run_a(folder, vdd, cal, step=1e-9):
-    """N = 12 from a preset lock, the reference 1 ns late against the first fb edge."""
-    release = 65e-9
-    schedule = [(0.0, preset(cal["band"], 12)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
-    fb, receiver, pre_seconds = first_fb(folder, "align_a", vdd, cal, schedule, release)
-    first = aligned_first_edge(fb, receiver, -step)
+    """N = 8 from a preset lock, the reference 1 ns late against the first fb edge."""
+    release = RELEASE
+    schedule = [(0.0, preset(cal["band"], STEP_RATIO)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
+    first = aligned_first_edge(cal["fb"], cal["receiver"], -step)
     stop = release + RUN_A_LENGTH
     stimulus = loop_stimulus(vdd, cal, stop, schedule, first)
     log, seconds = ngspice(folder, "loop.sp", "run_a", stimulus)
-    return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "stop": stop}
+    return {"log": log, "seconds": seconds, "release": release, "stop": stop}
 
 
 def flush_subnormals(wave):
@@ -334,7 +338,7 @@ def last_time(wave):
 
 
 def gate_opening(run, vdd):
-    """Where out_en rose after the write, which must be before the locked window starts."""
+    """Where out_en rose after the write: once, and by the run's end."""
     times = []
     with open(run["folder"] / "wave.txt") as handle:
         names = handle.readline().split()
@@ -350,9 +354,6 @@ def gate_opening(run, vdd):
             level = high
     if not times:
         raise BenchError("out_en never rose after the write: the lock count never reached 32 in run b")
-    if times[0] > run["window"][0]:
-        raise BenchError(f"out_en rose only {(times[0] - run['write']) * 1e6:.3f} us after the write, "
-                         "inside the locked window of run b")
     if len(times) > 1:
         raise BenchError(f"out_en rose {len(times)} times after the write: lock was lost in run b")
     return times[0]
@@ -368,6 +369,7 @@ WRITE_GAP = 2 * REF_PERIOD
 WRITE_PHASE = 7.3e-9             # writes land this long after a reference edge at the source
 POINT_WRITE_AFTER_LOCK = 43e-9
 RELOCK_LIMIT = 4.0e-6            # longest the relock may take before the run gives up
+LOCK_FLAG_TAIL = 3               # reference cycles after the lock flag, so out_en is in the record
 
 
 def logic_models(vdd):
@@ -408,9 +410,11 @@ def write_port(first_edge, writes, vdd):
 
 def relock_control(vdd, saves, stop):
     """ngspice commands for run (b) with the logic: run to the lock flag at point 0, write point 4
-    a little later, and run to 0.55 us after the lock flag rises again."""
+    a little later, and run to a few cycles after the lock flag rises again. The lock flag needs
+    32 cycles in the lock window after the gear's end, which is later than the relock's settling
+    plus 25 cycles at every corner run so far; locktime fails the run where it is not."""
     half = vdd / 2
-    tail = LOCKED_WINDOW + 0.05e-6
+    tail = LOCK_FLAG_TAIL * REF_PERIOD
     lines = [
         f"save {saves}",
         f"stop when v(lock) > {half:.4f}", "run",
@@ -466,9 +470,9 @@ def logic_run(folder, deck, tag, vdd, codes, saves, extra, max_step):
     if last < found["t_end"] - 1e-9:
         raise BenchError(f"{tag}'s wave ends at {last:.6e} s, before the run's end at {found['t_end']:.6e} s")
     end = min(found["t_end"], last)
-    return {"log": log, "seconds": seconds, "pre_seconds": 0.0, "write": found["t_write"],
+    return {"log": log, "seconds": seconds, "write": found["t_write"],
             "lock_a": found["t_lock_a"], "lock_b": found["t_lock_b"], "stop": end,
-            "window": (end - LOCKED_WINDOW, end), "folder": run}
+            "folder": run}
 
 
 def settle_b(folder, vdd, cal, band16, fit):
@@ -570,20 +574,43 @@ def behaviour(vdd, fit, latencies, frequencies):
 
 def run_t(folder, vdd, cal16):
     """Transistors alone at N = 16, started in lock with the calibrated code and voltage and fb
-    late by START_ERROR: the ring cycles in each of the first ten fb periods, the change of vc1 over
-    them against the sign of their phase error, then 25 locked cycles for the figures."""
-    release = 65e-9
+    late by START_ERROR: the ring's frequency before the loop's first correction, the ring cycles
+    in each of the first ten fb periods and the pump's charge over them against their phase error,
+    power over 1 us, spur and duty over its last 0.5 us and the phase over its last 25 cycles."""
+    release = RELEASE
     schedule = [(0.0, preset(cal16["band"], 16)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
-    fb, receiver, pre_seconds = first_fb(folder, "align_t", vdd, cal16, schedule, release)
-    first = aligned_first_edge(fb, receiver, START_ERROR)
-    # as the deck gets it, so that the locked window ends on the wave's last point
-    stop = float(f"{fb + (CHECK_CYCLES + 25 + 0.6) * REF_PERIOD:.6e}")
+    fb = cal16["fb"]
+    first = aligned_first_edge(fb, cal16["receiver"], START_ERROR)
+    # The run is locked from its start, so the locked window begins just after the first fb edge
+    # and holds the first ten cycles too. The stop is rounded as the deck gets it, so that the
+    # window ends on the wave's last point.
+    stop = float(f"{fb + (LOCKED_WINDOW / REF_PERIOD + 0.6) * REF_PERIOD:.6e}")
     saves = "v(ref) v(fb) v(late) v(out_en) v(clk_out) v(xdut.clk) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
     window = (stop - LOCKED_WINDOW, stop)
     stimulus = loop_stimulus(vdd, cal16, stop, schedule, first, window=window, saves=saves)
     log, seconds = ngspice(folder, "loop.sp", "run_t", stimulus)
-    return {"log": log, "seconds": seconds, "pre_seconds": pre_seconds, "release": release, "fb": fb,
+    return {"log": log, "seconds": seconds, "release": release, "fb": fb,
             "stop": stop, "window": window, "band": cal16["band"], "folder": folder / "run_t"}
+
+
+def frequency_offset(edges, start, end, target):
+    """The mean frequency of the rising edges between start and end, as a fraction off target."""
+    inside = [t for t in edges if start <= t <= end]
+    if len(inside) < 6:
+        raise BenchError(f"only {len(inside)} ring edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0]) / target - 1
+
+
+def start_offset(run, vdd, divide):
+    """run t's ring from the divider's release to the first ref edge at the detector, the loop's
+    first correction, against N x 50 MHz."""
+    table = benchlib.read_table(run["folder"] / "wave.txt")
+    times = table["time"]
+    ref = [t for t in rising_edges(times, table["v(ref)"], vdd / 2) if t > run["release"]]
+    if not ref:
+        raise BenchError("run t has no ref edge after the release")
+    ring = rising_edges(times, table["v(xdut.clk)"], vdd / 2)
+    return frequency_offset(ring, run["release"], ref[0], divide / REF_PERIOD)
 
 
 def first_cycles(run, vdd, divide):
@@ -646,7 +673,13 @@ def model_blocks(folder, vdd, corner):
     place = folder / "model"
     model_bench.prepare(place, corner)
     temperature = int(round(float(os.environ.get("SIGNOFF_TEMP", model_bench.CORNERS.get(corner, (vdd, 27))[1]))))
-    blocks, _, _ = model_bench.measure(place, vdd, temperature)
+    try:
+        blocks, _, _ = model_bench.measure(place, vdd, temperature)
+    finally:
+        runner = model_bench.RUNNERS.get(place.resolve())
+        if runner is not None:
+            with SPENT_LOCK:
+                SPENT.extend((f"blocks_{name}", cpu) for name, cpu in runner.cpu)
     blocks["corner"] = corner
     path = place / "blocks.json"
     path.write_text(json.dumps(blocks, indent=1))
@@ -689,36 +722,45 @@ def main():
     arguments = parser.parse_args()
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNERS.get(arguments.corner, 1.8)))
     folder = Path(arguments.out or ROOT / "build/loop" / arguments.corner).resolve()
+    for needed, remedy in ((model_binary(), "make model"), (ROOT / "scripts/model_bench.py", "the model bench")):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing ({remedy}): the calibration and model_match need it")
     prepare(folder, arguments.corner)
-    with_model = model_binary().exists() and (ROOT / "scripts/model_bench.py").exists()
-
-    # calibration
     workers = int(os.environ.get("POMREL_LOOP_WORKERS", "3"))
+
+    # block runs (two ngspice processes) beside the ring fit
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        fit_job = pool.submit(ring_fit, folder, vdd)
+        blocks = model_blocks(folder, vdd, arguments.corner)
+        fit = fit_job.result()
+
+    # calibration from the block curves, refined on the loaded ring
+    estimates = {divide: model_run(blocks, "calibrate", "--ratio", divide)[0] for divide in {8, STEP_RATIO, 16}}
+    for divide, estimate in estimates.items():
+        for name in ("band", "kept_band", "vctrl_v", "slope_hz_per_v"):
+            if name not in estimate:
+                raise BenchError(f"the model's calibration at N = {divide} printed no {name}")
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {divide: pool.submit(calibrate, folder, vdd, divide) for divide in (8, 12, 16)}
+        jobs = {divide: pool.submit(calibrate, folder, vdd, divide, estimates[divide], divide in (STEP_RATIO, 16))
+                for divide in sorted(estimates)}
+        kept16 = pool.submit(kept_band, folder, vdd, 16, int(estimates[16]["band"]))
         cal = {divide: job.result() for divide, job in jobs.items()}
+        cal[16]["kept"] = kept16.result()
     for divide, found in cal.items():
-        print(f"# N = {divide}: band {found['band']} (the search may keep {found['kept']}), "
-              f"{found['frequency'] / 1e6:.1f} MHz loaded before the last correction, vctrl {found['vctrl']:.4f} V, "
-              f"divider latency {found['latency'] * 1e9:.3f} ns")
+        trials = ", ".join(f"{f / 1e6:.3f} MHz at {v:.5f} V" for v, f in found["trials"])
+        print(f"# N = {divide}: band {found['band']} (the search may keep {found['kept']}), vctrl from the block "
+              f"curves {found['estimate']:.4f} V, ring in the loop's deck {trials}, divider latency "
+              f"{found['latency'] * 1e9:.3f} ns")
     band16 = min(cal[16]["kept"] + 1, 31)
 
     # run (a) beside the two-run form of run (b), run (a) first because it is the longest; with two
-    # workers run (t) follows the settling run. The model's block runs (two ngspice processes) once
-    # the settling run and run (t) are done, beside the rest of run (a) if it still runs.
-    def settling_runs():
-        fit = ring_fit(folder, vdd)
-        return fit, settle_b(folder, vdd, {8: cal[8], 16: cal[16]}, band16, fit)
-
+    # workers run (t) follows the settling run
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        first = pool.submit(run_a, folder, vdd, cal[12])
-        second = pool.submit(settling_runs)
+        first = pool.submit(run_a, folder, vdd, cal[STEP_RATIO])
+        second = pool.submit(settle_b, folder, vdd, {8: cal[8], 16: cal[16]}, band16, fit)
         third = pool.submit(run_t, folder, vdd, cal[16])
-        fit, b = second.result()
+        b = second.result()
         t = third.result()
-        started = time.time()
-        blocks = model_blocks(folder, vdd, arguments.corner) if with_model else None
-        blocks_seconds = time.time() - started
         a = first.result()
 
     # run (a): phase step on the whole transistor loop
@@ -737,6 +779,10 @@ def main():
     wave_t = t["folder"] / "wave.txt"
     lock_t = tool("locktime", "--wave", wave_t, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", vdd / 2,
                   "--from", t["release"], "--series", t["folder"] / "phase.csv")
+    offset = start_offset(t, vdd, 16)
+    if abs(offset) > FREQUENCY_TOLERANCE:
+        raise BenchError(f"run t's ring ran {offset * 100:+.3f} % off 800 MHz before the loop's first correction, "
+                         f"against {FREQUENCY_TOLERANCE * 100:.2f} %: it was not started in lock")
     counts, pump, correlation = first_cycles(t, vdd, 16)
     if any(count != 16 for count in counts):
         raise BenchError(f"run t counted {counts} ring cycles in its first fb periods, not 16 each")
@@ -744,18 +790,20 @@ def main():
         raise BenchError(f"run t's pump charge follows its phase error with a slope of {pump * 1e6:.2f} uA "
                          f"(correlation {correlation:.2f}): no correction of the right sign")
     pulses_t = tool("pulses", "--wave", wave_t, "--node", "v(clk_out)", "--vdd", vdd, "--from", t["release"],
-                    "--duty-from", t["window"][0])
+                    "--duty-from", t["window"][1] - SPUR_WINDOW)
     spur = tool("spur", "--wave", wave_t, "--node", "v(clk_out)", "--vth", vdd / 2, "--fref", 1 / REF_PERIOD,
-                "--from", t["window"][0], "--to", t["window"][1])
+                "--from", t["window"][1] - SPUR_WINDOW, "--to", t["window"][1])
     supply = value(t["log"], "supply_a")
     if supply is None:
         raise BenchError("the supply current over run t's locked window was not measured")
 
-    print(f"# run a: whole transistor loop, N = 12, band {cal[12]['band']}, reference 1 ns late at the first fb edge")
+    print(f"# run a: whole transistor loop, N = {STEP_RATIO}, band {cal[STEP_RATIO]['band']}, "
+          "reference 1 ns late at the first fb edge")
     print(f"# run b: settling run (behavioural ring and divider, logic co-simulated), N = 8 to 16, "
           f"stored code {band16} against the calibrated {cal[16]['band']}")
     print(f"# run b: lock at point 0 {b['lock_a'] * 1e6:.3f} us into the run, point 4 written at "
           f"{b['write'] * 1e6:.3f} us, out_en rose {(opened - b['write']) * 1e6:.3f} us after the write")
+    print(f"# run t: ring {offset * 100:+.4f} % off 800 MHz from the release to the first ref edge")
     print(f"# run t: transistors alone, N = 16, band {t['band']}, ring cycles in its first {CHECK_CYCLES} fb periods "
           f"{counts}; pump charge against phase error over them {pump * 1e6:.2f} uA (correlation {correlation:.3f})")
     print(f"lock_error_ps = {lock_a['lock_error_ps']:.2f}")
@@ -776,38 +824,40 @@ def main():
     print(f"settle_a_us = {lock_a['settle_us']:.3f}")
 
     # the model against run (a) and run (b)
-    if blocks is None:
-        print(f"# model: {model_binary()} or scripts/model_bench.py is missing, so model_error_pct and "
-              "relock_match_pct are not measured")
-    else:
-        step, step_seconds = model_run(blocks, "step")
-        error = first_error(b, vdd)
-        relock, _ = model_run(blocks, "relock", "--from", 0, "--to", 4, "--code", band16,
-                              "--first-error", f"{error * 1e12:.1f}")
-        for name in ("peak_error_ps", "settle_us"):
-            if name not in step:
-                raise BenchError(f"the model's step printed no {name}")
-        if "relock_us" not in relock:
-            raise BenchError("the model's relock printed no relock_us")
-        peak = abs(step["peak_error_ps"] - lock_a["peak_error_ps"]) / lock_a["peak_error_ps"]
-        settle = abs(step["settle_us"] - lock_a["settle_us"]) / lock_a["settle_us"]
-        print(f"# model step: peak {step['peak_error_ps']:.1f} ps, settles in {step['settle_us']:.3f} us; "
-              f"relock from a first error of {error * 1e12:.0f} ps: {relock['relock_us']:.3f} us")
-        print(f"model_error_pct = {100 * max(peak, settle):.2f}")
-        print(f"relock_match_pct = {100 * abs(relock['relock_us'] - lock_b['settle_us']) / lock_b['settle_us']:.2f}")
-        print(f"model_speed_ratio = {a['seconds'] / step_seconds:.0f}")
+    step, step_seconds = model_run(blocks, "step", "--ratio", STEP_RATIO, "--length", f"{a['stop'] - a['release']:.6e}")
+    error = first_error(b, vdd)
+    relock, _ = model_run(blocks, "relock", "--from", 0, "--to", 4, "--code", band16,
+                          "--first-error", f"{error * 1e12:.1f}")
+    for name in ("peak_error_ps", "settle_us"):
+        if name not in step:
+            raise BenchError(f"the model's step printed no {name}")
+    if "relock_us" not in relock:
+        raise BenchError("the model's relock printed no relock_us")
+    peak = abs(step["peak_error_ps"] - lock_a["peak_error_ps"]) / lock_a["peak_error_ps"]
+    settle = abs(step["settle_us"] - lock_a["settle_us"]) / lock_a["settle_us"]
+    print(f"# model step: peak {step['peak_error_ps']:.1f} ps, settles in {step['settle_us']:.3f} us; "
+          f"relock from a first error of {error * 1e12:.0f} ps: {relock['relock_us']:.3f} us")
+    print(f"model_error_pct = {100 * max(peak, settle):.2f}")
+    print(f"relock_match_pct = {100 * abs(relock['relock_us'] - lock_b['settle_us']) / lock_b['settle_us']:.2f}")
+    print(f"model_speed_ratio = {a['seconds'] / step_seconds:.0f}")
 
-    # run cost
-    print(f"# ring fit: {fit['seconds'] / 60:.2f} minutes")
-    calibration = [seconds for name, seconds in SPENT if name.startswith("cal")]
-    print(f"# calibration: {len(calibration)} runs, {sum(calibration) / 60:.2f} minutes in all; "
-          f"model's block runs: {blocks_seconds / 60:.2f} minutes in two processes; "
-          f"ngspice minutes of the bench's own runs in all: {sum(seconds for _, seconds in SPENT) / 60:.1f}")
+    # run cost, in CPU minutes
+    def minutes(*prefixes):
+        return sum(cpu for name, cpu in SPENT if name.startswith(prefixes)) / 60
+
+    for label, prefixes in (("model's block runs", ("blocks_",)), ("ring fit", ("ring_fit",)),
+                            ("calibration and alignment", ("cal", "align")), ("run a", ("run_a",)),
+                            ("settling run", ("settle_b",)), ("run t", ("run_t",))):
+        print(f"# CPU minutes, {label}: {minutes(*prefixes):.2f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"# core-minutes of the bench: {total / 60:.2f} (ngspice {minutes('') :.2f}, "
+          f"wall {(time.time() - STARTED) / 60:.2f} minutes)")
     for tag, run in (("a", a), ("b", b), ("t", t)):
         points = steps(run["log"])
-        print(f"run_{tag}_minutes = {(run['seconds'] + run['pre_seconds']) / 60:.2f}")
         if points:
-            print(f"run_{tag}_steps_per_s = {points / run['seconds']:.0f}")
+            print(f"# run {tag}: {points / run['seconds']:.0f} time points a second")
     return 0
 
 
