@@ -58,7 +58,7 @@ RUN_A_LENGTH = 1.6e-6
 LOCKED_WINDOW = 1e-6             # power is read over run t's last 1 us
 SPUR_WINDOW = 0.5e-6             # spur and duty over its last 0.5 us, clear of the start error's correction
 SETTLE_WINDOW = 25               # reference cycles that locktime reads the locked figures over
-FREQUENCY_TOLERANCE = 3e-4       # run t's ring against N x 50 MHz before the loop's first correction
+FREQUENCY_TOLERANCE = 3e-4       # run t's ring against N x 50 MHz at the calibrated control voltage
 MAX_STEP = "50p"                 # 25 points an 800 MHz cycle; at 20 ps the ring alone runs 0.5 % faster
 SOLVER = "method=trap klu"       # for the loop's decks: KLU is a fifth faster there (it would break .noise)
 # Looser step tolerances were measured and left: a charge floor of 3e-14 C against ngspice's 1e-14
@@ -232,8 +232,10 @@ def calibrate(folder, vdd, divide, estimate, refine=True):
         close = abs(found["frequency"] / target - 1) <= FREQUENCY_TOLERANCE / 2
         if close or not refine or k == LOOP_TRIALS - 1:
             return {"band": band, "kept": int(estimate["kept_band"]), "vctrl": control, "trials": trials,
-                    "estimate": estimate["vctrl_v"], "latency": found["fb"] - RELEASE, **found}
+                    "estimate": estimate["vctrl_v"], "latency": found["fb"] - RELEASE, "slope": slope, **found}
         control = next_control(trials, target, slope)
+        if len(trials) >= 2 and abs(trials[-1][0] - trials[-2][0]) >= 0.2e-3:
+            slope = (trials[-1][1] - trials[-2][1]) / (trials[-1][0] - trials[-2][0])
 
 
 def loop_trial(folder, tag, vdd, band, control, divide):
@@ -601,16 +603,44 @@ def frequency_offset(edges, start, end, target):
     return (len(inside) - 1) / (inside[-1] - inside[0]) / target - 1
 
 
-def start_offset(run, vdd, divide):
-    """run t's ring from the divider's release to the first ref edge at the detector, the loop's
-    first correction, against N x 50 MHz."""
+def referred_offset(ring, times, control_wave, start, end, target, control, slope):
+    """The ring's mean frequency between start and end as a fraction off target, referred to the
+    calibrated control voltage: the frequency that the loop's own correction added over the window
+    (slope x the mean control voltage's change) is taken off first."""
+    inside = [t for t in ring if start <= t <= end]
+    if len(inside) < 6:
+        raise BenchError(f"only {len(inside)} ring edges between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+    if not slope > 0:
+        raise BenchError("no slope to refer the ring's frequency to the calibrated control voltage")
+    first, last = inside[0], inside[-1]
+    area = 0.0
+    for k in range(1, len(times)):
+        a, b = max(times[k - 1], first), min(times[k], last)
+        if b > a:
+            span = times[k] - times[k - 1]
+            va = control_wave[k - 1] + (control_wave[k] - control_wave[k - 1]) * (a - times[k - 1]) / span
+            vb = control_wave[k - 1] + (control_wave[k] - control_wave[k - 1]) * (b - times[k - 1]) / span
+            area += (va + vb) / 2 * (b - a)
+    if not times or times[0] > first or times[-1] < last:
+        raise BenchError("the control voltage does not cover the ring's window")
+    mean = area / (last - first)
+    frequency = (len(inside) - 1) / (last - first)
+    return (frequency - slope * (mean - control)) / target - 1
+
+
+def start_offset(run, vdd, divide, cal):
+    """run t's ring over its first CHECK_CYCLES fb periods against N x 50 MHz, referred to the
+    calibrated control voltage. Over ten periods the ngspice step's jitter of each ring edge
+    (about 0.3 % of a cycle) reads a few thousandths of a per cent, where the short window of the
+    loop's closing read up to 0.03 %."""
     table = benchlib.read_table(run["folder"] / "wave.txt")
     times = table["time"]
-    ref = [t for t in rising_edges(times, table["v(ref)"], vdd / 2) if t > run["release"]]
-    if not ref:
-        raise BenchError("run t has no ref edge after the release")
+    fb = [t for t in rising_edges(times, table["v(fb)"], vdd / 2) if t > run["release"]]
+    if len(fb) < CHECK_CYCLES + 1:
+        raise BenchError(f"run t gave only {len(fb)} fb edges after the release")
     ring = rising_edges(times, table["v(xdut.clk)"], vdd / 2)
-    return frequency_offset(ring, run["release"], ref[0], divide / REF_PERIOD)
+    return referred_offset(ring, times, table["v(xdut.vctrl)"], fb[0], fb[CHECK_CYCLES], divide / REF_PERIOD,
+                           cal["vctrl"], cal["slope"])
 
 
 def first_cycles(run, vdd, divide):
@@ -779,9 +809,9 @@ def main():
     wave_t = t["folder"] / "wave.txt"
     lock_t = tool("locktime", "--wave", wave_t, "--ref", "v(ref)", "--fb", "v(fb)", "--vth", vdd / 2,
                   "--from", t["release"], "--series", t["folder"] / "phase.csv")
-    offset = start_offset(t, vdd, 16)
+    offset = start_offset(t, vdd, 16, cal[16])
     if abs(offset) > FREQUENCY_TOLERANCE:
-        raise BenchError(f"run t's ring ran {offset * 100:+.3f} % off 800 MHz before the loop's first correction, "
+        raise BenchError(f"run t's ring ran {offset * 100:+.4f} % off 800 MHz over its first {CHECK_CYCLES} fb periods, "
                          f"against {FREQUENCY_TOLERANCE * 100:.2f} %: it was not started in lock")
     counts, pump, correlation = first_cycles(t, vdd, 16)
     if any(count != 16 for count in counts):
@@ -803,7 +833,8 @@ def main():
           f"stored code {band16} against the calibrated {cal[16]['band']}")
     print(f"# run b: lock at point 0 {b['lock_a'] * 1e6:.3f} us into the run, point 4 written at "
           f"{b['write'] * 1e6:.3f} us, out_en rose {(opened - b['write']) * 1e6:.3f} us after the write")
-    print(f"# run t: ring {offset * 100:+.4f} % off 800 MHz from the release to the first ref edge")
+    print(f"# run t: ring {offset * 100:+.4f} % off 800 MHz over its first {CHECK_CYCLES} fb periods, "
+          "referred to the calibrated control voltage")
     print(f"# run t: transistors alone, N = 16, band {t['band']}, ring cycles in its first {CHECK_CYCLES} fb periods "
           f"{counts}; pump charge against phase error over them {pump * 1e6:.2f} uA (correlation {correlation:.3f})")
     print(f"lock_error_ps = {lock_a['lock_error_ps']:.2f}")

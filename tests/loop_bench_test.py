@@ -60,5 +60,45 @@ class FrequencyOffset(unittest.TestCase):
             bench.frequency_offset([], 0.0, 20e-9, 800e6)
 
 
+class ReferredOffset(unittest.TestCase):
+    """The ring's offset over a window, with the loop's correction taken off by the slope."""
+
+    def wave(self, control, rise):
+        times = [k * 1e-9 for k in range(0, 251)]
+        return times, [control + rise * t / 250e-9 for t in times]
+
+    def edges(self, frequency):
+        return [k / frequency for k in range(0, 200)]
+
+    def test_correction_is_taken_off(self):
+        # control rises 1 mV over the window, the ring follows at 2.4 GHz/V, started 0.01 % slow
+        times, control = self.wave(0.5, 1e-3)
+        slope, target = 2.4e9, 800e6
+        start_frequency = target * (1 - 1e-4)
+        ring, t, k = [], 0.0, 0
+        while t < 240e-9:
+            ring.append(t)
+            t += 1 / (start_frequency + slope * 1e-3 * t / 250e-9)
+        offset = bench.referred_offset(ring, times, control, 10e-9, 230e-9, target, 0.5, slope)
+        self.assertAlmostEqual(offset, -1e-4, delta=1e-5)
+
+    def test_wrong_sign_of_correction_is_seen(self):
+        times, control = self.wave(0.5, 1e-3)
+        ring = self.edges(800e6)
+        offset = bench.referred_offset(ring, times, control, 10e-9, 230e-9, 800e6, 0.5, 2.4e9)
+        # the control sat 0.48 mV above its start on average while the ring stayed put: at
+        # 2.4 GHz/V that is -0.144 % referred
+        self.assertAlmostEqual(offset, -1.44e-3, delta=1e-5)
+
+    def test_missing_slope_or_short_window_fails(self):
+        times, control = self.wave(0.5, 0.0)
+        with self.assertRaises(BenchError):
+            bench.referred_offset(self.edges(800e6), times, control, 10e-9, 230e-9, 800e6, 0.5, 0.0)
+        with self.assertRaises(BenchError):
+            bench.referred_offset(self.edges(800e6), times, control, 10e-9, 12e-9, 800e6, 0.5, 2.4e9)
+        with self.assertRaises(BenchError):
+            bench.referred_offset(self.edges(800e6), times[:50], control[:50], 10e-9, 230e-9, 800e6, 0.5, 2.4e9)
+
+
 if __name__ == "__main__":
     unittest.main()
