@@ -153,18 +153,25 @@ list).
 
 ```
 make run     # the transistor loop at tt with the logic co-simulated: figures and plots/lock_tt.png
-make test    # the tools' and benches' own tests, then signoff run signoff/pomrel.toml, then signoff/pending
+make test    # the tools' and benches' own tests, then signoff run on every configuration, then signoff/pending
 ```
 
-`make run CORNER=ss_hot` runs another corner. `.ci/run` installs what the build needs and calls
-`make test`. The project needs ngspice 45 (with its d_cosim shim), Verilator, Icarus Verilog, the
-SKY130 PDK under `$PDK_ROOT`, CMake, a C++17 compiler, FFTW3 with its headers, Python 3 (with
-matplotlib and NumPy for the plots only), and `signoff`, the sign-off tool that judges every row.
-Only a last line of `SIGNOFF PASS` is signed off. CI passes on `SIGNOFF OPEN`, which means that
-everything that failed is on the pending list, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
-Other make targets: `make crossing` (the crossing corners, below), `make sizing` (the gm/ID and
-inverter-delay sweeps behind the device sizes), `make model` and `make cosim` (the loop model, and
-the logic built for ngspice's d_cosim).
+Both start with `scripts/setup.sh`, which installs what is missing of the Debian packages the build
+uses (CMake, g++, make, pkg-config and FFTW3's headers, after `apt-get update`) and of the Python
+packages in `requirements.txt` that the plot scripts import (matplotlib and NumPy, into the Python
+that runs them), and stops naming any tool that packages cannot give here: ngspice 45 with its
+d_cosim shim, Verilator, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off tool that judges every row. `.ci/run` calls `make test` with an empty HOME and prints the
+run's wall and CPU minutes. `make run CORNER=ss_hot` runs another corner.
+
+`make test` runs `signoff run` on `signoff/pomrel.toml` (the whole IP, kind models) and on
+`signoff/osc_core.toml` (the oscillator cell, kind analog, judged on its schematic until it is
+drawn). Only a last line of `SIGNOFF PASS` is signed off. CI passes on `SIGNOFF OPEN`, which means
+that everything that failed is on the pending list, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+Other make targets: `make crossing` (the crossing corners, below; it fails if any run fails), `make
+sizing` (the gm/ID and inverter-delay sweeps behind the device sizes), `make model` and `make cosim`
+(the loop model, and the logic built for ngspice's d_cosim). `python3 scripts/run_cost.py` tables the
+process-minutes of each bench from the run folders that a sign-off run leaves in `build/signoff`.
 
 ## The loop runs
 
@@ -260,11 +267,11 @@ the logic waits for the next write or reset.
 | `rtl/` | `pomrel_ctrl` and its modules, the d_cosim wrapper, the logic's bench and reset test |
 | `model/` | the event-driven loop model around the Verilated logic, and the linearised loop |
 | `benches/` | ngspice decks: block benches, the model's block runs, sizing sweeps, the loop decks |
-| `scripts/` | the loop, model and pfdcp benches, the corner runner `spice_at`, the plot script |
+| `scripts/` | the set-up step, the loop, model and pfdcp benches, the corner runner `spice_at`, the plot script, the run-cost table |
 | `tools/` | C++ measurement tools (`locktime`, `spur`, `pulses`, `dnl`) and their CTest tests |
-| `tests/cases/` | waveform and block-figure cases, written by `tests/cases/make_cases.py` or by the model bench |
+| `tests/cases/` | waveform cases written by `make_cases.py`, and the tt block figures that the logic's bench runs on, written by `make_blocks_tt.sh` from the model bench's block runs with a hash of their inputs that `tests/blocks_case_test.py` compares with the tree |
 | `tests/faults/` | the deliberate test bugs that the `[[fault]]` entries apply to a copy |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`pomrel.toml`, `osc_core.toml`), their locked limits and the pending list |
 | `doc/` | `design_review.rst` (the review table), `failures.md` (design failures met) |
 
 The regulator follows two published references, cited by title and section: "Phase-Locked
