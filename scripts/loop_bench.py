@@ -574,11 +574,24 @@ def behaviour(vdd, fit, latencies, frequencies):
         f".func first_phase(a, b, c, d) = -{choice}"])
 
 
-def run_t(folder, vdd, cal16):
+def locked_run(folder, vdd, cal16):
+    """Run (t) after one closed-loop trial of its first CHECK_CYCLES fb periods. The trials before
+    it read the ring over 20 to 40 ns, where the step's jitter of ngspice and the loop's closing
+    leave it up to 0.05 % off what the first ten periods of run (t) read (tt), so the control
+    voltage is corrected once more by the ring's slope from what those ten periods read."""
+    trial = run_t(folder, vdd, cal16, tag="lock_trial", cycles=CHECK_CYCLES + 1)
+    offset = start_offset(trial, vdd, 16, cal16)
+    corrected = {**cal16, "vctrl": cal16["vctrl"] - offset * 16 / REF_PERIOD / cal16["slope"],
+                 "trial_offset": offset, "trial_vctrl": cal16["vctrl"]}
+    return corrected, run_t(folder, vdd, corrected)
+
+
+def run_t(folder, vdd, cal16, tag="run_t", cycles=None):
     """Transistors alone at N = 16, started in lock with the calibrated code and voltage and fb
-    late by START_ERROR: the ring's frequency before the loop's first correction, the ring cycles
-    in each of the first ten fb periods and the pump's charge over them against their phase error,
-    power over 1 us, spur and duty over its last 0.5 us and the phase over its last 25 cycles."""
+    late by START_ERROR: the ring's frequency over the first ten fb periods, the ring cycles in each
+    of them and the pump's charge over them against their phase error, power over 1 us, spur and
+    duty over its last 0.5 us and the phase over its last 25 cycles. With cycles, only that many
+    fb periods (the lock trial)."""
     release = RELEASE
     schedule = [(0.0, preset(cal16["band"], 16)), (release, {"div_rst": 0, "pfd_rst": 0, "cp_en": 1})]
     fb = cal16["fb"]
@@ -586,13 +599,14 @@ def run_t(folder, vdd, cal16):
     # The run is locked from its start, so the locked window begins just after the first fb edge
     # and holds the first ten cycles too. The stop is rounded as the deck gets it, so that the
     # window ends on the wave's last point.
-    stop = float(f"{fb + (LOCKED_WINDOW / REF_PERIOD + 0.6) * REF_PERIOD:.6e}")
+    length = LOCKED_WINDOW / REF_PERIOD if cycles is None else cycles
+    stop = float(f"{fb + (length + 0.6) * REF_PERIOD:.6e}")
     saves = "v(ref) v(fb) v(late) v(out_en) v(clk_out) v(xdut.clk) v(xdut.vctrl) v(xdut.vc1) v(xdut.vring)"
-    window = (stop - LOCKED_WINDOW, stop)
+    window = (stop - LOCKED_WINDOW, stop) if cycles is None else None
     stimulus = loop_stimulus(vdd, cal16, stop, schedule, first, window=window, saves=saves)
-    log, seconds = ngspice(folder, "loop.sp", "run_t", stimulus)
+    log, seconds = ngspice(folder, "loop.sp", tag, stimulus)
     return {"log": log, "seconds": seconds, "release": release, "fb": fb,
-            "stop": stop, "window": window, "band": cal16["band"], "folder": folder / "run_t"}
+            "stop": stop, "window": window, "band": cal16["band"], "folder": folder / tag}
 
 
 def frequency_offset(edges, start, end, target):
@@ -788,9 +802,9 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         first = pool.submit(run_a, folder, vdd, cal[STEP_RATIO])
         second = pool.submit(settle_b, folder, vdd, {8: cal[8], 16: cal[16]}, band16, fit)
-        third = pool.submit(run_t, folder, vdd, cal[16])
+        third = pool.submit(locked_run, folder, vdd, cal[16])
         b = second.result()
-        t = third.result()
+        cal[16], t = third.result()
         a = first.result()
 
     # run (a): phase step on the whole transistor loop
@@ -833,6 +847,8 @@ def main():
           f"stored code {band16} against the calibrated {cal[16]['band']}")
     print(f"# run b: lock at point 0 {b['lock_a'] * 1e6:.3f} us into the run, point 4 written at "
           f"{b['write'] * 1e6:.3f} us, out_en rose {(opened - b['write']) * 1e6:.3f} us after the write")
+    print(f"# lock trial: ring {cal[16]['trial_offset'] * 100:+.4f} % off 800 MHz over its first {CHECK_CYCLES} fb "
+          f"periods at {cal[16]['trial_vctrl']:.5f} V, run t at {cal[16]['vctrl']:.5f} V")
     print(f"# run t: ring {offset * 100:+.4f} % off 800 MHz over its first {CHECK_CYCLES} fb periods, "
           "referred to the calibrated control voltage")
     print(f"# run t: transistors alone, N = 16, band {t['band']}, ring cycles in its first {CHECK_CYCLES} fb periods "
@@ -877,7 +893,7 @@ def main():
         return sum(cpu for name, cpu in SPENT if name.startswith(prefixes)) / 60
 
     for label, prefixes in (("model's block runs", ("blocks_",)), ("ring fit", ("ring_fit",)),
-                            ("calibration and alignment", ("cal", "align")), ("run a", ("run_a",)),
+                            ("calibration and alignment", ("cal", "align", "lock_trial")), ("run a", ("run_a",)),
                             ("settling run", ("settle_b",)), ("run t", ("run_t",))):
         print(f"# CPU minutes, {label}: {minutes(*prefixes):.2f}")
     own = resource.getrusage(resource.RUSAGE_SELF)
