@@ -206,7 +206,10 @@ bring it, and the row is on ``signoff/pending`` until then.
      - A unity-gain buffer from vctrl drives dump and sources and sinks the steered currents. The
        copy legs and the steering dummies are gone, and the up gear is built from unit fingers like
        the down gear.
-     - @PUMP@
+     - the pfdcp bench with the pump bench of dump against vctrl (``signoff sim signoff/pomrel.toml
+       pfdcp``, commits d39ea18 and 7505c5b): ``spur_pfdcp_mismatch`` -49.63 dBc worst of 10
+       samples at tt (sample 2 now -55.18, its drift -0.89 mV/us), dump within 0.5 to 3.7 mV of
+       vctrl over the window at the three corners, 1.73 mV sigma over the samples at tt
    * - DR21
      - Band 31 at vctrl 0.60 V asks 1.565 V of a 1.71 V rail. At ss_hot it does not regulate and
        the regulator bench leaves the point out of ``reg_pole``, and at ss, -40 C, 1.71 V its pole
@@ -230,14 +233,18 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - Budget of 200 core-minutes measured, the loop bench at 25 core-minutes a corner or less, the
        cost table from measured minutes.
-     - @COST@
+     - the loop bench's own CPU count (``signoff sim signoff/pomrel.toml loop``, commit 85638fb):
+       34.6 core-minutes at ss_hot and 45.9 at ff_cold, three corners at once; over the 25 aimed
+       at, so ``loop_run_cost`` stays on ``signoff/pending`` with its attempts; a clean-clone CI
+       run of the whole with ``.ci/run``'s CPU count is still to be recorded
    * - DR24
      - A new user's ``make run`` stopped at the tools' build (no FFTW headers) and then at the plot
        (no matplotlib), and CI checked three tools of the six the build needs.
      - high
      - ``scripts/setup.sh`` installs every package the project uses where it is missing and names
        any missing tool. ``make run``, ``make test`` and so ``.ci/run`` run it first.
-     - @SETUP@
+     - ``scripts/setup.sh`` in a clean clone with an empty HOME (installed FFTW's headers and
+       matplotlib on this machine, and matplotlib into a fresh virtual environment)
    * - DR25
      - The locked row ``osc_reach`` was never run, because there was no oscillator configuration
        and CI ran only ``pomrel.toml``.
@@ -254,7 +261,8 @@ bring it, and the row is on ``signoff/pending`` until then.
      - ``tests/cases/make_blocks_tt.sh`` refuses a tree with uncommitted edits to its inputs and
        records a content hash of them, and ``tests/blocks_case_test.py`` fails when the tree's
        inputs differ.
-     - @BLOCKS@
+     - ``tests/blocks_case_test.py`` in ``make test``; ``tests/cases/blocks_tt.json`` generated on
+       commit 22c679d
    * - DR27
      - The search decides at vpre (0.475 V at ss_hot, 0.525 V at ff_cold), so a plan trimmed only
        at the window's ends can leave band 0 above points 0 to 2 at ff_cold, or band 31 below 800
@@ -270,14 +278,19 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - The block runs give the first estimate, two trials of the loaded ring refine it, and the
        bench fails if run (t) is more than 0.03 % off frequency in its first ten cycles.
-     - @CAL@
+     - the loop bench's start check: run (t) +0.002 % at ss_hot and +0.017 % at ff_cold (commit
+       85638fb); at tt it read +0.043 % there, so a closed-loop trial of the first ten periods now
+       corrects the voltage once more (commit 79de761, not yet run)
    * - DR29
      - A single transistor run at N = 16 giving the step and the locked figures would take 24 to 51
        minutes as one job.
      - medium
      - Two jobs side by side stay. The phase step runs at N = 8, each run stops at settling plus 25
        cycles, and power is read over 1 us.
-     - @COST@
+     - the loop bench's own CPU count (``signoff sim signoff/pomrel.toml loop``, commit 85638fb):
+       34.6 core-minutes at ss_hot and 45.9 at ff_cold, three corners at once; over the 25 aimed
+       at, so ``loop_run_cost`` stays on ``signoff/pending`` with its attempts; a clean-clone CI
+       run of the whole with ``.ci/run``'s CPU count is still to be recorded
    * - DR30
      - Counting lock whenever ``pfd_rst`` and ``div_rst`` are low lets lock rise after a failed
        calibration's time-out, or in a search trial whose band is within 0.44 % of the point.

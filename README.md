@@ -41,52 +41,57 @@ runs) on the commit named under the table. `signoff run` in CI runs them all aga
 | dac_dnl (LSB), worst of 40 samples | at most 0.5 | 0.031 | 0.030 | 0.032 | schematic, dac (2) |
 | bias_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic, bias (2) |
 | vpre_drift (mV, -40 to 105 C) | at most 5 | 0.42 | 0.36 | 0.60 | schematic, bias (2) |
-| spur_pfdcp (dBc) | at most -35 | -50.3 | -54.0 | -38.7 | schematic, pfdcp (3) |
-| spur_pfdcp_mismatch (dBc), worst of 10 | at most -35 | -34.9, missed | not run | not run | schematic, pfdcp (3) |
+| spur_pfdcp (dBc) | at most -35 | -53.7 | -49.4 | -40.0 | schematic, pfdcp (3) |
+| spur_pfdcp_mismatch (dBc), worst of 10 | at most -35 | -49.6 | -45.5 (by hand) | -39.9 (by hand) | schematic, pfdcp (3) |
+| dump minus vctrl (mV) at 0.35, 0.50, 0.65 V | a few | 1.65, 0.71, 0.54 | 3.74, 0.99, 0.62 | 1.09, 0.62, 0.51 | schematic, pfdcp's pump bench (3) |
 | lock_window (wrong readings) | 0 | 0 | 0 | 0 | schematic, pfdcp (3) |
 | gate_no_runt (ps) | at least 500 | 605 | 607 | 601 | schematic, outbuf (2) |
 | loop_bw_low, loop_bw_high (MHz) | 2 to 4.5 | 2.75 to 3.37 | 2.37 to 3.19 | 2.76 to 3.80 | model (4) |
 | phase_margin (deg), stretch | at least 55 | 60.7 | 60.9 | 59.9 | model (4) |
-| relock_preset (us), worst of 20 pairs | at most 1.5 | 0.697 | 0.997 | 1.337 | model (4) |
-| relock_drift (us) | at most 1.5 | 0.917 | 1.297 | 1.357 | model (4) |
+| relock_preset (us), worst of 20 pairs | at most 1.5 | 0.717 | 0.957 | 1.317 | model (4) |
+| relock_drift (us) | at most 1.5 | 0.937 | 1.257 | 1.317 | model (4) |
+| gate_open (us) | at most 1.5 | not built | | | model: the logic's lock count first |
 | no_runt_drift (ps) | at least 500 | 596 | 600 | 589 | model (4) |
-| relock_search (us) | at most 10 | 5.58 | 5.88 | 6.20 | model (4) |
-| locks_typical, locks_all_corners (ps) | at most 100 | 12.3 to 28.3 | 11.9 to 22.7 | 7.0 to 28.3 | schematic, loop (5) |
-| lock_flag (us from the write) | at most 3 | 1.917 | 1.917 | 1.917 | schematic and logic, loop settling run (5) |
-| no_runt (ps) | at least 500 | 601 | 595 | 612 | schematic, loop (5) |
+| relock_search (us) | at most 10 | 5.58 | 5.84 | 6.18 | model (4) |
+| locks_typical, locks_all_corners (ps) | at most 100 | 12.3 to 28.3 (old pump) | 3.4 to 19.1 | 7.1 to 19.8 | schematic, loop (5) |
+| lock_flag (us from the write) | at most 1.5 | 1.917, missed | 1.917, missed | 1.917, missed | schematic and logic, loop settling run (5) |
+| no_runt (ps) | at least 500 | 601 (old pump) | 594 | 613 | schematic, loop (5) |
 | full_swing (%) | at least 90 | 100 | 100 | 100 | schematic, loop (5) |
-| spur_loop (dBc) | at most -35 | -52.0 | -50.0 | -50.9 | schematic, loop run (t) (5) |
-| power (mW, 800 MHz) | at most 13, tt only | 3.78 | 3.44 | 4.27 | schematic, loop run (t) (5) |
-| model_match (%) | at most 20 | 3.17 | 9.31 | 3.52 | model against loop run (a) (5) |
-| model_match_relock (%) | at most 20 | 2.85 | 2.33 | 3.17 | model against the settling run (5) |
-| static_phase (ps), stretch | reported | -32 | -109 | 50 | schematic, loop run (t) (5) |
-| duty_low, duty_high (%), stretch | 45 to 55 | 48.4 to 49.5 | 47.7 to 48.3 | 49.1 to 50.5 | schematic, loop run (t) (5) |
-| relock_transistors (us), stretch | at most 1.5 | 0.717 | 0.877 | 1.277 | schematic and logic, loop settling run (5) |
+| spur_loop (dBc) | at most -35 | -52.0 (old pump) | -55.0 | -56.4 | schematic, loop run (t) (5) |
+| power (mW, 800 MHz, over 1 us) | at most 13, tt only | 3.78 (old pump, 0.5 us) | 3.48 | 4.19 | schematic, loop run (t) (5) |
+| model_match (%) | at most 20 | 3.17 (old pump) | 1.29 | 8.76 | model against loop run (a) (5) |
+| model_match_relock (%) | at most 20 | 2.85 (old pump) | 2.33 | 117.4, missed | model against the settling run (5) |
+| static_phase (ps), stretch | reported | -32 (old pump) | -82 | 58 | schematic, loop run (t) (5) |
+| duty_low, duty_high (%), stretch | 45 to 55 | 48.4 to 49.5 (old pump) | 47.7 to 48.4 | 49.2 to 50.5 | schematic, loop run (t) (5) |
+| relock_transistors (us), stretch | at most 1.5 | 0.717 (old pump) | 0.877 | 0.597 | schematic and logic, loop settling run (5) |
 | rtl_failures, rtl_scenarios, rtl_reset_x | 0, at least 25, 0 | 0, 71, 0 | no corner | no corner | logic in the model, rtl (6) |
+| osc_reach (MHz at vring 1.25 V, -40 and 105 C) | at least 800 | 1062 | 853 | 1291 | schematic, osc (7); the row is judged on the drawn cell |
 | jitter (ps rms, estimate) | at most 12 | not built | | | noise bench, waits for the drawn cell |
 | flow_* and logic_power | | not built | | | the logic's OpenROAD flow |
 
 Runs, 2026-12-22 and 23: (1) tuning at commit 19771ce (-40, 27 and 105 C at each corner), reg at
-9e1a2e1; (2) commit 984289e (these circuits have not changed since e998806); (3) commit 6cb85b9
-(pump of 443a883), sign-off runs the mismatch samples at tt only; (4) commit 6cb85b9; (5) the
-loop bench at commit 443a883, each corner alone beside the model benches;
-(6) tree of 7e91ce5. Where a row has a range, it spans runs (a), (b) and (t) or the bands and
-ratios.
+9e1a2e1; (2) commit 984289e (these circuits have not changed since e998806); (3) the pump with its
+dump buffer, pfdcp at d39ea18 (tt) and 7505c5b (ss_hot, ff_cold), sign-off runs the mismatch
+samples at tt only, the other corners' samples were run by hand with `--samples 10`; (4) the model
+bench at 70d4863 on that pump; (5) the loop bench at 85638fb on that pump for ss_hot and ff_cold,
+three corners at once (its tt run stopped at run (t)'s start check, +0.043 % against 0.03 %, which
+the bench of 79de761 answers with a closed-loop trial; not yet run), tt from the bench of
+443a883 on the pump before the buffer; (6) tree of 7e91ce5, and 3c4738f on the blocks file
+generated again; (7) `signoff run signoff/osc_core.toml` at c5b6c33. Where a row has a range, it
+spans runs (a), (b) and (t) or the bands and ratios.
 
 What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 
-- spur_pfdcp_mismatch: mismatch sample 2 of 10 at tt gives -34.88 dBc against -35 (-38.6 with
-  the pump before its gear was rebuilt). Its drift with ref and fb aligned, 2.57 mV/us, grew
-  with the rebuilt gear: without the steering switches' dummies the sample gives -36.86, with the
-  dump leg back at four reference legs -35.61. Both are what keep the gear's end clean, so the
-  path of that drift is the next thing to find.
-- The design review's gear target of 1.25 us (DR16) holds at tt only (1.30 us at ss_hot, 1.36
-  at ff_cold); the specification's 1.5 us holds at every corner. At ff_cold the pump's charge a
-  cycle at zero phase error (about -1.2 fC) puts the locked phase about 200 ps from where it sits
-  in gear, so each relock waits for the gear's end.
-- Bench cost: the loop bench takes 28 to 39 core-minutes a corner against about 25, its run (a)
-  7 to 12 minutes against 10, the tuning bench 5 to 7 minutes against 3, and the model bench 4
-  to 5 minutes at a light load and 12 at a heavy one, against 5.
+- lock_flag at its limit of 1.5 us and gate_open: lock counts its 32 clean cycles only after
+  the 48-cycle gear, so the gate opens 1.917 us after every write. The lock count is the next
+  piece of work.
+- model_match_relock at ff_cold, 117 %: with the dump buffer the settling run relocks in 0.597 us
+  (1.277 us on the pump before), while the model still reads 1.297 us, so a block figure that the
+  model takes at that corner does not follow the new pump yet.
+- The design review's gear target of 1.25 us (DR16) holds at tt only (1.26 us at ss_hot, 1.32
+  at ff_cold in the model); the specification's 1.5 us holds at every corner.
+- Bench cost: the loop bench takes 28 to 46 core-minutes a corner against about 25, the tuning
+  bench 3.6 CPU minutes at tt against 3, and the model bench 6.8 CPU minutes at tt against 5.
 
 ## Crossing corners
 
@@ -126,14 +131,15 @@ shared with other runs, one ngspice thread a run).
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
 | loop, CPU core-minutes of the bench and its children (wall minutes); 6cf26c2, `signoff sim signoff/pomrel.toml loop --corner C`, machine load 0.3 to 3.4 on 8 cores | 38.5 (17.0) | 27.8 (12.5) | stopped at run (t)'s start check | 10 a run, two side by side; about 25 core-minutes |
+| loop, the same count on the pump with the dump buffer; 85638fb, three corners at once (9 ngspice processes on 8 cores) | stopped at run (t)'s start check | 34.6 (16.6) | 45.9 (21.3) | |
 | loop model's block runs, two processes | 6.6 | 5.8 | | |
 | loop calibration and alignment (trials in the loop's deck), and the ring fit | 4.3 and 0.9 | 3.8 and 0.7 | | |
 | loop run (a), N = 12, 1.6 us | 11.2 | 7.4 | 12.1 | |
 | loop settling run, to the lock flag | 5.3 | 4.1 | 5.0 | |
 | loop run (t), 1 us | 10.2 | 5.9 | 10.5 | |
-| model (block runs in two or three processes, then the model; 2b54f57 to 6cb85b9, load 7 to 10; at a load of 15 to 21: 12.5, 11.7, 12.5) | 4.2 | 4.4 to 5.4 | 4.8 | 5 |
-| tuning (three temperatures; 19771ce, machine load 13 to 17 on 8 cores) | 5.3 | 6.7 | 4.8 | 3 |
-| reg (9e1a2e1, machine load about 7) | 4.1 | 3.6 | 4.9 | 5 |
+| model (block runs in two or three processes, then the model; 2b54f57 to 6cb85b9, load 7 to 10; at a load of 15 to 21: 12.5, 11.7, 12.5); at tt on c5b6c33, wall 3.8 and CPU 6.8 | 4.2 | 4.4 to 5.4 | 4.8 | 5 |
+| tuning (three temperatures; 19771ce, machine load 13 to 17 on 8 cores); CPU minutes at tt on 3c4738f's circuits, load about 5 | 5.3; CPU 3.6 | 6.7 | 4.8 | 3 |
+| reg (9e1a2e1, machine load about 7); CPU minutes at tt, load about 5 | 4.1; CPU 3.5 | 3.6 | 4.9 | 5 |
 | pfdcp, a run (10 mismatch samples too) | 0.6 to 5 | 0.6 to 5 | 0.6 | 1 a run |
 | bias | 0.1 | 0.1 | 0.1 | 1 |
 | dac, 40 samples on two cores | 0.4 | 0.4 | 0.4 | seconds a sample |

@@ -100,6 +100,15 @@ started 0.033 % slow (loop bench at 6cf26c2) with the trials 0.006 % fast before
 closing the loop slows the ring by 0.02 % at tt and 0.04 % at ff_cold, so the trials now read the
 ring from the closing to the first fb edge.
 
+**Run (t) read +0.043 % at tt over its first ten fb periods (loop bench at 85638fb).** The start
+check had read the ring over the 20 ns from the release to the first ref edge, which ngspice's
+step jitter left 0.03 % uncertain (ff_cold read -0.033 %). Read over the first ten fb periods and
+referred to the calibrated control voltage by the ring's slope, ss_hot read +0.002 % and ff_cold
++0.017 %, but tt +0.043 %, while its last calibration trial had read -0.011 % over the loop's
+closing. The trials' short window is the cause. Fix (79de761, not yet run at any corner): a
+closed-loop trial of run (t)'s first ten periods, whose referred reading corrects the control
+voltage once more by the slope before run (t) itself.
+
 **At N = 8 the step's slow tail is slower on transistors than in the model (tt, loop bench at
 15ba728, model_match 38 %).** Run (a) at N = 8 halves the ring's edges and would cost about half.
 Its peak matched (1126.5 against 1071.1 ps), but after the peak the transistor loop's phase error
