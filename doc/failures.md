@@ -307,6 +307,21 @@ reset ends only while clk is low, and the program latches are opened by reset, s
 now high there. The first fb rise comes exactly N clk periods after the last clk rise before the
 release, for releases in the clock's high and low phases.
 
+## Output buffer
+
+**Output pulses of 155 ps when reset fell with the gate open (tt, outbuf bench, reset sweep).**
+Reset cleared both ring-clock flops and the gate latch at once, so enl fell wherever the clock
+stood and cut short a high pulse already under way. Over 20 reset phases across one 800 MHz cycle
+the shortest pulse was 154.7 ps on the circuit of 6cc9737 (design review DR33 counted 6 pulses
+under 500 ps). Fix: reset now joins `en` in an AND ahead of the first flop, so the gate shuts on
+reset the way it shuts for `out_en`, on whole pulses. Because reset stops the ring at point 0, a
+time-out clears the flops and the latch once the clock has stood still in reset for T_stop. Two
+34 fF MOS capacitors are charged from a long pfet that conducts only in reset, one while ck is
+high and one while it is low, and each is emptied by the other clock phase. With the clock stuck
+high the last pulse is then at least T_stop long. The reset sweep now gives 605.7, 606.6 and
+601.7 ps at tt, ss_hot and ff_cold, and T_stop (last clock rise to the output's fall) is 3.4, 4.9
+and 2.6 ns.
+
 ## Loop bandwidth
 
 **The model's -3 dB bandwidth 1.74 to 3.97 MHz over bands, ratios and corners, under the 2 MHz
