@@ -45,7 +45,8 @@ runs) on the commit named under the table. `signoff run` in CI runs them all aga
 | spur_pfdcp_mismatch (dBc), worst of 10 | at most -35 | -49.6 | -45.5 (by hand) | -39.9 (by hand) | schematic, pfdcp (3) |
 | dump minus vctrl (mV) at 0.35, 0.50, 0.65 V | a few | 1.65, 0.71, 0.54 | 3.74, 0.99, 0.62 | 1.09, 0.62, 0.51 | schematic, pfdcp's pump bench (3) |
 | lock_window (wrong readings) | 0 | 0 | 0 | 0 | schematic, pfdcp (3) |
-| gate_no_runt (ps) | at least 500 | 605 | 607 | 601 | schematic, outbuf (2) |
+| gate_no_runt (ps) | at least 500 | 605.6 | 606.6 | 601.7 | schematic, outbuf (8) |
+| stopped-clock time-out T_stop (ns), reported | | 3.4 | 4.9 | 2.6 | schematic, outbuf (8) |
 | loop_bw_low, loop_bw_high (MHz) | 2 to 4.5 | 2.75 to 3.37 | 2.37 to 3.19 | 2.76 to 3.80 | model (4) |
 | phase_margin (deg), stretch | at least 55 | 60.7 | 60.9 | 59.9 | model (4) |
 | relock_preset (us), worst of 20 pairs | at most 1.5 | 0.717 | 0.957 | 1.317 | model (4) |
@@ -77,8 +78,9 @@ bench at 70d4863 on that pump; (5) the loop bench at 85638fb on that pump for ss
 three corners at once (its tt run stopped at run (t)'s start check, +0.043 % against 0.03 %, which
 the bench of 79de761 answers with a closed-loop trial; not yet run), tt from the bench of
 443a883 on the pump before the buffer; (6) tree of 7e91ce5, and 3c4738f on the blocks file
-generated again; (7) `signoff run signoff/osc_core.toml` at c5b6c33. Where a row has a range, it
-spans runs (a), (b) and (t) or the bands and ratios.
+generated again; (7) `signoff run signoff/osc_core.toml` at c5b6c33; (8) the outbuf bench at
+3a31259, whose figure now covers the reset sweep too, three corners at once. Where a row has a
+range, it spans runs (a), (b) and (t) or the bands and ratios.
 
 What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 
@@ -112,7 +114,7 @@ its gear was rebuilt), tuning and reg at c4cd364, the model at 6cb85b9.
 | reg_ripple (dB) | -38.4 | -34.1 |
 | bias_start, vpre_drift (mV) | 1.000, 0.69 | 1.000, 0.47 |
 | spur_pfdcp (dBc), lock_window | -52.3, 0 | -51.6, 0 |
-| gate_no_runt (ps) | 596 | 606 |
+| gate_no_runt (ps), outbuf at 3a31259 | 596.6 | 606.4 |
 | loop_bw (MHz) | 3.35 to 4.09 | 2.17 to 2.94 |
 | phase_margin (deg), geared | 59.5, 46.9 | 61.3, 53.6 |
 | relock_preset, relock_drift (us) | 0.617, 0.877 | 1.337, 1.337 |
@@ -143,7 +145,7 @@ shared with other runs, one ngspice thread a run).
 | pfdcp, a run (10 mismatch samples too) | 0.6 to 5 | 0.6 to 5 | 0.6 | 1 a run |
 | bias | 0.1 | 0.1 | 0.1 | 1 |
 | dac, 40 samples on two cores | 0.4 | 0.4 | 0.4 | seconds a sample |
-| outbuf | 0.5 | 0.5 | 0.5 | 2 |
+| outbuf (3a31259, 770 ns with the reset sweep) | 1.3 | 1.3 | 1.3 | 2 |
 | rtl (no corner) | 0.5 | | | 10 |
 
 The model runs the same step about 150 000 to 320 000 times faster than ngspice runs the
@@ -238,7 +240,7 @@ One subcircuit a file in `spice/`, sizes explained beside each device. The level
 | reg_pass | PMOS pass device, Miller capacitor with nulling resistor, minimum load |
 | band_dac | 5-bit segmented resistor-string feedback divider (3 thermometer MSBs, 2 binary LSBs) |
 | osc_core | five-stage ring on vring, level shifter to 1.8 V, first clock buffer (not drawn yet: estimated wire loads) |
-| outbuf | output driver with a glitch-free gate: `out_en` through two ring-clock flops cleared by the IP's reset (`rstb`), then a latch open while the clock is low |
+| outbuf | output driver with a glitch-free gate: `out_en` and the IP's reset (`rstb`) through two ring-clock flops, then a latch open while the clock is low; in reset, a clock that stands still for T_stop clears the flops and the latch |
 | div2_tspc | TSPC divide-by-2 |
 | mmd23 | 2/3 cell; three in a chain with range extension give N/2 = 4 to 8 |
 
