@@ -282,13 +282,13 @@ Simulation::Simulation(const Blocks& blocks, int temperature, bool logic, Overri
     if (logic) {
         context_ = std::make_unique<VerilatedContext>();
         top_ = std::make_unique<Vpomrel_ctrl>(context_.get());
-        top_->clk_ref = 0;
-        top_->rst_n = 0;
-        top_->fb = 0;
-        top_->late = 0;
-        top_->wr_en = 0;
-        top_->wr_addr = 0;
-        top_->wr_data = 0;
+        top_->clk_ref_i = 0;
+        top_->rst_ni = 0;
+        top_->fb_i = 0;
+        top_->late_i = 0;
+        top_->wr_en_i = 0;
+        top_->wr_addr_i = 0;
+        top_->wr_data_i = 0;
         top_->eval();
     }
 }
@@ -319,19 +319,19 @@ void Simulation::write(double at, int address, int data)
 
 bool Simulation::lock() const
 {
-    return top_ && top_->lock;
+    return top_ && top_->lock_o;
 }
 
 int Simulation::logic_band() const
 {
-    return top_ ? top_->band : analog.lines.band;
+    return top_ ? top_->band_o : analog.lines.band;
 }
 
 void Simulation::clock_logic(bool level)
 {
-    top_->fb = fb_;
-    top_->late = late_;
-    top_->clk_ref = level;
+    top_->fb_i = fb_;
+    top_->late_i = late_;
+    top_->clk_ref_i = level;
     top_->eval();
 }
 
@@ -339,7 +339,7 @@ void Simulation::logic_fb(bool level)
 {
     fb_ = level;
     if (top_) {
-        top_->fb = level;
+        top_->fb_i = level;
         top_->eval();
     }
 }
@@ -350,15 +350,15 @@ void Simulation::read_logic(double at)
     Lines next;
     int segment = 0;
     for (int i = 0; i < 7; ++i)
-        segment += (top_->seg >> i) & 1;
-    next.band = segment * 4 + (top_->bin & 3);
-    next.ratio = 2 * top_->m;
-    next.pre = top_->pre;
-    next.gear = top_->gear;
-    next.cp_en = top_->cp_en;
-    next.pfd_rst = top_->pfd_rst;
-    next.div_rst = top_->div_rst;
-    next.out_en = top_->out_en;
+        segment += (top_->seg_o >> i) & 1;
+    next.band = segment * 4 + (top_->bin_o & 3);
+    next.ratio = 2 * top_->m_o;
+    next.pre = top_->pre_o;
+    next.gear = top_->gear_o;
+    next.cp_en = top_->cp_en_o;
+    next.pfd_rst = top_->pfd_rst_o;
+    next.div_rst = top_->div_rst_o;
+    next.out_en = top_->out_en_o;
     const Lines& last = pending_.empty() ? analog.lines : pending_.back().lines;
     bool same = next.band == last.band && next.ratio == last.ratio && next.pre == last.pre && next.gear == last.gear
                 && next.cp_en == last.cp_en && next.pfd_rst == last.pfd_rst && next.div_rst == last.div_rst
@@ -522,7 +522,7 @@ void Simulation::run(double until)
         if (reset_release_ >= 0 && now >= reset_release_) {
             reset_release_ = -1;
             if (top_) {
-                top_->rst_n = 1;
+                top_->rst_ni = 1;
                 top_->eval();
             }
             continue;
@@ -533,9 +533,9 @@ void Simulation::run(double until)
             Write w = writes_.front();
             writes_.pop_front();
             if (top_) {
-                top_->wr_en = (w.data & 0x100) != 0;
-                top_->wr_addr = w.address;
-                top_->wr_data = w.data & 0xff;
+                top_->wr_en_i = (w.data & 0x100) != 0;
+                top_->wr_addr_i = w.address;
+                top_->wr_data_i = w.data & 0xff;
                 top_->eval();
             }
             continue;

@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
 // Lock flag from the detector's late level. Lock rises after COUNT consecutive late-low samples
-// taken while enable_i is high, and falls when LOSS_LATE of the last LOSS_WINDOW samples are late.
-// late is asynchronous to the reference, so it is synchronised and enable_i is delayed alongside
-// it to keep each sample paired with the state it was taken in.
+// taken while enable_i is high, but not before settled_i, and falls when LOSS_LATE of the last
+// LOSS_WINDOW samples are late. late is asynchronous to the reference, so it is synchronised and
+// both qualifiers are delayed alongside it to keep each sample paired with the state it was
+// taken in.
 module lock_detect #(
   parameter int COUNT       = 32,
   parameter int LOSS_WINDOW = 8,
@@ -13,6 +14,7 @@ module lock_detect #(
   input  logic rst_ni,
   input  logic late_i,
   input  logic enable_i,
+  input  logic settled_i,
   input  logic clear_i,
   output logic lock_o,
   output logic rise_o,
@@ -24,17 +26,20 @@ module lock_detect #(
 
   logic [1:0]             late_sync_q;
   logic [1:0]             enable_q;
+  logic [1:0]             settled_q;
   logic [COUNT_WIDTH-1:0] count_q;
   logic                   lock_q;
   logic [LOSS_WINDOW-2:0] history_q;
 
   logic                   late;
   logic                   valid;
+  logic                   full;
   logic [LOSS_WINDOW-1:0] window;
   logic [SUM_WIDTH-1:0]   late_sum;
 
   assign late   = late_sync_q[1];
   assign valid  = enable_q[1];
+  assign full   = count_q == COUNT_WIDTH'(COUNT - 1);
   assign window = {history_q[LOSS_WINDOW-2:0], late};
 
   // late samples in the window
@@ -43,7 +48,7 @@ module lock_detect #(
     for (int i = 0; i < LOSS_WINDOW; i++) late_sum = late_sum + SUM_WIDTH'(window[i]);
   end
 
-  assign rise_o = !lock_q && valid && !late && count_q == COUNT_WIDTH'(COUNT - 1);
+  assign rise_o = !lock_q && valid && settled_q[1] && !late && full;
   assign loss_o = lock_q && late_sum >= SUM_WIDTH'(LOSS_LATE);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -54,23 +59,27 @@ module lock_detect #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       enable_q  <= '0;
+      settled_q <= '0;
       count_q   <= '0;
       lock_q    <= 1'b0;
       history_q <= '0;
     end else if (clear_i) begin
       enable_q  <= '0;
+      settled_q <= '0;
       count_q   <= '0;
       lock_q    <= 1'b0;
       history_q <= '0;
     end else begin
       enable_q  <= {enable_q[0], enable_i};
+      settled_q <= {settled_q[0], settled_i};
       history_q <= rise_o ? '0 : window[LOSS_WINDOW-2:0];
 
       if (rise_o)      lock_q <= 1'b1;
       else if (loss_o) lock_q <= 1'b0;
 
+      // a full count waits there for settled
       if (lock_q || !valid || late || rise_o) count_q <= '0;
-      else                                    count_q <= count_q + 1'b1;
+      else if (!full)                         count_q <= count_q + 1'b1;
     end
   end
 

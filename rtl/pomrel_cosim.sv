@@ -10,25 +10,25 @@ module pomrel_cosim (
 );
 
   pomrel_ctrl u_ctrl (
-    .rst_n   (in[15]),
-    .clk_ref (in[14]),
-    .fb      (in[13]),
-    .late    (in[12]),
-    .wr_en   (in[11]),
-    .wr_addr (in[10:8]),
-    .wr_data (in[7:0]),
-    .band    (out[25:21]),
-    .seg     (out[20:14]),
-    .bin     (out[13:12]),
-    .m       (out[11:8]),
-    .pre     (out[7]),
-    .gear    (out[6]),
-    .cp_en   (out[5]),
-    .pfd_rst (out[4]),
-    .div_rst (out[3]),
-    .out_en  (out[2]),
-    .lock    (out[1]),
-    .lol     (out[0])
+    .rst_ni    (in[15]),
+    .clk_ref_i (in[14]),
+    .fb_i      (in[13]),
+    .late_i    (in[12]),
+    .wr_en_i   (in[11]),
+    .wr_addr_i (in[10:8]),
+    .wr_data_i (in[7:0]),
+    .band_o    (out[25:21]),
+    .seg_o     (out[20:14]),
+    .bin_o     (out[13:12]),
+    .m_o       (out[11:8]),
+    .pre_o     (out[7]),
+    .gear_o    (out[6]),
+    .cp_en_o   (out[5]),
+    .pfd_rst_o (out[4]),
+    .div_rst_o (out[3]),
+    .out_en_o  (out[2]),
+    .lock_o    (out[1]),
+    .lol_o     (out[0])
   );
 
 endmodule

@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
-// Pomrel control logic. Everything runs on the received reference except the fb counter.
+// Pomrel control logic. Everything runs on the received reference except the fb counter and the
+// reference watchdog.
 module pomrel_ctrl #(
   parameter int GEAR_CYCLES   = 48,
+  parameter int LOCK_GRACE    = 4,
   parameter int PRE_LOAD      = 5,
   parameter int PRE_END       = 10,
   parameter int LOCK_COUNT    = 32,
@@ -10,27 +12,28 @@ module pomrel_ctrl #(
   parameter int SEARCH_WAIT   = 10,
   parameter int SEARCH_WINDOW = 32,
   parameter int FB_TIMEOUT    = SEARCH_WINDOW + 8,
-  parameter int POWER_UP_WAIT = 64
+  parameter int POWER_UP_WAIT = 64,
+  parameter int REF_LOST      = 8
 ) (
-  input  logic       clk_ref,
-  input  logic       rst_n,
-  input  logic       fb,
-  input  logic       late,
-  input  logic       wr_en,
-  input  logic [2:0] wr_addr,
-  input  logic [7:0] wr_data,
-  output logic [4:0] band,
-  output logic [6:0] seg,
-  output logic [1:0] bin,
-  output logic [3:0] m,
-  output logic       pre,
-  output logic       gear,
-  output logic       cp_en,
-  output logic       pfd_rst,
-  output logic       div_rst,
-  output logic       out_en,
-  output logic       lock,
-  output logic       lol
+  input  logic       clk_ref_i,
+  input  logic       rst_ni,
+  input  logic       fb_i,
+  input  logic       late_i,
+  input  logic       wr_en_i,
+  input  logic [2:0] wr_addr_i,
+  input  logic [7:0] wr_data_i,
+  output logic [4:0] band_o,
+  output logic [6:0] seg_o,
+  output logic [1:0] bin_o,
+  output logic [3:0] m_o,
+  output logic       pre_o,
+  output logic       gear_o,
+  output logic       cp_en_o,
+  output logic       pfd_rst_o,
+  output logic       div_rst_o,
+  output logic       out_en_o,
+  output logic       lock_o,
+  output logic       lol_o
 );
 
   logic [1:0] reset_q;
@@ -68,27 +71,34 @@ module pomrel_ctrl #(
   logic [7:0] count;
 
   // lock
+  logic       lock;
   logic       lock_rise;
   logic       loss;
   logic       lock_clear;
+  logic       closed;
   logic       settled;
+  logic       lol;
+
+  // reference watchdog
+  logic       ref_lost;
+  logic       ref_lost_seen;
 
   // Reset is asserted at once and released on a reference edge, so no flop sees the release
-  // inside its recovery window. The fb domain needs no release of its own because the window
-  // level it samples is low for the whole power-up wait.
-  always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n) reset_q <= '0;
+  // inside its recovery window. The fb domain needs no release of its own because div_rst holds
+  // fb still for the whole power-up wait.
+  always_ff @(posedge clk_ref_i or negedge rst_ni) begin
+    if (!rst_ni) reset_q <= '0;
     else        reset_q <= {reset_q[0], 1'b1};
   end
 
   assign reset_n = reset_q[1];
 
   regs u_regs (
-    .clk_i            (clk_ref),
+    .clk_i            (clk_ref_i),
     .rst_ni           (reset_n),
-    .wr_en_i          (wr_en),
-    .wr_addr_i        (wr_addr),
-    .wr_data_i        (wr_data),
+    .wr_en_i          (wr_en_i),
+    .wr_addr_i        (wr_addr_i),
+    .wr_data_i        (wr_data_i),
     .point_write_o    (point_write),
     .point_o          (point),
     .code_write_o     (code_write),
@@ -100,7 +110,7 @@ module pomrel_ctrl #(
   );
 
   code_table u_code_table (
-    .clk_i         (clk_ref),
+    .clk_i         (clk_ref_i),
     .rst_ni        (reset_n),
     .forget_i      (forget),
     .write_i       (code_write),
@@ -118,16 +128,19 @@ module pomrel_ctrl #(
 
   sequencer #(
     .GEAR_CYCLES   (GEAR_CYCLES),
+    .LOCK_GRACE    (LOCK_GRACE),
     .PRE_LOAD      (PRE_LOAD),
     .PRE_END       (PRE_END),
     .LOCK_TIMEOUT  (LOCK_TIMEOUT),
     .POWER_UP_WAIT (POWER_UP_WAIT)
   ) u_sequencer (
-    .clk_i            (clk_ref),
+    .clk_i            (clk_ref_i),
     .rst_ni           (reset_n),
     .point_write_i    (point_write),
     .point_i          (point),
     .search_on_loss_i (search_on_loss),
+    .code_write_i     (code_write),
+    .code_index_i     (code_index),
     .read_index_o     (read_index),
     .table_code_i     (table_code),
     .table_valid_i    (table_valid),
@@ -144,17 +157,19 @@ module pomrel_ctrl #(
     .search_code_i    (search_code),
     .lock_rise_i      (lock_rise),
     .loss_i           (loss),
+    .ref_lost_i       (ref_lost_seen),
     .lock_clear_o     (lock_clear),
+    .closed_o         (closed),
     .settled_o        (settled),
-    .band_o           (band),
-    .seg_o            (seg),
-    .m_o              (m),
-    .pre_o            (pre),
-    .gear_o           (gear),
-    .cp_en_o          (cp_en),
-    .pfd_rst_o        (pfd_rst),
-    .div_rst_o        (div_rst),
-    .out_en_o         (out_en),
+    .band_o           (band_o),
+    .seg_o            (seg_o),
+    .m_o              (m_o),
+    .pre_o            (pre_o),
+    .gear_o           (gear_o),
+    .cp_en_o          (cp_en_o),
+    .pfd_rst_o        (pfd_rst_o),
+    .div_rst_o        (div_rst_o),
+    .out_en_o         (out_en_o),
     .lol_o            (lol)
   );
 
@@ -162,7 +177,7 @@ module pomrel_ctrl #(
     .WAIT   (SEARCH_WAIT),
     .TARGET (SEARCH_WINDOW)
   ) u_band_search (
-    .clk_i        (clk_ref),
+    .clk_i        (clk_ref_i),
     .rst_ni       (reset_n),
     .start_i      (search_start),
     .abort_i      (search_abort),
@@ -182,8 +197,8 @@ module pomrel_ctrl #(
     .WINDOW  (SEARCH_WINDOW),
     .TIMEOUT (FB_TIMEOUT)
   ) u_fb_counter (
-    .clk_i    (clk_ref),
-    .fb_i     (fb),
+    .clk_i    (clk_ref_i),
+    .fb_i     (fb_i),
     .rst_ni   (reset_n),
     .start_i  (measure),
     .cancel_i (search_start | search_abort),
@@ -194,16 +209,32 @@ module pomrel_ctrl #(
   lock_detect #(
     .COUNT (LOCK_COUNT)
   ) u_lock_detect (
-    .clk_i    (clk_ref),
-    .rst_ni   (reset_n),
-    .late_i   (late),
-    .enable_i (settled),
-    .clear_i  (lock_clear),
-    .lock_o   (lock),
-    .rise_o   (lock_rise),
-    .loss_o   (loss)
+    .clk_i     (clk_ref_i),
+    .rst_ni    (reset_n),
+    .late_i    (late_i),
+    .enable_i  (closed),
+    .settled_i (settled),
+    .clear_i   (lock_clear),
+    .lock_o    (lock),
+    .rise_o    (lock_rise),
+    .loss_o    (loss)
   );
 
-  assign bin = band[1:0];
+  // At lock fb runs at the reference, and during a search at most a few times faster, so
+  // REF_LOST fb rises with no ref edge only come with a stopped reference.
+  ref_watchdog #(
+    .EDGES (REF_LOST)
+  ) u_ref_watchdog (
+    .clk_i  (clk_ref_i),
+    .fb_i   (fb_i),
+    .rst_ni (reset_n),
+    .lost_o (ref_lost),
+    .seen_o (ref_lost_seen)
+  );
+
+  // With the reference gone the flags change on fb alone, and the output runs on.
+  assign lock_o = lock && !ref_lost;
+  assign lol_o  = lol || ref_lost;
+  assign bin_o  = band_o[1:0];
 
 endmodule

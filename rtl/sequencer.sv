@@ -4,9 +4,11 @@
 // through, closes the loop on one reference edge with the gear on, and opens the output at lock.
 // Without a valid code, or when a preset from a stored code does not lock in time, it runs the
 // band search and presets the code found. A search that fails, or a preset after a search that
-// does not lock, leaves everything open with lol set until the next point write or reset.
+// does not lock, leaves everything open with lol set until the next point write or reset. Lock is
+// counted only in a preset's closed loop, from the release through the gear.
 module sequencer #(
   parameter int GEAR_CYCLES   = 48,
+  parameter int LOCK_GRACE    = 4,
   parameter int PRE_LOAD      = 5,
   parameter int PRE_END       = 10,
   parameter int LOCK_TIMEOUT  = 150,
@@ -18,6 +20,8 @@ module sequencer #(
   input  logic       point_write_i,
   input  logic [2:0] point_i,
   input  logic       search_on_loss_i,
+  input  logic       code_write_i,
+  input  logic [2:0] code_index_i,
 
   output logic [2:0] read_index_o,
   input  logic [4:0] table_code_i,
@@ -37,7 +41,9 @@ module sequencer #(
 
   input  logic       lock_rise_i,
   input  logic       loss_i,
+  input  logic       ref_lost_i,
   output logic       lock_clear_o,
+  output logic       closed_o,
   output logic       settled_o,
 
   output logic [4:0] band_o,
@@ -56,6 +62,7 @@ module sequencer #(
   localparam int TIMER_WIDTH = $clog2(TIMER_MAX + 1);
   localparam int RELEASE     = PRE_END + 1;
   localparam int GEAR_END    = RELEASE + GEAR_CYCLES;
+  localparam int SETTLED     = GEAR_END + LOCK_GRACE;
 
   typedef enum logic [2:0] {POWER_UP, PRESET, SEARCH, RUN, FAILED} state_t;
 
@@ -64,6 +71,7 @@ module sequencer #(
   logic [2:0]             point_q, point_d;
   logic [4:0]             code_q, code_d;
   logic                   after_search_q, after_search_d;
+  logic                   written_q, written_d;
   logic [4:0]             band_q, band_d;
   logic [6:0]             seg_q, seg_d;
   logic [3:0]             m_q, m_d;
@@ -80,6 +88,7 @@ module sequencer #(
   logic                   go_preset;
   logic                   go_search;
   logic                   go_fail;
+  logic                   lost;
   logic [4:0]             preset_code;
   logic                   load_code;
   logic [2:0]             segment;
@@ -87,6 +96,9 @@ module sequencer #(
   assign read_index_o = point_write_i ? point_i : point_q;
   assign store_index_o = point_q;
   assign store_code_o  = search_code_i;
+
+  // a loss of lock, or a reference that stopped and came back
+  assign lost = loss_i || ref_lost_i;
 
   // The power-up wait ends like a point write. A write during the wait only picks the point.
   assign begin_change = state_q == POWER_UP ? timer_q == TIMER_WIDTH'(POWER_UP_WAIT)
@@ -99,6 +111,7 @@ module sequencer #(
     point_d        = point_q;
     code_d         = code_q;
     after_search_d = after_search_q;
+    written_d      = written_q || (code_write_i && code_index_i == point_q);
     m_d            = m_q;
     pre_d          = pre_q;
     gear_d         = gear_q;
@@ -121,10 +134,13 @@ module sequencer #(
       point_d        = read_index_o;
       lol_d          = 1'b0;
       after_search_d = 1'b0;
+      written_d      = 1'b0;
       go_preset      = table_valid_i;
       go_search      = !table_valid_i;
       search_abort_o = table_valid_i && state_q == SEARCH;
     end else begin
+      if (ref_lost_i) lol_d = 1'b1;
+
       case (state_q)
         POWER_UP: begin
           timer_d = timer_q + 1'b1;
@@ -148,36 +164,38 @@ module sequencer #(
             cp_en_d   = 1'b1;
             gear_d    = 1'b1;
           end
-          if (timer_q == TIMER_WIDTH'(GEAR_END)) begin
-            gear_d    = 1'b0;
-            settled_d = 1'b1;
-          end
+          if (timer_q == TIMER_WIDTH'(GEAR_END)) gear_d = 1'b0;
+          if (timer_q == TIMER_WIDTH'(SETTLED))  settled_d = 1'b1;
 
-          if (lock_rise_i) begin
+          // the lost reference clears the detector on this edge, so its rise is void
+          if (lock_rise_i && !ref_lost_i) begin
             state_d  = RUN;
             out_en_d = 1'b1;
           end else if (timer_q == TIMER_WIDTH'(LOCK_TIMEOUT)) begin
             go_fail   = after_search_q;
             go_search = !after_search_q;
-            store_o   = after_search_q;
+            store_o   = after_search_q && !written_q;
           end
         end
 
+        // A code the writer put in for this point since the change began is kept, so neither
+        // the search's result nor a failed calibration replaces it in the table.
         SEARCH: begin
           if (search_done_i) begin
             go_fail        = search_fail_i;
             go_preset      = !search_fail_i;
             preset_code    = search_code_i;
             after_search_d = 1'b1;
-            store_o        = 1'b1;
+            store_o        = !written_q;
             store_valid_o  = !search_fail_i;
           end
         end
 
         RUN: begin
-          if (loss_i) begin
+          if (lost) begin
             lol_d     = 1'b1;
             go_search = search_on_loss_i;
+            written_d = 1'b0;
           end
         end
 
@@ -218,7 +236,10 @@ module sequencer #(
   end
 
   assign search_start_o = go_search;
-  assign lock_clear_o   = go_preset | go_search | go_fail;
+  assign lock_clear_o   = go_preset | go_search | go_fail | ref_lost_i;
+
+  // lock counts only in a preset's closed loop
+  assign closed_o = state_q == PRESET && cp_en_q && !pfd_rst_q && !div_rst_q;
 
   // band in use, or the trial band during a search
   always_comb begin
@@ -240,6 +261,7 @@ module sequencer #(
       point_q        <= '0;
       code_q         <= '0;
       after_search_q <= 1'b0;
+      written_q      <= 1'b0;
       band_q         <= '0;
       seg_q          <= '0;
       m_q            <= 4'd4;
@@ -257,6 +279,7 @@ module sequencer #(
       point_q        <= point_d;
       code_q         <= code_d;
       after_search_q <= after_search_d;
+      written_q      <= written_d;
       band_q         <= band_d;
       seg_q          <= seg_d;
       m_q            <= m_d;

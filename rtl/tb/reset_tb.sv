@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Reset test: outputs known after reset at power-up, mid-search and mid-preset
+// Reset test: outputs known after reset at power-up, mid-search, mid-preset and with the
+// reference stopped
 module reset_tb;
 
   localparam int OUTPUT_BITS = 26;
@@ -21,14 +22,36 @@ module reset_tb;
   logic [OUTPUT_BITS-1:0] outputs;
   int                     unknown;
 
-  pomrel_ctrl dut (.*);
+  logic                   ref_running;
+
+  pomrel_ctrl dut (
+    .clk_ref_i (clk_ref),
+    .rst_ni    (rst_n),
+    .fb_i      (fb),
+    .late_i    (late),
+    .wr_en_i   (wr_en),
+    .wr_addr_i (wr_addr),
+    .wr_data_i (wr_data),
+    .band_o    (band),
+    .seg_o     (seg),
+    .bin_o     (bin),
+    .m_o       (m),
+    .pre_o     (pre),
+    .gear_o    (gear),
+    .cp_en_o   (cp_en),
+    .pfd_rst_o (pfd_rst),
+    .div_rst_o (div_rst),
+    .out_en_o  (out_en),
+    .lock_o    (lock),
+    .lol_o     (lol)
+  );
 
   assign outputs = {band, seg, bin, m, pre, gear, cp_en, pfd_rst, div_rst, out_en, lock, lol};
 
-  // 50 MHz reference, fb at about 47 MHz on its own phase
+  // 50 MHz reference that can be stopped low, fb at about 47 MHz on its own phase
   initial begin
     clk_ref = 1'b0;
-    forever #10 clk_ref = ~clk_ref;
+    forever #10 clk_ref = ref_running ? ~clk_ref : 1'b0;
   end
 
   initial begin
@@ -83,11 +106,12 @@ module reset_tb;
   assign searching = pre && pfd_rst && !div_rst && band != 5'd16;
 
   initial begin
-    unknown = 0;
-    wr_en   = 1'b0;
-    wr_addr = '0;
-    wr_data = '0;
-    rst_n   = 1'bx;
+    unknown     = 0;
+    ref_running = 1'b1;
+    wr_en       = 1'b0;
+    wr_addr     = '0;
+    wr_data     = '0;
+    rst_n       = 1'bx;
 
     // power-up
     #1 rst_n = 1'b0;
@@ -109,6 +133,26 @@ module reset_tb;
     step = "the preset's gear";
     wait (gear === 1'b1);
     repeat (6) @(posedge clk_ref);
+    reset_pulse();
+
+    // the reference stopped while locked, then back
+    write(3'd3, 8'h8c);
+    write(3'd0, 8'd2);
+    step = "lock on the preset";
+    wait (lock === 1'b1);
+    repeat (4) @(posedge clk_ref);
+    #3 ref_running = 1'b0;
+    #500 count_unknown();
+    if (lock !== 1'b0 || lol !== 1'b1) $fatal(1, "reset_tb: the stopped reference left lock %b, lol %b", lock, lol);
+    ref_running = 1'b1;
+    repeat (10) @(posedge clk_ref);
+    #1 count_unknown();
+
+    // reset asserted with the reference stopped, released once it is back
+    #3 ref_running = 1'b0;
+    #400 rst_n = 1'b0;
+    #1 count_unknown();
+    #200 ref_running = 1'b1;
     reset_pulse();
 
     $display("reset_unknowns = %0d", unknown);

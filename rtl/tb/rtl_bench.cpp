@@ -262,7 +262,7 @@ public:
     // reset asserted now for a few cycles, released between two ref edges
     void pulse_reset(int length = 3)
     {
-        top_->rst_n = 0;
+        top_->rst_ni = 0;
         top_->eval();
         in_reset_ = true;
         release_edge_ = next_edge_ + length;
@@ -358,19 +358,19 @@ private:
     {
         Sample s;
         s.edge = k;
-        s.reset = !top_->rst_n;
-        s.band = top_->band;
-        s.seg = top_->seg;
-        s.bin = top_->bin;
-        s.m = top_->m;
-        s.pre = top_->pre;
-        s.gear = top_->gear;
-        s.cp_en = top_->cp_en;
-        s.pfd_rst = top_->pfd_rst;
-        s.div_rst = top_->div_rst;
-        s.out_en = top_->out_en;
-        s.lock = top_->lock;
-        s.lol = top_->lol;
+        s.reset = !top_->rst_ni;
+        s.band = top_->band_o;
+        s.seg = top_->seg_o;
+        s.bin = top_->bin_o;
+        s.m = top_->m_o;
+        s.pre = top_->pre_o;
+        s.gear = top_->gear_o;
+        s.cp_en = top_->cp_en_o;
+        s.pfd_rst = top_->pfd_rst_o;
+        s.div_rst = top_->div_rst_o;
+        s.out_en = top_->out_en_o;
+        s.lock = top_->lock_o;
+        s.lol = top_->lol_o;
         s.lines = sim.analog.lines;
         return s;
     }
