@@ -125,6 +125,7 @@ struct Blocks {
     double precharge_level = 0;              // what the driver leaves on the filter at the corner
     double precharge_time = 0;               // its time constant from the rise of pre
     double logic_delay = 0;
+    double gate_stop_timeout = 10e-9;        // the outbuf's stopped-ring time-out in reset
     std::map<int, GearKick> gear_on, gear_off;   // by N
     std::map<int, GearPulse> gear_pulse;         // by N
     // The detector and pump held at a fixed phase error (fb behind ref, s), gear off: the charge a

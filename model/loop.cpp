@@ -290,6 +290,7 @@ Simulation::Simulation(const Blocks& blocks, int temperature, bool logic, Overri
         top_->wr_addr_i = 0;
         top_->wr_data_i = 0;
         top_->eval();
+        in_reset_ = true;
     }
 }
 
@@ -305,14 +306,19 @@ double Simulation::ref_time(long k) const
     return at >= ref_shift_from ? at + ref_shift : at;
 }
 
-void Simulation::reset_logic(double release)
+void Simulation::assert_reset(double at)
 {
-    reset_release_ = release;
+    reset_assert_ = at;
 }
 
-void Simulation::write(double at, int address, int data)
+void Simulation::release_reset(double at)
 {
-    double hold = 5 * analog.blocks().ref_period;
+    reset_release_ = at;
+}
+
+void Simulation::write(double at, int address, int data, int high_cycles)
+{
+    double hold = high_cycles * analog.blocks().ref_period;
     writes_.push_back({at, address, data | 0x100});
     writes_.push_back({at + hold, address, data});
 }
@@ -415,6 +421,7 @@ void Simulation::apply(const Lines& lines)
         gate_tracking_ = true;
         next_edge_phase_ = std::floor(analog.phase) + 1;
         last_edge_ = -1;
+        quiet_since_ = analog.time;
     }
 }
 
@@ -451,8 +458,31 @@ void Simulation::ring_edge(double at)
     flop2_ = flop1_;
     flop1_ = analog.lines.out_en;
     last_edge_ = at;
+    quiet_since_ = at;
+    if (cycle_enabled_ && first_pulse < 0 && at >= pulse_from)
+        first_pulse = at;
     if (!flop1_ && !flop2_ && !cycle_enabled_ && !analog.lines.out_en)
         gate_tracking_ = false;
+    if (in_reset_ && gate_tracking_)
+        gate_clear_at_ = at + analog.blocks().gate_stop_timeout;
+}
+
+// In reset, a ring that has made no edge for the time-out has stopped, and the gate's flops and
+// latch are cleared. The pulse this cuts began at the last ring rise.
+void Simulation::gate_time_out(double at)
+{
+    gate_clear_at_ = -1;
+    if (!in_reset_ || !gate_tracking_)
+        return;
+    double quiet = analog.blocks().gate_stop_timeout;
+    if (at < quiet_since_ + quiet) {
+        gate_clear_at_ = quiet_since_ + quiet;
+        return;
+    }
+    if (cycle_enabled_ && last_edge_ >= 0 && at > pulse_from && at < pulse_to)
+        pulse_min = std::min(pulse_min, at - last_edge_);
+    flop1_ = flop2_ = cycle_enabled_ = false;
+    gate_tracking_ = analog.lines.out_en;
 }
 
 void Simulation::run(double until)
@@ -460,7 +490,9 @@ void Simulation::run(double until)
     const Blocks& blocks = analog.blocks();
     const double never = 1e30;
     while (analog.time < until) {
-        // next timed event
+        // next timed event, with the reference's rises inside a stop skipped
+        while (!ref_high_ && ref_time(ref_index_) >= ref_stop_from && ref_time(ref_index_) < ref_stop_to)
+            ++ref_index_;
         double ref_edge = ref_high_ ? ref_time(ref_index_ - 1) + blocks.ref_period / 2 : ref_time(ref_index_);
         double next = std::min(until, ref_edge);
         if (!pending_.empty())
@@ -469,8 +501,12 @@ void Simulation::run(double until)
             next = std::min(next, schedule.front().time);
         if (!writes_.empty())
             next = std::min(next, writes_.front().time);
+        if (reset_assert_ >= 0)
+            next = std::min(next, reset_assert_);
         if (reset_release_ >= 0)
             next = std::min(next, reset_release_);
+        if (gate_clear_at_ >= 0)
+            next = std::min(next, gate_clear_at_);
         if (reset_at_ >= 0)
             next = std::min(next, reset_at_);
         if (!up_samples_.empty())
@@ -518,13 +554,32 @@ void Simulation::run(double until)
             break;
         ++events;
 
-        // reset of the logic
+        // reset of the logic: its outputs change at once on the assert, and the gate starts
+        // its time-out from the later of the assert and the ring's last edge
+        if (reset_assert_ >= 0 && now >= reset_assert_ && (reset_release_ < 0 || reset_assert_ <= reset_release_)) {
+            reset_assert_ = -1;
+            if (top_) {
+                top_->rst_ni = 0;
+                top_->eval();
+                read_logic(now);
+            }
+            in_reset_ = true;
+            if (gate_tracking_)
+                gate_clear_at_ = std::max(now, quiet_since_) + blocks.gate_stop_timeout;
+            continue;
+        }
         if (reset_release_ >= 0 && now >= reset_release_) {
             reset_release_ = -1;
+            in_reset_ = false;
+            gate_clear_at_ = -1;
             if (top_) {
                 top_->rst_ni = 1;
                 top_->eval();
             }
+            continue;
+        }
+        if (gate_clear_at_ >= 0 && now >= gate_clear_at_) {
+            gate_time_out(now);
             continue;
         }
 

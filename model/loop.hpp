@@ -94,15 +94,18 @@ public:
     double ref_start = 0;            // first reference edge at the detector
     double ref_shift = 0;            // added to every reference edge from ref_shift_from on
     double ref_shift_from = 1e9;
+    double ref_stop_from = 1e9;      // no reference edge in [ref_stop_from, ref_stop_to)
+    double ref_stop_to = 1e9;
 
     std::vector<double> ref_edges;   // at the detector
     std::vector<double> fb_edges;
     std::vector<double> fb_vctrl, fb_vc1, fb_vring;   // the analog state at each fb edge
     long events = 0;
 
-    // logic
-    void reset_logic(double release);
-    void write(double at, int address, int data);   // held 5 ref cycles, as a writer must
+    // logic, in reset from the start until the first release
+    void assert_reset(double at);
+    void release_reset(double at);
+    void write(double at, int address, int data, int high_cycles = 4);
     std::deque<Control> schedule;                    // lines by time, when there is no logic
     bool lock() const;
     int logic_band() const;
@@ -119,6 +122,8 @@ public:
     double pulse_from = 0, pulse_to = 1e9;
     double pulse_min = 1e9;
     double out_en_rise = -1;          // first rise of out_en after pulse_from
+    double first_pulse = -1;          // first ring rise the gate passes at or after pulse_from
+    bool gate_open() const { return cycle_enabled_; }
 
     void run(double until);
 
@@ -128,7 +133,9 @@ private:
     std::unique_ptr<Vpomrel_ctrl> top_;
     std::deque<Write> writes_;
     std::deque<Control> pending_;     // logic outputs on their way to the analog part
+    double reset_assert_ = -1;
     double reset_release_ = -1;
+    bool in_reset_ = false;
 
     long ref_index_ = 0;
     bool ref_high_ = false;
@@ -152,6 +159,8 @@ private:
     bool cycle_enabled_ = false;
     double last_edge_ = -1;
     double next_edge_phase_ = 0;
+    double quiet_since_ = 0;          // the gate's last ring edge, or the start of its tracking
+    double gate_clear_at_ = -1;
 
     double ref_time(long k) const;
     void apply(const Lines& lines);
@@ -159,6 +168,7 @@ private:
     void logic_fb(bool level);
     void read_logic(double at);
     void ring_edge(double at);
+    void gate_time_out(double at);
     void pulse_excess(double error);
 };
 

@@ -183,7 +183,7 @@ public:
         : sim(blocks, temperature, true, gear), blocks_(blocks)
     {
         sim.analog.settle(blocks.precharge_at(temperature));
-        sim.reset_logic(5 * blocks.ref_period + 3e-9);
+        sim.release_reset(5 * blocks.ref_period + 3e-9);
         wait_lock(30e-6, "the search after reset");
         point_ = 0;
     }
@@ -213,6 +213,7 @@ public:
         out.to = point;
         sim.pulse_min = 1e9;
         sim.out_en_rise = -1;
+        sim.first_pulse = -1;
         double period = blocks_.ref_period;
         double at = (std::ceil(sim.analog.time / period) + 1) * period + 3e-9;
         sim.pulse_from = at;
