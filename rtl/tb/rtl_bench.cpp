@@ -20,8 +20,8 @@ using namespace pomrel;
 namespace {
 
 // The model keeps its Verilated logic and its write queue private. We reach both through the
-// explicit-instantiation rule for member pointers, so the bench can pulse reset, time the write
-// port to the picosecond and read every output without changing the model.
+// explicit-instantiation rule for member pointers, so the bench can time the write port to the
+// picosecond and read every output without changing the model.
 template <typename Tag, typename Tag::type Member>
 struct Reach {
     friend typename Tag::type get(Tag) { return Member; }
@@ -44,6 +44,9 @@ const int points = 5;
 const int window = 32;               // the search's count window in ref cycles
 const int hold_cycles = 4;           // the writer's minimum high time
 const int gap_cycles = 2;            // and its minimum low time between writes
+const int gear_grace = 4;            // clean cycles lock must count after the gear's end
+const int ref_lost_edges = 8;        // fb rises with no ref edge that flag a lost reference
+const double shortest_pulse = 500e-12;
 const double sample_phase = 0.3;     // outputs are read this share of a cycle after each ref edge
 
 // Where a change of wr_en falls this close to a ref edge, the first synchroniser flop may take
@@ -126,7 +129,7 @@ public:
         period_ = blocks.ref_period;
         check_lines_ = blocks.logic_delay < sample_phase * period_;
         sim.analog.settle(blocks.precharge_at(blocks.temperature));
-        sim.reset_logic(edge_time(5) + period_ / 2);
+        sim.release_reset(edge_time(5) + period_ / 2);
     }
 
     ~Run() { report_.simulated += sim.analog.time; }
@@ -136,6 +139,7 @@ public:
 
     int searches = 0;
     int closures = 0;                         // cp_en rises, one for every preset that reaches release
+    long closed_edge = -1;                    // the latest of them
     int draws = 0;                            // wr_en changes inside the first flop's window
     std::vector<std::vector<int>> trials;     // trial bands of every search
     std::vector<long> lock_rises;
@@ -262,11 +266,10 @@ public:
     // reset asserted now for a few cycles, released between two ref edges
     void pulse_reset(int length = 3)
     {
-        top_->rst_ni = 0;
-        top_->eval();
+        sim.assert_reset(sim.analog.time);
         in_reset_ = true;
         release_edge_ = next_edge_ + length;
-        sim.reset_logic(edge_time(release_edge_) - period_ / 2);
+        sim.release_reset(edge_time(release_edge_) - period_ / 2);
         write_free_ = std::max(write_free_, edge_time(release_edge_ + 2));
     }
 
@@ -411,22 +414,28 @@ private:
         if (s.out_en)
             expect(!s.pre && s.cp_en && !s.pfd_rst && !s.div_rst && !s.gear, at + "out_en high with the loop open");
 
-        // lock counted only with detector and divider running, after the gear
+        // lock counted only in a preset's closed loop, and rising a few cycles after the gear
         bool rose = s.lock && !p.lock;
         if (rose) {
             lock_rises.push_back(s.edge);
             expect(s.m == point_ + 4, at + "lock on ratio " + std::to_string(2 * s.m) + " after a write of point "
                                           + std::to_string(point_));
-            bool counted = s.edge >= 34;
-            for (long j = s.edge - 34; counted && j <= s.edge - 3; ++j) {
+            bool counted = s.edge >= 34 && !p.out_en;
+            for (long j = s.edge - 33; counted && j <= s.edge - 3; ++j) {
                 const Sample& w = samples_[j];
-                counted = !w.reset && !w.pfd_rst && !w.div_rst && !w.gear;
+                counted = !w.reset && !w.pre && w.cp_en && !w.pfd_rst && !w.div_rst && !w.out_en;
             }
-            expect(counted, at + "lock rose without 32 cycles of running detector and divider behind it");
+            expect(counted, at + "lock rose without 32 cycles of a preset's closed loop behind it");
+            bool after_gear = !s.gear;
+            for (long j = s.edge - gear_grace - 2; after_gear && j < s.edge; ++j)
+                after_gear = !samples_[j].gear;
+            expect(after_gear, at + "lock rose within " + std::to_string(gear_grace) + " cycles of the gear's end");
         }
 
-        if (s.cp_en && !p.cp_en)
+        if (s.cp_en && !p.cp_en) {
             ++closures;
+            closed_edge = s.edge;
+        }
 
         // searches and their trial bands
         if (s.searching()) {
@@ -509,6 +518,18 @@ void stop_ring_below(Blocks& blocks, double supply)
     }
 }
 
+// pump currents, normal and in gear, scaled at every ratio
+void scale_pump(Blocks& blocks, double factor)
+{
+    for (int ratio = 8; ratio <= 16; ratio += 2)
+        for (int gear = 0; gear < 2; ++gear) {
+            for (double& current : blocks.pump_up[ratio][gear].y)
+                current *= factor;
+            for (double& current : blocks.pump_down[ratio][gear].y)
+                current *= factor;
+        }
+}
+
 void search_point(Bench& bench, int point, Report& report)
 {
     Run run(bench.blocks, report);
@@ -580,15 +601,7 @@ void calibration_fails(Bench& bench, int point, const std::function<void(Blocks&
 void preset_never_locks(Bench& bench, Report& report)
 {
     const int point = 3;
-    Run run(bench.blocks, report, [](Blocks& blocks) {
-        for (int ratio = 8; ratio <= 16; ratio += 2)
-            for (int gear = 0; gear < 2; ++gear) {
-                for (double& current : blocks.pump_up[ratio][gear].y)
-                    current = 0;
-                for (double& current : blocks.pump_down[ratio][gear].y)
-                    current = 0;
-            }
-    });
+    Run run(bench.blocks, report, [](Blocks& blocks) { scale_pump(blocks, 0); });
     run.restore(bench.codes, point);
     if (!run.wait([](const Sample& s) { return s.lol; }, 1000, "lol after the stored preset, search and preset"))
         return;
@@ -898,6 +911,169 @@ void loss_of_lock(Bench& bench, bool search, Report& report)
     }
 }
 
+// A ring with the same frequency on every band, the given share off the point's: each search
+// trial counts within a count of 32 with the detector held in reset, and no lock may come of it
+// (DR30). Off the point, a flat ring can't be pulled in, so the preset after the search does not
+// lock either. On the point it may.
+void search_flat_ring(Bench& bench, int point, double offset, Report& report)
+{
+    double frequency = 2 * (point + 4) / bench.blocks.ref_period * (1 + offset);
+    Run run(bench.blocks, report, [&](Blocks& blocks) { flat_ring(blocks, frequency); });
+    run.restore(std::vector<int>(points, -1).data(), point);
+    if (!run.wait([](const Sample& s) { return s.searching(); }, 200, "the power-up search"))
+        return;
+    if (!run.wait([](const Sample& s) { return s.cp_en || s.lol; }, 600, "the end of the search"))
+        return;
+    run.expect(run.lock_rises.empty(), "lock rose during the search");
+    run.cycles(1500);
+    if (offset != 0)
+        run.expect(run.lock_rises.empty(), "lock rose on a flat ring off the point");
+    const Sample& s = run.last();
+    run.note("trials " + band_list(run.trials.at(0)) + ", " + std::to_string(run.closures) + " closures, then "
+             + (s.lol && !s.cp_en ? "a failed calibration" : "the loop still closed"));
+}
+
+// A stored preset with the pump scaled down so far that it would settle just after the preset's
+// time-out: the search's preset fails too, and the open loop must never show lock (DR30). A little
+// more pump current locks in the last cycles before the time-out.
+void late_settling(Bench& bench, Report& report)
+{
+    const int point = 3;
+    const double in_time = 0.145, late = 0.14;
+    {
+        Report dry;
+        Run first(bench.blocks, dry, [&](Blocks& blocks) { scale_pump(blocks, in_time); });
+        first.restore(bench.codes, point);
+        if (!first.wait([](const Sample& s) { return s.lock; }, 400, "lock")) {
+            report.misses.push_back("the preset with the pump at x" + std::to_string(in_time) + " did not lock");
+            return;
+        }
+        long cycle = first.edge() - first.closed_edge;
+        if (first.searches != 0 || cycle < 120)
+            report.misses.push_back("the preset with the pump at x" + std::to_string(in_time) + " locked on cycle "
+                                    + std::to_string(cycle) + " after the release, after " + std::to_string(first.searches)
+                                    + " searches, not late in the time-out");
+        report.notes.push_back("pump x" + std::to_string(in_time).substr(0, 5) + " locks on cycle " + std::to_string(cycle)
+                               + " after the release, x" + std::to_string(late).substr(0, 4) + " runs out of time");
+    }
+    Run run(bench.blocks, report, [&](Blocks& blocks) { scale_pump(blocks, late); });
+    run.restore(bench.codes, point);
+    if (!run.wait([](const Sample& s) { return s.lol; }, 1000, "lol after the stored preset, search and preset"))
+        return;
+    run.check_failed("after the late preset");
+    run.expect(run.searches == 1, "expected one search after the stored code failed, saw " + std::to_string(run.searches));
+    run.expect(run.lock_rises.empty(), "lock rose in a preset that settles late");
+    run.check_still(1500, "after the failed calibration");
+}
+
+// The reference stopped while locked (DR32): the watchdog on fb drops lock and raises lol, the
+// output runs on, and once the reference is back lol holds until the next write
+void reference_stops(Bench& bench, int point, Report& report)
+{
+    Run run(bench.blocks, report);
+    Simulation& sim = run.sim;
+    run.restore(bench.codes, point);
+    if (!run.wait_lock(300, "the power-up preset"))
+        return;
+    run.cycles(50);
+
+    // no ref edge for 3 us from just before the next one
+    double from = run.edge_time(run.edge() + 1) - 1e-9;
+    double to = from + 3e-6;
+    sim.ref_stop_from = from;
+    sim.ref_stop_to = to;
+    sim.pulse_from = from;
+    sim.pulse_to = to;
+    sim.pulse_min = 1e9;
+    size_t fb_before = sim.fb_edges.size();
+    if (!run.wait([](const Sample& s) { return s.lol && !s.lock; }, 50, "lol with the reference stopped"))
+        return;
+    size_t flagged = sim.fb_edges.size() - fb_before;
+    run.expect(flagged <= ref_lost_edges + 5,
+               std::to_string(flagged) + " fb rises before the stopped reference was flagged");
+
+    bool open = true;
+    while (run.edge_time(run.edge() + 1) < to) {
+        run.step();
+        open = open && run.last().out_en && sim.gate_open();
+    }
+    size_t running = sim.fb_edges.size() - fb_before;
+    run.expect(open, "the output gate closed with the reference stopped");
+    run.expect(sim.pulse_min >= shortest_pulse, "a pulse of " + std::to_string(sim.pulse_min * 1e12).substr(0, 6)
+                                                    + " ps at the tile with the reference stopped");
+    double last_period = running > 1 ? sim.fb_edges.back() - sim.fb_edges[sim.fb_edges.size() - 2] : 0;
+    run.note("flagged after " + std::to_string(flagged) + " fb rises, " + std::to_string(running)
+             + " in the stop, the last period " + std::to_string(last_period * 1e9).substr(0, 5) + " ns");
+
+    // back: lol sticky to the next write, which relocks
+    run.cycles(200);
+    run.expect(run.last().lol && !run.last().lock, "lol not held after the reference came back");
+    run.expect(run.searches == 0, "a search started with search on loss of lock off");
+    run.write_next(0, point);
+    if (run.wait_lock(300, "the write after the reference came back"))
+        run.check_locked(point, bench.codes[point], "after the write");
+}
+
+// Reset while the gate is open: out_en falls through the gate's flops on a running ring, and the
+// time-out shuts it once reset's band 0 has stopped the ring. No pulse at the tile is short.
+void reset_gate_open(Bench& bench, int point, Report& report)
+{
+    Run run(bench.blocks, report);
+    Simulation& sim = run.sim;
+    run.restore(bench.codes, point);
+    if (!run.wait_lock(300, "the power-up preset"))
+        return;
+    run.cycles(20);
+    run.expect(sim.gate_open(), "gate shut while locked");
+    sim.pulse_from = sim.analog.time;
+    sim.pulse_to = 1e9;
+    sim.pulse_min = 1e9;
+    run.pulse_reset(3);
+    run.cycles(3);
+    run.expect(!sim.gate_open(), "the gate still open at the reset's release");
+    run.cycles(20);
+    run.expect(!sim.gate_open(), "the gate open after the reset");
+    run.expect(sim.pulse_min >= shortest_pulse, "a pulse of " + std::to_string(sim.pulse_min * 1e12).substr(0, 6)
+                                                    + " ps at the tile as reset shut the gate");
+    run.note("shortest pulse from the reset on " + std::to_string(sim.pulse_min * 1e12).substr(0, 6) + " ps");
+}
+
+// A code written to a point during that point's own search stays in the table, whether the
+// search finds a code or fails
+void code_during_search(Bench& bench, bool fails, Report& report)
+{
+    const int point = fails ? 4 : 2;
+    int codes[points];
+    std::copy(bench.codes, bench.codes + points, codes);
+    codes[point] = -1;
+    Run run(bench.blocks, report, fails ? [](Blocks& blocks) { scale_ring(blocks, 0.2); } : std::function<void(Blocks&)>());
+    run.restore(codes, point);
+    if (!run.wait([&](const Sample&) { return run.searches == 1 && run.trials[0].size() == 2; }, 300,
+                  "the second trial"))
+        return;
+    const int written = fails ? 20 : bench.codes[point] - 1;
+    run.write_next(1 + point, 0x80 | written);
+    if (fails) {
+        if (!run.wait([](const Sample& s) { return s.lol; }, 600, "lol after the failed search"))
+            return;
+        run.check_failed("after the failed search");
+    } else {
+        if (!run.wait_lock(1000, "the search"))
+            return;
+        run.expect(run.last().band == bench.codes[point], "the search's preset did not use the code it found");
+        run.write_next(0, 0);
+        if (!run.wait_lock(300, "the change to point 0"))
+            return;
+    }
+
+    // back to the point: its preset loads the written code, no search
+    run.write_next(0, point);
+    run.cycles(8);
+    run.expect(run.searches == 1 && !run.last().searching(), "the point searched again");
+    run.expect(run.last().band == written, "band " + std::to_string(run.last().band) + " preset, the writer's code was "
+                                               + std::to_string(written));
+}
+
 // every write at the writer's minimums, all at one phase against ref (design review, DR13)
 void minimum_writes(Bench& bench, int phase, Report& report)
 {
@@ -1000,6 +1176,21 @@ int main(int argc, char** argv)
     bench.add("reset_after_failure", [&](Report& r) { reset_after_failure(bench, r); });
     bench.add("loss_of_lock", [&](Report& r) { loss_of_lock(bench, false, r); });
     bench.add("loss_of_lock_search", [&](Report& r) { loss_of_lock(bench, true, r); });
+    for (int point = 0; point < points; ++point)
+        bench.add("reference_stops_point" + std::to_string(point),
+                  [&, point](Report& r) { reference_stops(bench, point, r); });
+    for (int point = 0; point < points; ++point)
+        bench.add("reset_gate_open_point" + std::to_string(point),
+                  [&, point](Report& r) { reset_gate_open(bench, point, r); });
+    for (int point : {1, 3})
+        for (double offset : {0.0, 0.004, -0.004}) {
+            char name[48];
+            std::snprintf(name, sizeof name, "flat_ring_point%d_%+.1f%%", point, offset * 100);
+            bench.add(name, [&, point, offset](Report& r) { search_flat_ring(bench, point, offset, r); });
+        }
+    bench.add("late_settling_fails", [&](Report& r) { late_settling(bench, r); });
+    bench.add("code_during_search", [&](Report& r) { code_during_search(bench, false, r); });
+    bench.add("code_during_failed_search", [&](Report& r) { code_during_search(bench, true, r); });
     for (int phase = 0; phase < 20; ++phase) {
         char name[32];
         std::snprintf(name, sizeof name, "minimum_writes_phase%02d", phase);
