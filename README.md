@@ -15,7 +15,7 @@ within 10 us. The output is gated, on whole pulses, from the write until lock.
                  │          │  ▼          │         │  prechg   │        └─ band_dac ◄──┘ seg[6:0],b[1:0]▼
                  │          └───fb──────────── mmd23 x3 (+ext) ◄── div2_tspc ◄─────────────────────────┘
                  ▼                  ▲ m[3:0]
-           pomrel_ctrl (regs, sequencer, code_table, band_search, fb_counter, lock_detect; ref-clocked)
+           pomrel_ctrl (regs, sequencer, code_table, band_search, fb_counter, lock_detect, ref_watchdog)
            ─► band[4:0] seg[6:0] m[3:0] pre gear cp_en pfd_rst div_rst out_en lock lol   bias_bm ─► all
 ```
 
