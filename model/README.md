@@ -35,7 +35,7 @@ At the edges:
 | gear | the measured charge that each gear edge leaves on C2 and C1 (pump idle) is added at the edge; at a gear end in the closed loop, the extra charge that the pump's pulses carry in each of the next 16 cycles (measured with the detector and pump in lock, the gear falling one logic delay after a ref edge, less the same cycles with the pump idle) is added to C2 as each cycle's pulses end, the edge's own cycle at once |
 | pulses | each cycle's charge beyond the static currents over the pulses is added to C2 as the pulses end: out of gear, the extra width measured with the detector and pump held at fixed phase errors, at the cycle's error (fb behind ref), times the mean of the up and dn currents; in gear, from the gear-end run |
 | output gate | `out_en` through two flops on ring rises, whole pulses only; high and low times from the measured duty. Reset drops `out_en` like any fall, and clears the flops and latch only once the ring has made no edge for `gate_stop_timeout` (the outbuf's stopped-ring time-out); the pulse that cuts is counted from the last ring rise |
-| logic | `pomrel_ctrl` clocked on every ref edge (fb and late as inputs, fb also as the fb counter's clock); its lines reach the analog part one measured flop-and-buffer delay later, and the band is read back from `seg` and `bin` as the DAC sees them. Reset is asserted and released at set times, its outputs reaching the analog part at once, and the reference can be stopped over a span, with no edge at the detector or the logic |
+| logic | `pomrel_ctrl` clocked on every ref edge (fb and late as inputs, fb also as the fb counter's clock); its lines reach the analog part one measured flop-and-buffer delay later, and the band is read back from `seg` and `bin` as the DAC sees them. Reset is asserted and released at set times, the outputs it forces passing on one logic delay later, and the reference can be stopped over a span, with no edge at the detector or the logic |
 
 The linear loop (`linear.cpp`) is L(s) = Icp Z(s) G P(s) K_ring exp(-s T/2) / (N s), with the
 measured pump current, filter, band gain G, fitted regulator pole pair P and the ring's slope at
