@@ -125,7 +125,9 @@ struct Blocks {
     double precharge_level = 0;              // what the driver leaves on the filter at the corner
     double precharge_time = 0;               // its time constant from the rise of pre
     double logic_delay = 0;
-    double gate_stop_timeout = 10e-9;        // the outbuf's stopped-ring time-out in reset
+    // The output gate's stopped-clock time-out in reset: last clock edge to the clear, 2.2 to
+    // 4.3 ns over ff_cold to ss_hot in the outbuf bench (3a31259), 3.0 ns at tt
+    double gate_stop_timeout = 3.0e-9;
     std::map<int, GearKick> gear_on, gear_off;   // by N
     std::map<int, GearPulse> gear_pulse;         // by N
     // The detector and pump held at a fixed phase error (fb behind ref, s), gear off: the charge a

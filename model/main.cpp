@@ -172,6 +172,7 @@ struct Change {
     int from = 0, to = 0;
     double relock = 0;        // write to settled within 100 ps
     double gate = 0;          // write to out_en
+    double open = 0;          // write to the first whole pulse at the tile
     double pulse = 0;         // shortest pulse at the tile from the write on
     int band = 0;             // band once locked
     double first = 0;         // phase error of the first fb edge after the release
@@ -229,6 +230,9 @@ public:
         Settling found = settling(sim, at, end, period);
         out.relock = found.settle;
         out.gate = sim.out_en_rise - at;
+        if (sim.first_pulse < 0)
+            throw Error("no pulse reached the tile after a change of point");
+        out.open = sim.first_pulse - at;
         out.pulse = sim.pulse_min;
         out.band = sim.logic_band();
         out.first = found.first;
@@ -342,13 +346,12 @@ std::vector<Change> walk_phases(Chain& chain, const std::vector<int>& codes, int
             continue;
         }
         for (size_t i = 0; i < found.size(); ++i) {
-            if (found[i].relock > worst[i].relock) {
-                double pulse = std::min(worst[i].pulse, found[i].pulse);
+            double pulse = std::min(worst[i].pulse, found[i].pulse);
+            double open = std::max(worst[i].open, found[i].open);
+            if (found[i].relock > worst[i].relock)
                 worst[i] = found[i];
-                worst[i].pulse = pulse;
-            } else {
-                worst[i].pulse = std::min(worst[i].pulse, found[i].pulse);
-            }
+            worst[i].pulse = pulse;
+            worst[i].open = open;
         }
     }
     return worst;
@@ -377,9 +380,17 @@ std::vector<double> resolution_scale(const Blocks& blocks, int temperature, cons
 void print_changes(const char* what, const std::vector<Change>& changes)
 {
     for (const auto& c : changes)
-        std::printf("# %s %d -> %d: relock %.3f us, out_en %.3f us, band %d, first error %.0f ps, shortest pulse "
-                    "%.0f ps\n", what, c.from, c.to, c.relock * 1e6, c.gate * 1e6, c.band, c.first * 1e12,
+        std::printf("# %s %d -> %d: relock %.3f us, out_en %.3f us, open %.3f us, band %d, first error %.0f ps, shortest pulse "
+                    "%.0f ps\n", what, c.from, c.to, c.relock * 1e6, c.gate * 1e6, c.open * 1e6, c.band, c.first * 1e12,
                     c.pulse < 1 ? c.pulse * 1e12 : -1.0);
+}
+
+double worst_open(const std::vector<Change>& changes)
+{
+    double worst = 0;
+    for (const auto& c : changes)
+        worst = std::max(worst, c.open);
+    return worst;
 }
 
 double worst_relock(const std::vector<Change>& changes)
@@ -440,7 +451,7 @@ int command_bench(const Blocks& blocks, Overrides gear)
     print_changes("one band and a count high", off);
 
     // drift: codes from one temperature end, relocks at the other
-    double drift_worst = 0, drift_pulse = 1e30;
+    double drift_worst = 0, drift_pulse = 1e30, drift_open = 0;
     for (auto [stored, relocked] : {std::pair<int, int>{-40, 105}, std::pair<int, int>{105, -40}}) {
         std::vector<int> codes;
         if (stored == blocks.temperature) {
@@ -455,6 +466,7 @@ int command_bench(const Blocks& blocks, Overrides gear)
         std::snprintf(what, sizeof what, "drift %d C codes at %d C", stored, relocked);
         print_changes(what, drift);
         drift_worst = std::max(drift_worst, worst_relock(drift));
+        drift_open = std::max(drift_open, worst_open(drift));
         for (const auto& c : drift)
             if (c.pulse < 1)
                 drift_pulse = std::min(drift_pulse, c.pulse);
@@ -473,6 +485,7 @@ int command_bench(const Blocks& blocks, Overrides gear)
     else
         throw Error("no pulse reached the tile in the drift relocks");
     std::printf("relock_search_max_us = %.3f\n", search_worst * 1e6);
+    std::printf("gate_open_max_us = %.3f\n", std::max(worst_open(presets), drift_open) * 1e6);
     return 0;
 }
 
