@@ -297,7 +297,10 @@ bring it, and the row is on ``signoff/pending`` until then.
      - medium
      - Lock counts only in a preset's closed loop, never in a search trial or after a failed
        calibration.
-     - still to come with the lock count of DR19 (``lock_count`` on ``signoff/pending``)
+     - the logic's bench (``bash rtl/rtl_bench.sh`` on faca76a: 90 scenarios, no failure): a flat
+       ring on the point and 0.4 % either side at points 1 and 3, where the search trial counts 32
+       and lock never rises, and a preset after a search whose loop would settle just after the
+       time-out (pump at 0.14 of its current), where lock never rises and ``lol`` holds
    * - DR31
      - At ss_xcold 800 MHz needs band 30 of 31, so no band is spare at the top, and ``model_match``
        read 25.25 % there.
@@ -311,7 +314,10 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - A watchdog in the fb domain raises ``lol`` and drops ``lock`` when more than a few fb edges
        pass with no reference edge.
-     - still to come (``lost_reference`` on ``signoff/pending``)
+     - the logic's bench (faca76a): the reference stopped for 3 us while locked at each point;
+       the watchdog (``rtl/ref_watchdog.sv``, 8 fb rises) flagged it after 11 fb rises at every
+       point, the output ran on with no pulse under 500 ps while fb slowed to 76 to 137 ns, and
+       ``lol`` held until the next write, which relocked
    * - DR33
      - Reset clears the output gate at once in the circuit, which cut 6 pulses under 500 ps
        (shortest 155 ps) over 20 reset phases at 800 MHz, while the model waits for ring edges that
@@ -319,4 +325,8 @@ bring it, and the row is on ``signoff/pending`` until then.
      - medium
      - Reset enters the gate through the ring-clock flops like ``out_en``, with a time-out for a
        stopped ring, and the model follows the circuit.
-     - still to come (``reset_runt`` on ``signoff/pending``)
+     - the outbuf bench (``signoff sim signoff/pomrel.toml outbuf``, 3a31259): shortest pulse over
+       the 20 reset phases 605.7, 606.6 and 601.7 ps at tt, ss_hot and ff_cold (154.7 ps on the
+       circuit before), the clock stopped high and low in reset, T_stop 2.2 to 4.3 ns; the
+       logic's bench (faca76a) with the model's gate following the circuit: reset with the gate
+       open at each point, shortest pulse 633 to 1241 ps, point 0 shut by the time-out

@@ -262,10 +262,27 @@ may have gone, and a shorter low can fall between two ref edges and lose the nex
 | 1 to 5 | stored code of point 0 to 4 | 4:0 band, 7 valid |
 | 6 | control | 0 forget all codes, 1 search on loss of lock |
 
-A point write gates the output, presets the stored code (or searches when there is none) and
-raises `lock` after 32 clean reference cycles; the output opens with `lock`. A search whose
-preset does not lock within 3 us is a failed calibration: `lol` rises, the output stays gated and
-the logic waits for the next write or reset.
+A point write gates the output and presets the stored code, or searches when there is none.
+`lock` counts clean reference cycles (`late` low) from the loop's release, through the 48-cycle
+gear, and rises after 32 of them, but no earlier than 4 cycles after the gear ends. That puts the
+earliest rise 66 reference cycles (1.32 us) after the cycle on which the write takes effect, or
+1.377 us after `wr_en` rises. The output opens with `lock` on the next whole pulse. Lock is counted
+only in a preset's closed loop, never in a search trial or after a failed calibration. A search
+whose preset does not lock within 3 us is a failed calibration: `lol` rises, the loop opens, the
+output stays gated and the logic waits for the next write or reset. A code written to a point
+during that point's own change is kept, because the writer has the last word on the table.
+
+Loss of lock (4 late cycles in any 8) raises `lol`, which holds until the next point write or
+reset, and starts a search if the control register asks for one. The logic runs on the
+reference, so a watchdog clocked by fb catches a reference that stops: after 8 fb rises with no
+reference edge it drops `lock` and raises `lol` at once. The output runs on meanwhile, slowing as
+the pump pulls the control voltage down. When the reference comes back, the logic treats the loss
+as a loss of lock.
+
+Reset drops `out_en`, which leaves the gate through its ring-clock flops like any other fall, so
+the output stops on a whole pulse. Reset also selects band 0, which can stop the ring; a clock
+that stands still for T_stop (2.2 to 4.3 ns over the corners) while reset is asserted clears the
+gate's flops and latch, so the output is held low and the last pulse is at least T_stop long.
 
 ## Files
 
