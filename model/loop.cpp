@@ -459,7 +459,7 @@ void Simulation::ring_edge(double at)
     flop1_ = analog.lines.out_en;
     last_edge_ = at;
     quiet_since_ = at;
-    if (cycle_enabled_ && first_pulse < 0 && at >= pulse_from)
+    if (cycle_enabled_ && first_pulse < 0 && out_en_rise >= 0 && at >= out_en_rise)
         first_pulse = at;
     if (!flop1_ && !flop2_ && !cycle_enabled_ && !analog.lines.out_en)
         gate_tracking_ = false;

@@ -122,7 +122,7 @@ public:
     double pulse_from = 0, pulse_to = 1e9;
     double pulse_min = 1e9;
     double out_en_rise = -1;          // first rise of out_en after pulse_from
-    double first_pulse = -1;          // first ring rise the gate passes at or after pulse_from
+    double first_pulse = -1;          // first ring rise the gate passes once out_en has risen again
     bool gate_open() const { return cycle_enabled_; }
 
     void run(double until);

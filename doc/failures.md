@@ -372,3 +372,13 @@ to -4150 ps, the settling run's to +155 ps: that corner's gear-end run gave -314
 C2 (75 mV on vctrl). With that cycle's charge anywhere from -8 to +5 fC the model relocks in
 1.557 us (8.4 %). Fix: the detector's reset width read again (above) and the pump's steered gear
 units; the gear-end run of the new pump gives +3.0 and +5.3 fC for that cycle at ff_cold.
+
+## Logic
+
+**The reference watchdog raised `lol` during a search trial at point 1 (logic's bench, first
+version).** The watchdog first took a toggle flop on ref into the fb domain and counted fb rises
+with no change of it. In a trial with fb slower than ref, a whole even number of ref rises fell in
+some fb periods, so the toggle looked still at every fb rise and the count passed 8. Fix: the ref
+domain sends a 4-bit Gray count, which only looks still across an fb period holding a multiple of
+16 ref rises. With fb faster than ref the count of idle fb rises stays under 8 for fb up to about
+6 x ref, and the fastest search trial runs at about 4.5 x ref.
