@@ -10,8 +10,8 @@ so run (b) takes the specification's two-run form:
 - settle_b, the settling run: every analog block in transistors except the ring and the feedback
   divider, which follow ring_fit's curves at the corner and the divider's measured first-edge
   latency, with the logic co-simulated through d_cosim from reset to the relock at point 4. It
-  ends a few cycles after the lock flag rises again, which comes after the relock's settling
-  plus the 25 cycles that its figures are read over.
+  ends 2 us after the point write, or a few cycles after the lock flag rises again if that is
+  later, so the record holds the relock's settling and the 25 cycles its figures are read over.
 - run_t, transistors alone: N = 16 at the calibrated code and voltage, started in lock with fb
   0.15 ns late and run for 1 us. The ring's frequency before the loop's first correction must be
   within 0.03 % of 800 MHz, its first ten ref cycles show 16 ring cycles in every fb period and a
@@ -372,6 +372,7 @@ WRITE_PHASE = 7.3e-9             # writes land this long after a reference edge 
 POINT_WRITE_AFTER_LOCK = 43e-9
 RELOCK_LIMIT = 4.0e-6            # longest the relock may take before the run gives up
 LOCK_FLAG_TAIL = 3               # reference cycles after the lock flag, so out_en is in the record
+SETTLE_RECORD = 2.0e-6           # shortest record after the point write, for the relock's last 25 cycles
 
 
 def logic_models(vdd):
@@ -412,9 +413,10 @@ def write_port(first_edge, writes, vdd):
 
 def relock_control(vdd, saves, stop):
     """ngspice commands for run (b) with the logic: run to the lock flag at point 0, write point 4
-    a little later, and run to a few cycles after the lock flag rises again. The lock flag needs
-    32 cycles in the lock window after the gear's end, which is later than the relock's settling
-    plus 25 cycles at every corner run so far; locktime fails the run where it is not."""
+    a little later, and run to a few cycles after the lock flag rises again, or to SETTLE_RECORD
+    after the write if that is later. The lock flag rises 4 cycles after the gear's end, about
+    1.4 us after the write, while the phase may still drift from the gear end's kick, so locktime
+    needs the longer record to see the relock's settling and 25 cycles after it."""
     half = vdd / 2
     tail = LOCK_FLAG_TAIL * REF_PERIOD
     lines = [
@@ -438,6 +440,7 @@ def relock_control(vdd, saves, stop):
         f"if v(lock)[length(time) - 1] < {half:.4f}",
         "  echo \"Error: the lock flag did not rise after the point write\"", "  quit 1", "end",
         f"let t_end = t_lock_b + {tail:.4e}",
+        f"if t_end < t_write + {SETTLE_RECORD:.4e}", f"  let t_end = t_write + {SETTLE_RECORD:.4e}", "end",
         "delete all", "stop when time > $&t_end", "resume",
         "print t_lock_a t_write t_lock_b t_end",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
