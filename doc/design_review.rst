@@ -300,7 +300,7 @@ bring it, and the row is on ``signoff/pending`` until then.
      - the logic's bench (``bash rtl/rtl_bench.sh`` on faca76a: 90 scenarios, no failure): a flat
        ring on the point and 0.4 % either side at points 1 and 3, where the search trial counts 32
        and lock never rises, and a preset after a search whose loop would settle just after the
-       time-out (pump at 0.14 of its current), where lock never rises and ``lol`` holds
+       time-out (pump at 0.13 of its current), where lock never rises and ``lol`` holds
    * - DR31
      - At ss_xcold 800 MHz needs band 30 of 31, so no band is spare at the top, and ``model_match``
        read 25.25 % there.

@@ -7,7 +7,7 @@ module pomrel_ctrl #(
   parameter int LOCK_GRACE    = 4,
   parameter int PRE_LOAD      = 5,
   parameter int PRE_END       = 10,
-  parameter int LOCK_COUNT    = 32,
+  parameter int LOCK_COUNT    = 24,
   parameter int LOCK_TIMEOUT  = 150,
   parameter int SEARCH_WAIT   = 10,
   parameter int SEARCH_WINDOW = 32,

@@ -2,7 +2,7 @@
 """Closed-loop runs of Pomrel at one corner, and the figures measured on them.
 
 Run (b) with the logic co-simulated starts at reset: the logic waits 64 ref cycles while the
-writer restores two stored codes, presets point 0 and counts 32 cycles to lock, and only then can
+writer restores two stored codes, presets point 0 and counts 24 cycles to lock, and only then can
 point 4 be written. That is about 5.8 us of simulated time. On the whole transistor loop a tt run
 of it was stopped unfinished after 49 minutes, against the specification's 30 minutes a corner,
 so run (b) takes the specification's two-run form:

@@ -45,6 +45,7 @@ const int window = 32;               // the search's count window in ref cycles
 const int hold_cycles = 4;           // the writer's minimum high time
 const int gap_cycles = 2;            // and its minimum low time between writes
 const int gear_grace = 4;            // clean cycles lock must count after the gear's end
+const int lock_count = 24;           // clean cycles of a preset's closed loop before lock
 const int ref_lost_edges = 8;        // fb rises with no ref edge that flag a lost reference
 const double shortest_pulse = 500e-12;
 const double sample_phase = 0.3;     // outputs are read this share of a cycle after each ref edge
@@ -420,12 +421,12 @@ private:
             lock_rises.push_back(s.edge);
             expect(s.m == point_ + 4, at + "lock on ratio " + std::to_string(2 * s.m) + " after a write of point "
                                           + std::to_string(point_));
-            bool counted = s.edge >= 34 && !p.out_en;
-            for (long j = s.edge - 33; counted && j <= s.edge - 3; ++j) {
+            bool counted = s.edge >= lock_count + 2 && !p.out_en;
+            for (long j = s.edge - lock_count - 1; counted && j <= s.edge - 3; ++j) {
                 const Sample& w = samples_[j];
                 counted = !w.reset && !w.pre && w.cp_en && !w.pfd_rst && !w.div_rst && !w.out_en;
             }
-            expect(counted, at + "lock rose without 32 cycles of a preset's closed loop behind it");
+            expect(counted, at + "lock rose without " + std::to_string(lock_count) + " cycles of a preset's closed loop behind it");
             bool after_gear = !s.gear;
             for (long j = s.edge - gear_grace - 2; after_gear && j < s.edge; ++j)
                 after_gear = !samples_[j].gear;
@@ -939,7 +940,7 @@ void search_flat_ring(Bench& bench, int point, double offset, Report& report)
 void late_settling(Bench& bench, Report& report)
 {
     const int point = 3;
-    const double in_time = 0.145, late = 0.14;
+    const double in_time = 0.135, late = 0.13;
     {
         Report dry;
         Run first(bench.blocks, dry, [&](Blocks& blocks) { scale_pump(blocks, in_time); });

@@ -264,7 +264,7 @@ may have gone, and a shorter low can fall between two ref edges and lose the nex
 
 A point write gates the output and presets the stored code, or searches when there is none.
 `lock` counts clean reference cycles (`late` low) from the loop's release, through the 48-cycle
-gear, and rises after 32 of them, but no earlier than 4 cycles after the gear ends. That puts the
+gear, and rises after 24 of them, but no earlier than 4 cycles after the gear ends. That puts the
 earliest rise 66 reference cycles (1.32 us) after the cycle on which the write takes effect, or
 1.377 us after `wr_en` rises. The output opens with `lock` on the next whole pulse. Lock is counted
 only in a preset's closed loop, never in a search trial or after a failed calibration. A search

@@ -17,13 +17,18 @@ input and one output vector for ngspice's d_cosim, and its bit order is fixed by
 
 ## Lock
 
-Lock counts 32 consecutive ref cycles with `late` low, and it counts only in a preset's closed
+Lock counts 24 consecutive ref cycles with `late` low, and it counts only in a preset's closed
 loop (`cp_en` high, `pfd_rst` and `div_rst` low). The count starts at the release and runs
 through the gear, but lock cannot rise until 4 cycles after the gear has ended, so the gear's end
 is always inside a clean count. With the 48-cycle gear the earliest rise, and so the earliest
 `out_en`, comes 66 ref cycles (1.32 us) after the edge on which the point write takes effect,
 which is 1.377 us after `wr_en` rises. A search trial and a failed calibration never count,
 because the detector is held in reset there and `late` stays low whatever the ring does.
+
+The count was 32 at first. In the model at ss_hot, with codes stored at 105 C and a relock to
+point 0 at -40 C, the phase only enters the lock window about 0.85 us after the write, so 32
+clean cycles put the first pulse at the tile 1.524 us after it. With 24 (480 ns in the window,
+several of the loop's time constants) that case opens at the earliest rise as every other does.
 
 A code written to a point's address while that point is being changed stays in the table. The
 search's result is then used for the preset that follows it but is not stored, and a failed
@@ -73,7 +78,7 @@ model's `write`, so that every write's edges can be drawn inside the synchronise
 | reset with the gate open | at every point; the gate must shut with no pulse under 500 ps at the tile |
 | loss of lock | an 8 ns step of the reference's phase, with and without search on loss |
 | lost reference | the reference stopped for 3 us while locked at every point |
-| no lock outside a preset | a flat ring on points 1 and 3, on the point and 0.4 % above and below it; a preset that settles just after its time-out (pump at x0.14, where x0.145 locks 138 cycles after the release) |
+| no lock outside a preset | a flat ring on points 1 and 3, on the point and 0.4 % above and below it; a preset that settles just after its time-out (pump at x0.13, where x0.135 locks 139 cycles after the release) |
 | codes during a search | a code written to the searched point, with a search that succeeds and one that fails |
 | minimum writes | the whole write sequence at 20 phases across a ref cycle |
 
@@ -82,7 +87,7 @@ figures in memory. Every ref cycle of every scenario is checked for the followin
 
 - `out_en` is low from the edge on which a point write takes effect until `lock` rises, rises only
   with `lock`, and is high only with the loop closed.
-- `lock` rises only in a preset, after 32 cycles with `cp_en` high and `pre`, `pfd_rst` and
+- `lock` rises only in a preset, after 24 cycles with `cp_en` high and `pre`, `pfd_rst` and
   `div_rst` low, and with `gear` low for at least the 6 samples before (4 cycles plus the `late`
   synchroniser).
 - a point write clears `lock` and `lol` and opens the loop, and any other write leaves a locked
