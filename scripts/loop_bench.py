@@ -20,9 +20,10 @@ so run (b) takes the specification's two-run form:
 
 Run (a), the 1 ns reference step at N = 12 that model_match compares with the model's own step at
 the same ratio and length, runs on the whole transistor loop with its logic lines held by sources
-as they stand after a preset. It keeps its 1.6 us: the step's phase error drifts by about 100 ps
-over the microsecond after it first settles, so a run cut at settling plus 25 cycles would read
-its locked figures on that drift. At N = 8 that drift is slower on transistors than in the model,
+as they stand after a preset. It runs 2 us: the step's phase error drifts by about 100 ps over
+the microsecond after it first settles, so a run cut at settling plus 25 cycles would read its
+locked figures on that drift. At 1.6 us the tt run's error still sat near +64 ps from 0.8 to
+1.3 us and fell to 4 ps by 1.6 us, 63 ps over the last 25 cycles, and locktime refused it. At N = 8 that drift is slower on transistors than in the model,
 and the step settled in 0.420 us against the model's 0.581 at tt, so it stays at N = 12.
 
 The model's block runs come first, because the calibration starts from their curves: the band and
@@ -54,7 +55,7 @@ REF_PERIOD = 20e-9
 REF_EDGE = 0.5e-9 / 0.8          # 0 to 100 % time of a 0.5 ns 10-90 % edge
 CONTROL_EDGE = 100e-12
 STEP_RATIO = 12
-RUN_A_LENGTH = 1.6e-6
+RUN_A_LENGTH = 2.0e-6
 LOCKED_WINDOW = 1e-6             # power is read over run t's last 1 us
 SPUR_WINDOW = 0.5e-6             # spur and duty over its last 0.5 us, clear of the start error's correction
 SETTLE_WINDOW = 25               # reference cycles that locktime reads the locked figures over

@@ -193,11 +193,13 @@ to 0.04 %). The last trial also gives the first fb edge that the main run's refe
 to. Then it runs:
 
 - Run (a), on the whole transistor loop: N = 12, the reference 1 ns late against the first fb
-  edge after the loop closes, for 1.6 us. Its logic lines are held by sources as they stand after
+  edge after the loop closes, for 2 us. Its logic lines are held by sources as they stand after
   a preset, which is also the model's step (`pomrel_model step`, same ratio and length);
   `model_match` compares the two. The run is not cut at settling plus 25 cycles, because the
   step's phase error keeps drifting by about 100 ps for a microsecond after it first settles
-  within 100 ps (in the model at tt), and the locked figures would be read on that drift. At
+  within 100 ps (in the model at tt), and the locked figures would be read on that drift; at
+  1.6 us the tt run still moved 63 ps over its last 25 cycles, with the output buffer of
+  3a31259, and locktime refused it. At
   N = 8, where it would cost about half, that drift is slower on transistors than in the model
   (phase error 142 against 79 ps at 1.2 us, tt), so the step settled in 0.420 us against the
   model's 0.581 and `model_match` read 38 %.
@@ -210,8 +212,10 @@ to. Then it runs:
     point 0 and locks, then point 4 (N = 16) is written with a stored code off its calibrated one
     by the worst error a stored code can have (one band plus the search's count resolution). It
     gives the lock flag, the relock, and `model_match_relock` against the model's same change.
-    It ends three cycles after the lock flag rises, which needs 32 cycles in the lock window after
-    the gear's end and so comes after the relock's settling plus 25 cycles;
+    It ends 2 us after the point write, or three cycles after the lock flag if that is later.
+    The flag rises about 1.4 us after the write, 4 cycles after the gear's end, when the phase may
+    still carry the gear end's kick, so the longer record holds the relock's settling and the 25
+    cycles after it;
   - run (t), transistors alone: N = 16 at the calibrated code, started in lock with fb 0.15 ns
     late, for 1 us. The bench fails if its ring runs more than 0.03 % off 800 MHz before the
     loop's first correction. Its first ten ref cycles show 16 ring cycles in every fb period and a
