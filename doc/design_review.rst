@@ -193,11 +193,15 @@ bring it, and the row is on ``signoff/pending`` until then.
      - The output opens 1.92 us after every point write at every corner, while the phase settles in
        0.64 to 1.34 us, because lock counts its 32 clean cycles only after the 48-cycle gear ends.
      - high
-     - Lock counts clean ``late`` cycles from the release, through the gear, and rises no earlier
-       than a few cycles after the gear ends. A model row ``gate_open`` (write to the first whole
-       pulse at the tile) joins, and ``lock_flag`` is held to 1.5 us.
-     - still to come: the logic's lock count and the model's ``gate_open_max_us``; ``gate_open``
-       and ``lock_flag`` are on ``signoff/pending``
+     - Lock counts clean ``late`` cycles from the release, through the gear, and rises 4 cycles
+       after the gear ends at the earliest. A model row ``gate_open`` (write to the first whole
+       pulse at the tile) joins, and ``lock_flag`` is held to 1.5 us. The count is 24 cycles, not
+       32: with 32 a drift relock to point 0 at ss_hot (codes from 105 C, relock at -40 C) opened
+       the gate 1.524 us after the write, because its phase enters the window only about 0.85 us in.
+     - the model bench (``signoff sim signoff/pomrel.toml model``, 003a7d3 at ss_hot, 8722f28 with
+       the count of 32 at tt and ff_cold): ``gate_open_max_us`` 1.384 us at each corner; the loop
+       bench's settling run (``signoff sim signoff/pomrel.toml loop``, 003a7d3 at ss_hot, daaf4a3 at tt
+       and ff_cold): lock flag 1.377 us after the write at each corner
    * - DR20
      - The pump's dump node was held by a sixteen-fold copy of the reference leg, which carried the
        follower's offset and the leg's mismatch. In mismatch sample 2 at tt dump sat 23 mV above
