@@ -87,6 +87,9 @@ cut to 24, which can only open the gate earlier), the loop bench at 003a7d3 (ss_
 
 What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 
+- model_match at ff_cold, 34.9 % with run (a) at 2 us: the transistor step settles in 0.801 us
+  and the model's in 0.521 us. At 1.6 us the record ended before the transistor step's slow
+  tail left the 100 ps band again, and the row read 8.8 %.
 - model_match_relock at ff_cold, 117 %: with the dump buffer the settling run relocks in 0.597 us
   (1.277 us on the pump before), while the model still reads 1.297 us, so a block figure that the
   model takes at that corner does not follow the new pump yet.
