@@ -51,21 +51,21 @@ runs) on the commit named under the table. `signoff run` in CI runs them all aga
 | phase_margin (deg), stretch | at least 55 | 60.7 | 60.9 | 59.9 | model (4) |
 | relock_preset (us), worst of 20 pairs | at most 1.5 | 0.717 | 0.957 | 1.317 | model (4) |
 | relock_drift (us) | at most 1.5 | 0.937 | 1.257 | 1.317 | model (4) |
-| gate_open (us), write to the first whole pulse at the tile | at most 1.5 | 1.384 | 1.384 | 1.384 | model (9) |
+| gate_open (us), write to the first whole pulse at the tile | at most 1.5 | 1.384 | 1.384 | 1.384 | model (10) |
 | no_runt_drift (ps) | at least 500 | 596 | 600 | 589 | model (4) |
 | relock_search (us) | at most 10 | 5.58 | 5.84 | 6.18 | model (4) |
-| locks_typical, locks_all_corners (ps) | at most 100 | 12.3 to 28.3 (old pump) | 3.4 to 19.1 | 7.1 to 19.8 | schematic, loop (5) |
-| lock_flag (us from the write) | at most 1.5 | 1.377 | 1.377 | 1.377 | schematic and logic, loop settling run (9) |
-| no_runt (ps) | at least 500 | 601 (old pump) | 594 | 613 | schematic, loop (5) |
-| full_swing (%) | at least 90 | 100 | 100 | 100 | schematic, loop (5) |
-| spur_loop (dBc) | at most -35 | -52.0 (old pump) | -55.0 | -56.4 | schematic, loop run (t) (5) |
-| power (mW, 800 MHz, over 1 us) | at most 13, tt only | 3.78 (old pump, 0.5 us) | 3.48 | 4.19 | schematic, loop run (t) (5) |
-| model_match (%) | at most 20 | 3.17 (old pump) | 1.29 | 8.76 | model against loop run (a) (5) |
-| model_match_relock (%) | at most 20 | 2.85 (old pump) | 2.33 | 117.4, missed | model against the settling run (5) |
-| static_phase (ps), stretch | reported | -32 (old pump) | -82 | 58 | schematic, loop run (t) (5) |
-| duty_low, duty_high (%), stretch | 45 to 55 | 48.4 to 49.5 (old pump) | 47.7 to 48.4 | 49.2 to 50.5 | schematic, loop run (t) (5) |
-| relock_transistors (us), stretch | at most 1.5 | 0.717 (old pump) | 0.877 | 0.597 | schematic and logic, loop settling run (5) |
-| rtl_failures, rtl_scenarios, rtl_reset_x | 0, at least 25, 0 | 0, 71, 0 | no corner | no corner | logic in the model, rtl (6) |
+| locks_typical, locks_all_corners (ps) | at most 100 | 19.6 to 24.3 | 4.2 to 15.8 | 9.0 to 26.6 | schematic, loop (10) |
+| lock_flag (us from the write) | at most 1.5 | 1.377 | 1.377 | 1.377 | schematic and logic, loop settling run (10) |
+| no_runt (ps) | at least 500 | 601.1 | 594.4 | 612.6 | schematic, loop (10) |
+| full_swing (%) | at least 90 | 100 | 100 | 100 | schematic, loop (10) |
+| spur_loop (dBc) | at most -35 | -55.2 | -58.2 | -57.1 | schematic, loop run (t) (10) |
+| power (mW, 800 MHz, over 1 us) | at most 13, tt only | 3.76 | 3.48 | 4.19 | schematic, loop run (t) (10) |
+| model_match (%) | at most 20 | 16.04 | 1.94 | 34.93, missed | model against loop run (a) of 2 us (10) |
+| model_match_relock (%) | at most 20 | 0.06 | 2.34 | 117.4, missed | model against the settling run (10) |
+| static_phase (ps), stretch | reported | -9.7 | -81.2 | 55.2 | schematic, loop run (t) (10) |
+| duty_low, duty_high (%), stretch | 45 to 55 | 48.3 to 49.4 | 47.8 to 48.3 | 49.2 to 50.5 | schematic, loop run (t) (10) |
+| relock_transistors (us), stretch | at most 1.5 | 0.737 | 0.877 | 0.597 | schematic and logic, loop settling run (10) |
+| rtl_failures, rtl_scenarios, rtl_reset_x | 0, at least 25, 0 | 0, 90, 0 | no corner | no corner | logic in the model, rtl (10) |
 | osc_reach (MHz at vring 1.25 V, -40 and 105 C) | at least 800 | 1062 | 853 | 1291 | schematic, osc (7); the row is judged on the drawn cell |
 | jitter (ps rms, estimate) | at most 12 | not built | | | noise bench, waits for the drawn cell |
 | flow_* and logic_power | | not built | | | the logic's OpenROAD flow |
@@ -80,10 +80,9 @@ the bench of 79de761 answers with a closed-loop trial; not yet run), tt from the
 443a883 on the pump before the buffer; (6) tree of 7e91ce5, and 3c4738f on the blocks file
 generated again; (7) `signoff run signoff/osc_core.toml` at c5b6c33; (8) the outbuf bench at
 3a31259, whose figure now covers the reset sweep too, three corners at once. Where a row has a
-range, it spans runs (a), (b) and (t) or the bands and ratios. (9) Lock counted from the release:
-the model bench at 003a7d3 (ss_hot) and 8722f28 (tt, ff_cold, with the count of 32 that 003a7d3
-cut to 24, which can only open the gate earlier), the loop bench at 003a7d3 (ss_hot) and daaf4a3
-(tt, ff_cold), one bench at a time or two side by side.
+range, it spans runs (a), (b) and (t) or the bands and ratios. (10) `.ci/run` on a clean clone
+of fdb3efd with nothing beside it (lock counted from the release, 24 clean cycles, run (a) of
+2 us), 2026-12-23.
 
 What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 
@@ -135,6 +134,7 @@ shared with other runs, one ngspice thread a run).
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
+| loop in the clean-clone CI run of fdb3efd, core-minutes (wall minutes), run (a) of 2 us | 67.6 (38.7) | 57.7 (33.9) | 76.7 (40.9) | |
 | loop, CPU core-minutes of the bench and its children (wall minutes); 6cf26c2, `signoff sim signoff/pomrel.toml loop --corner C`, machine load 0.3 to 3.4 on 8 cores | 38.5 (17.0) | 27.8 (12.5) | stopped at run (t)'s start check | 10 a run, two side by side; about 25 core-minutes |
 | loop, the same count on the pump with the dump buffer; 85638fb, three corners at once (9 ngspice processes on 8 cores) | stopped at run (t)'s start check | 34.6 (16.6) | 45.9 (21.3) | |
 | loop model's block runs, two processes | 6.6 | 5.8 | | |
@@ -150,6 +150,12 @@ shared with other runs, one ngspice thread a run).
 | dac, 40 samples on two cores | 0.4 | 0.4 | 0.4 | seconds a sample |
 | outbuf (3a31259, 770 ns with the reset sweep) | 1.3 | 1.3 | 1.3 | 2 |
 | rtl (no corner) | 0.5 | | | 10 |
+
+The clean-clone CI run of fdb3efd (`.ci/run`, 8 cores) took 60 minutes wall, against the 40 it
+may take, and its benches 431 process-minutes by `scripts/run_cost.py` (loop 246, model 62,
+pfdcp 38, reg 27, the pump_dac_bit fault's reruns 26, tuning 17, outbuf 9), over its 200
+core-minutes; its own CPU count printed 0.0, because `times` ran in a subshell, which is mended.
+The loop bench is the critical path, and both misses stay on the pending list.
 
 The model runs the same step about 150 000 to 320 000 times faster than ngspice runs the
 transistor loop (`model_speed_ratio` of the loop bench: run (a)'s ngspice seconds over the
