@@ -23,8 +23,8 @@ the same ratio and length, runs on the whole transistor loop with its logic line
 as they stand after a preset. It runs 2 us: the step's phase error drifts by about 100 ps over
 the microsecond after it first settles, so a run cut at settling plus 25 cycles would read its
 locked figures on that drift. At 1.6 us the tt run's error still sat near +64 ps from 0.8 to
-1.3 us and fell to 4 ps by 1.6 us, 63 ps over the last 25 cycles, and locktime refused it. At N = 8 that drift is slower on transistors than in the model,
-and the step settled in 0.420 us against the model's 0.581 at tt, so it stays at N = 12.
+1.3 us and fell to 4 ps by 1.6 us, 63 ps over the last 25 cycles, and locktime refused it. At
+N = 8 that drift is slower on transistors than in the model, and the step settled in 0.420 us against the model's 0.581 at tt, so it stays at N = 12.
 
 The model's block runs come first, because the calibration starts from their curves: the band and
 control voltage for N = 8, 12 and 16 from the model, then two or three trials in the loop's deck
@@ -415,9 +415,9 @@ def write_port(first_edge, writes, vdd):
 def relock_control(vdd, saves, stop):
     """ngspice commands for run (b) with the logic: run to the lock flag at point 0, write point 4
     a little later, and run to a few cycles after the lock flag rises again, or to SETTLE_RECORD
-    after the write if that is later. The lock flag rises 4 cycles after the gear's end, about
-    1.4 us after the write, while the phase may still drift from the gear end's kick, so locktime
-    needs the longer record to see the relock's settling and 25 cycles after it."""
+    after the write if that is later. The lock flag now rises about 1.38 us after the write, and
+    the slowest relock seen here (0.917 us at ss_hot) plus the 25 cycles that locktime reads ends
+    1.42 us after it, so a record cut at the flag would leave that corner about 20 ns to spare."""
     half = vdd / 2
     tail = LOCK_FLAG_TAIL * REF_PERIOD
     lines = [

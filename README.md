@@ -222,9 +222,9 @@ to. Then it runs:
     by the worst error a stored code can have (one band plus the search's count resolution). It
     gives the lock flag, the relock, and `model_match_relock` against the model's same change.
     It ends 2 us after the point write, or three cycles after the lock flag if that is later.
-    The flag rises about 1.4 us after the write, 4 cycles after the gear's end, when the phase may
-    still carry the gear end's kick, so the longer record holds the relock's settling and the 25
-    cycles after it;
+    The flag rises about 1.38 us after the write, and the slowest relock seen (0.917 us at
+    ss_hot) plus the 25 cycles its figures are read over ends 1.42 us after it, so a record cut
+    at the flag would leave that corner about 20 ns to spare;
   - run (t), transistors alone: N = 16 at the calibrated code, started in lock with fb 0.15 ns
     late, for 1 us. The bench fails if its ring runs more than 0.03 % off 800 MHz before the
     loop's first correction. Its first ten ref cycles show 16 ring cycles in every fb period and a
