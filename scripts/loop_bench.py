@@ -715,14 +715,17 @@ def model_binary():
 
 
 def model_blocks(folder, vdd, corner):
-    """The model's block figures, measured by the model bench's own decks in this run."""
+    """The model's block figures, by the model bench's own decks: measured in this run, or read
+    from the model bench's run at this corner where it measured them from the same inputs."""
     sys.path.insert(0, str(ROOT / "scripts"))
     import model_bench
     place = folder / "model"
     model_bench.prepare(place, corner)
     temperature = int(round(float(os.environ.get("SIGNOFF_TEMP", model_bench.CORNERS.get(corner, (vdd, 27))[1]))))
     try:
-        blocks, _, _ = model_bench.measure(place, vdd, temperature)
+        blocks, _, _, source = model_bench.measure_shared(place, vdd, temperature)
+        if source != str(place.resolve()):
+            print(f"# blocks: the block runs of {source}, made from the same inputs")
     finally:
         runner = model_bench.RUNNERS.get(place.resolve())
         if runner is not None:
@@ -774,7 +777,9 @@ def main():
         if not needed.exists():
             raise BenchError(f"{needed} is missing ({remedy}): the calibration and model_match need it")
     prepare(folder, arguments.corner)
-    workers = int(os.environ.get("POMREL_LOOP_WORKERS", "3"))
+    # two transistor jobs side by side: run (a) in one, the settling run then run (t) in the other,
+    # which together take less than run (a)
+    workers = int(os.environ.get("POMREL_LOOP_WORKERS", "2"))
 
     # block runs (two ngspice processes) beside the ring fit
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

@@ -3,6 +3,8 @@
 
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -833,6 +835,44 @@ def measure(folder, vdd, corner_temp):
     return blocks, spice_seconds, spice_points
 
 
+SHARED = ROOT / "build/blocks_shared"
+
+
+def inputs_key(folder, vdd, corner_temp):
+    """The sha256 of everything that the block runs read: the folder's header, cells, levels and
+    kit cells, the block decks, this script and its library, the corner's supply and temperature,
+    and ngspice's version."""
+    digest = hashlib.sha256()
+    parts = [Path(folder) / name for name in benchlib.FOLDER_PARTS[:4]]
+    sources = sorted(path for path in (ROOT / "benches/model").rglob("*") if path.is_file())
+    for path in parts + sources + [ROOT / "scripts/model_bench.py", ROOT / "scripts/benchlib.py"]:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    digest.update(f"{vdd!r} {corner_temp!r}\n{version}".encode())
+    return digest.hexdigest()
+
+
+def measure_shared(folder, vdd, corner_temp):
+    """measure(), once for each set of inputs. The model bench and the loop bench at one corner
+    make the same block runs from the same files; whichever comes first measures, under a lock,
+    and the other reads its blocks file, so a whole sign-off makes them once a corner. Returns
+    the blocks, ngspice seconds and time points of this run (0 when read), and the folder that
+    measured them."""
+    key = inputs_key(folder, vdd, corner_temp)
+    SHARED.mkdir(parents=True, exist_ok=True)
+    stored = SHARED / f"{key}.json"
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            found = json.loads(stored.read_text())
+            return found["blocks"], 0.0, 0, found["folder"]
+        blocks, seconds, points = measure(folder, vdd, corner_temp)
+        partial = stored.with_suffix(".part")
+        partial.write_text(json.dumps({"folder": str(Path(folder).resolve()), "blocks": blocks}))
+        partial.rename(stored)
+    return blocks, seconds, points, str(Path(folder).resolve())
+
+
 # ---------------------------------------------------------------- model
 
 def summary(blocks):
@@ -904,16 +944,20 @@ def main():
     started = time.time()
     prepare(folder, arguments.corner)
 
-    blocks, spice_seconds, spice_points = measure(folder, vdd, corner_temp)
+    blocks, spice_seconds, spice_points, source = measure_shared(folder, vdd, corner_temp)
     blocks["corner"] = arguments.corner
     blocks_path = folder / "blocks.json"
     blocks_path.write_text(json.dumps(blocks, indent=1))
     measured = time.time() - started
-    for name, seconds, points in RUNNERS[folder].times:
+    if source != str(folder):
+        print(f"# blocks: the block runs of {source}, made from the same inputs in this sign-off "
+              f"(read after {measured / 60:.2f} minutes)")
+    for name, seconds, points in RUNNERS[folder].times if folder in RUNNERS else ():
         rate = f", {points / seconds:.0f} points a second" if points else ""
         print(f"# {name}: {seconds:.1f} s{rate}")
-    print(f"# blocks measured in {measured / 60:.2f} minutes ({spice_points} transient points, "
-          f"{spice_seconds / 60:.2f} ngspice minutes in two processes)")
+    if source == str(folder):
+        print(f"# blocks measured in {measured / 60:.2f} minutes ({spice_points} transient points, "
+              f"{spice_seconds / 60:.2f} ngspice minutes in two processes)")
     summary(blocks)
     if arguments.blocks_only:
         return 0
