@@ -840,12 +840,16 @@ SHARED = ROOT / "build/blocks_shared"
 
 def inputs_key(folder, vdd, corner_temp):
     """The sha256 of everything that the block runs read: the folder's header, cells, levels and
-    kit cells, the block decks, this script and its library, the corner's supply and temperature,
-    and ngspice's version."""
+    kit cells without their comment lines (signoff names the bench in a comment of the cells), the
+    block decks, this script and its library, the corner's supply and temperature, and ngspice's
+    version."""
     digest = hashlib.sha256()
-    parts = [Path(folder) / name for name in benchlib.FOLDER_PARTS[:4]]
+    for name in benchlib.FOLDER_PARTS[:4]:
+        lines = (Path(folder) / name).read_text().split("\n")
+        text = "\n".join(line for line in lines if not line.startswith("*"))
+        digest.update(name.encode() + b"\0" + text.encode() + b"\0")
     sources = sorted(path for path in (ROOT / "benches/model").rglob("*") if path.is_file())
-    for path in parts + sources + [ROOT / "scripts/model_bench.py", ROOT / "scripts/benchlib.py"]:
+    for path in sources + [ROOT / "scripts/model_bench.py", ROOT / "scripts/benchlib.py"]:
         digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     digest.update(f"{vdd!r} {corner_temp!r}\n{version}".encode())
