@@ -248,7 +248,10 @@ foreach level 0.40 0.60
         let pole_min = min(pole_min, pole)
         let os_max = max(os_max, os)
       else
+        * a point that does not regulate has no pole to speak of: it counts as 0 MHz, never
+        * drops out of the row, which covers every band at both window ends
         let not_regulating = not_regulating + 1
+        let pole_min = 0
       end
     end
     if running lt 1
@@ -415,6 +418,7 @@ while j lt nslow
     let os_max = max(os_max, os)
   else
     let not_regulating = not_regulating + 1
+    let pole_min = 0
   end
   let rerun = rerun + 1
   destroy all
