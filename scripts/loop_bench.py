@@ -777,9 +777,9 @@ def main():
         if not needed.exists():
             raise BenchError(f"{needed} is missing ({remedy}): the calibration and model_match need it")
     prepare(folder, arguments.corner)
-    # two transistor jobs side by side: run (a) in one, the settling run then run (t) in the other,
-    # which together take less than run (a)
-    workers = int(os.environ.get("POMREL_LOOP_WORKERS", "2"))
+    # run (a), the settling run and run (t) side by side: with two workers run (t) follows the
+    # settling run, and the two took 28.1 CPU minutes at tt against run (a)'s 24.8 (bench of 7f5ae23)
+    workers = int(os.environ.get("POMREL_LOOP_WORKERS", "3"))
 
     # block runs (two ngspice processes) beside the ring fit
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
