@@ -109,6 +109,18 @@ closing. The trials' short window is the cause. Fix (79de761, not yet run at any
 closed-loop trial of run (t)'s first ten periods, whose referred reading corrects the control
 voltage once more by the slope before run (t) itself.
 
+**The stop's CI of b926408 failed after 84 minutes, SIGNOFF FAIL on pomrel's spec.** The same
+benches had ended SIGNOFF OPEN in 60 minutes in the clean-clone run of fdb3efd on this machine,
+with the loop bench at 33.9 to 40.9 minutes wall against its time-out of 60; the commits between
+change comments, the README, pending and CI's CPU count only. Only the log's tail was kept, which
+named no failed item, so the cause is inferred, not read: the run was 1.4 times slower in all, and
+the loop bench's time-out the likeliest to be passed. Fix: the model bench's block runs are made
+once a corner and shared with the loop bench (9 to 15 CPU minutes a corner fewer), the loop
+bench's time-out is 90 minutes, under CI's hard stop of 120, and CI prints at its end every item
+that failed and is not on signoff/pending, read from each sign-off's report. The loop bench
+alone at tt still takes 70.3 core-minutes and 47.1 minutes (7f5ae23, two workers; the ngspice
+runs of the whole loop make about 42 time points a second), against its budget of 25.
+
 **At N = 8 the step's slow tail is slower on transistors than in the model (tt, loop bench at
 15ba728, model_match 38 %).** Run (a) at N = 8 halves the ring's edges and would cost about half.
 Its peak matched (1126.5 against 1071.1 ps), but after the peak the transistor loop's phase error
