@@ -34,7 +34,7 @@ runs) on the commit named under the table. `signoff run` in CI runs them all aga
 | freq_high (MHz), worst of -40, 27, 105 C | at least 800 | 1607 | 1403 | 1835 | schematic, tuning (1) |
 | band_overlap (%) | at least 20 | 91.1 | 91.2 | 90.9 | schematic, tuning (1) |
 | band_monotonic (mV, smallest step of vring) | at least 1 | 10.5 | 10.1 | 10.5 | schematic, reg (1) |
-| reg_pole (MHz) | at least 30 | 33.7 | 33.0 | 52.1 | schematic, reg (1) |
+| reg_pole (MHz) | at least 30 | 33.7 | 0, missed: band 31 at 0.60 V does not regulate | 52.1 | schematic, reg (1), ss_hot (11) |
 | reg_overshoot (%) | at most 10 | 2.2 | 2.3 | 3.3 | schematic, reg (1) |
 | reg_settle (ns, band 0 to 31 and back) | at most 150 | 40.7 | 49.3 | 36.5 | schematic, reg (1) |
 | reg_ripple (dB), stretch | at most -20 | -36.4 | -34.2 | -38.6 | schematic, reg (1) |
@@ -82,7 +82,9 @@ generated again; (7) `signoff run signoff/osc_core.toml` at c5b6c33; (8) the out
 3a31259, whose figure now covers the reset sweep too, three corners at once. Where a row has a
 range, it spans runs (a), (b) and (t) or the bands and ratios. (10) `.ci/run` on a clean clone
 of fdb3efd with nothing beside it (lock counted from the release, 24 clean cycles, run (a) of
-2 us), 2026-12-23.
+2 us), 2026-12-23. (11) `signoff sim signoff/pomrel.toml reg --corner ss_hot` at the bench of
+f696ae5, which counts a point that does not regulate as 0 MHz (it had left the point out and
+read 33.0 MHz).
 
 What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 
@@ -94,8 +96,12 @@ What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
   model takes at that corner does not follow the new pump yet.
 - The design review's gear target of 1.25 us (DR16) holds at tt only (1.26 us at ss_hot, 1.32
   at ff_cold in the model); the specification's 1.5 us holds at every corner.
-- Bench cost: the loop bench takes 28 to 46 core-minutes a corner against about 25, the tuning
-  bench 3.6 CPU minutes at tt against 3, and the model bench 6.8 CPU minutes at tt against 5.
+- reg_pole at ss_hot: band 31 at vctrl 0.60 V asks 1.565 V of the 1.71 V rail and does not
+  regulate (5.15 mV of error), so the point counts as 0 MHz; the band plan is to be set again on
+  the drawn ring (design review DR21).
+- Bench cost: the loop bench takes 57.7 to 76.7 core-minutes a corner in CI against about 25, and
+  70.3 alone at tt; the tuning bench 3.6 CPU minutes at tt against 3, and the model bench 6.8 CPU
+  minutes at tt against 5.
 
 ## Crossing corners
 
@@ -135,6 +141,7 @@ shared with other runs, one ngspice thread a run).
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
 | loop in the clean-clone CI run of fdb3efd, core-minutes (wall minutes), run (a) of 2 us | 67.6 (38.7) | 57.7 (33.9) | 76.7 (40.9) | |
+| loop alone at tt on 7f5ae23, two workers, block runs read from the model bench's run: core-minutes (wall); calibration 15.0, run (a) 24.8, settling run 9.8, run (t) 18.4 | 70.3 (47.1) | | | |
 | loop, CPU core-minutes of the bench and its children (wall minutes); 6cf26c2, `signoff sim signoff/pomrel.toml loop --corner C`, machine load 0.3 to 3.4 on 8 cores | 38.5 (17.0) | 27.8 (12.5) | stopped at run (t)'s start check | 10 a run, two side by side; about 25 core-minutes |
 | loop, the same count on the pump with the dump buffer; 85638fb, three corners at once (9 ngspice processes on 8 cores) | stopped at run (t)'s start check | 34.6 (16.6) | 45.9 (21.3) | |
 | loop model's block runs, two processes | 6.6 | 5.8 | | |
@@ -155,7 +162,12 @@ The clean-clone CI run of fdb3efd (`.ci/run`, 8 cores) took 60 minutes wall, aga
 may take, and its benches 431 process-minutes by `scripts/run_cost.py` (loop 246, model 62,
 pfdcp 38, reg 27, the pump_dac_bit fault's reruns 26, tuning 17, outbuf 9), over its 200
 core-minutes; its own CPU count printed 0.0, because `times` ran in a subshell, which is mended.
-The loop bench is the critical path, and both misses stay on the pending list.
+The loop bench is the critical path, and both misses stay on the pending list. The model bench's
+block runs are now made once a corner for a set of inputs (a content hash of the netlists, decks and
+scripts, under a lock in `build/blocks_shared`) and read by the loop bench, which no longer repeats
+them. The stop's CI of b926408 failed after 84 minutes with only its log's tail kept; the loop
+bench's time-out of 60 minutes is the likeliest cause (doc/failures.md), so it is now 90, and CI
+prints at its end every failed item that is not on the pending list.
 
 The model runs the same step about 150 000 to 320 000 times faster than ngspice runs the
 transistor loop (`model_speed_ratio` of the loop bench: run (a)'s ngspice seconds over the
