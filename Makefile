@@ -9,7 +9,7 @@ COSIM := build/cosim/pomrel_cosim.so
 # ngspice's own glue between d_cosim and a Verilated model
 SHIM := $(firstword $(wildcard /usr/local/share/ngspice/scripts/src /usr/share/ngspice/scripts/src))
 
-.PHONY: all setup tools cosim model test run sizing crossing clean
+.PHONY: all setup tools cosim model test run sizing crossing layout plot-layout clean
 
 all: tools cosim model
 
@@ -41,6 +41,20 @@ tools:
 	cmake -S tools -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(TOOLS) -j $$(nproc)
 
+# the drawn oscillator cell, from the kit's device generators. Magic exits 0 even where the
+# script stops on an error, so the target looks for the script's closing lines and a new GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/osc_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc_core/osc_core.tcl < /dev/null > build/layout/osc_core.log 2>&1
+	grep "^osc_core: Magic DRC" build/layout/osc_core.log
+	test -s build/layout/osc_core.gds
+
+# its picture in plots/, read with KLayout's Python module
+plot-layout: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/osc_core.gds plots/layout.png
+
 # the tests: the tools' own and the Python benches' measurements, then the whole sign-off of every
 # configuration in signoff/, then the list of what is open
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -48,6 +62,7 @@ test: setup
 	$(MAKE) tools cosim model
 	ctest --test-dir $(TOOLS) --output-on-failure
 	for t in tests/*_test.py; do $(PYTHON) $$t || exit 1; done
+	$(MAKE) layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "---- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -18,14 +18,14 @@ fi
 
 # Python packages, into the python3 that runs the scripts
 python=${PYTHON:-python3}
-if ! "$python" -c "import matplotlib, numpy" 2> /dev/null; then
+if ! "$python" -c "import matplotlib, numpy, klayout.db" 2> /dev/null; then
   echo "setup: installing the Python packages of requirements.txt into $("$python" -c 'import sys; print(sys.executable)')"
   "$python" -m pip install -q --disable-pip-version-check -r requirements.txt
 fi
 
 # tools that come with the machine and cannot be installed from packages here
 absent=()
-for tool in ngspice verilator iverilog vvp signoff; do
+for tool in ngspice verilator iverilog vvp magic signoff; do
   command -v "$tool" > /dev/null || absent+=("$tool")
 done
 if command -v ngspice > /dev/null; then
