@@ -22,8 +22,9 @@ within 10 us. The output is gated, on whole pulses, from the write until lock.
 ## Results
 
 Every figure is from the schematic (transistors with junction areas and estimated wire loads) or
-from the model, as the last column says; nothing comes from an extracted layout yet, because
-`osc_core` is not drawn. The limits are the specification's. Each figure was made by `signoff sim
+from the model, as the last column says. These loop figures were made while `osc_core` still
+carried its estimated wire loads; the drawn cell's own figures, from its extracted layout, are under
+Layout below. The limits are the specification's. Each figure was made by `signoff sim
 signoff/pomrel.toml BENCH --corner C` (one bench at one corner, the machine shared with other
 runs) on the commit named under the table. `signoff run` in CI runs them all again;
 `signoff/pending` lists every row that is not met or not built, with its reason, and CI prints it.
@@ -175,15 +176,15 @@ make test    # the tools' and benches' own tests, then signoff run on every conf
 
 Both start with `scripts/setup.sh`, which installs what is missing of the Debian packages the build
 uses (CMake, g++, make, pkg-config and FFTW3's headers, after `apt-get update`) and of the Python
-packages in `requirements.txt` that the plot scripts import (matplotlib and NumPy, into the Python
-that runs them), and stops naming any tool that packages cannot give here: ngspice 45 with its
-d_cosim shim, Verilator, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+packages in `requirements.txt` that the plot scripts import (matplotlib, NumPy and KLayout's module,
+into the Python that runs them), and stops naming any tool that packages cannot give here: ngspice 45 with its
+d_cosim shim, Verilator, Icarus Verilog, Magic, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 sign-off tool that judges every row. `.ci/run` calls `make test` with an empty HOME and prints the
 run's wall and CPU minutes. `make run CORNER=ss_hot` runs another corner.
 
 `make test` runs `signoff run` on `signoff/pomrel.toml` (the whole IP, kind models) and on
-`signoff/osc_core.toml` (the oscillator cell, kind analog, judged on its schematic until it is
-drawn). Only a last line of `SIGNOFF PASS` is signed off. CI passes on `SIGNOFF OPEN`, which means
+`signoff/osc_core.toml` (the oscillator cell, kind analog, judged on its extracted layout, which
+`make test` first builds with `make layout`). Only a last line of `SIGNOFF PASS` is signed off. CI passes on `SIGNOFF OPEN`, which means
 that everything that failed is on the pending list, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 Other make targets: `make crossing` (the crossing corners, below; it fails if any run fails), `make
 sizing` (the gm/ID and inverter-delay sweeps behind the device sizes), `make model` and `make cosim`
@@ -252,7 +253,7 @@ One subcircuit a file in `spice/`, sizes explained beside each device. The level
 | reg_ea | folded-cascode error amplifier, PMOS input, tail stepped with the band's segment |
 | reg_pass | PMOS pass device, Miller capacitor with nulling resistor, minimum load |
 | band_dac | 5-bit segmented resistor-string feedback divider (3 thermometer MSBs, 2 binary LSBs) |
-| osc_core | five-stage ring on vring, level shifter to 1.8 V, first clock buffer (not drawn yet: estimated wire loads) |
+| osc_core | five-stage ring on vring, level shifter to 1.8 V, first clock buffer (drawn: `layout/osc_core/`) |
 | outbuf | output driver with a glitch-free gate: `out_en` and the IP's reset (`rstb`) through two ring-clock flops, then a latch open while the clock is low; in reset, a clock that stands still for T_stop clears the flops and the latch |
 | div2_tspc | TSPC divide-by-2 |
 | mmd23 | 2/3 cell; three in a chain with range extension give N/2 = 4 to 8 |
@@ -260,6 +261,52 @@ One subcircuit a file in `spice/`, sizes explained beside each device. The level
 The logic, `pomrel_ctrl` in `rtl/` (SystemVerilog, lint-clean under `verilator --lint-only
 -Wall`), is described in `rtl/README.md` with its bench; the loop model in `model/README.md`; the
 measurement tools in `tools/README.md`.
+
+## Layout
+
+`osc_core` is drawn by one Magic script, `layout/osc_core/osc_core.tcl`, which places the kit's
+own generated devices (the sky130 MOS and res_high_po generators of `$PDK_ROOT`) and draws the
+wires of this cell. `make layout` runs it and writes `build/layout/osc_core.gds`; `make
+plot-layout` also redraws `plots/layout.png` from it. The cell is 108.5 x 15.9 um (1721 um²).
+
+![osc_core layout](plots/layout.png)
+
+The devices stand in one row, each in its own guard ring: NMOS in p-tap rings on the vss rail at
+the bottom, PMOS in n-wells with n-tap rings under the rail at the top. The ring's PMOS wells tie
+to vring, and the rest of the cell's PMOS sit in separate wells on vdd, at least 1.6 um away. The
+bias resistor lies under the vss rail. Every rail is 2 um of met2. On vring that is under 30
+squares (about 3.5 ohm) along the ring, so the 3 to 4 mA peak at 800 MHz drops under 15 mV at
+the far stage. Ports are labelled on met2 (vring, vdd, vss) and met3 (clk).
+
+The five ring stages are one layout repeated, N P Q side by side. Each ring node is a met3 track
+that runs the same length over all five stages and on over the shifter inputs, whichever stage
+drives it, so the feedback r5 is no longer than r1. The tracks run r3 r5 r2 r4 r1 from bottom to
+top, so that neighbours are two stages apart, with a vss shield at each side. Past the ring, the
+restoring inverters, keepers and clock buffer stand each NMOS under its PMOS, sharing one drain
+strip and one gate spine.
+
+Extracted wiring capacitance of each ring node (Magic, `signoff extract`), all of it counted,
+including coupling to the other nodes:
+
+| node | r1 | r2 | r3 | r4 | r5 |
+|---|---|---|---|---|---|
+| wire (fF) | 41.35 | 41.42 | 37.24 | 37.60 | 37.17 |
+
+The ring's own wire is the same on every node within 1 %. r1 and r2 carry about 4 fF more, from
+the shifter's gate spines and gate poly in the vdd well, where the schematic also loads only these
+two nodes with the shifter's gates. The shifter's nodes read 6.6 to 10.7 fF (outa 8.4, sharpa 10.7).
+
+`signoff run signoff/osc_core.toml -j 2` at 992f258 gives `SIGNOFF PASS`: DRC clean in the kit's
+KLayout deck and in Magic, LVS a match (37 devices, 4 ports), the layout fault caught by LVS, and
+osc_reach met on the extracted cell with vring held at 1.25 V:
+
+| f_1v25_mhz (MHz), limit at least 800 | -40 C | 105 C |
+|---|---|---|
+| tt | 1311 | 1331 |
+| ss_hot | 1056 | 1129 |
+| ff_cold | 1600 | 1561 |
+
+The schematic with its estimated 66 fF a ring node gave 853 MHz at ss_hot, -40 C.
 
 ## Registers
 
@@ -309,6 +356,7 @@ gate's flops and latch, so the output is held low and the last pulse is at least
 | `tools/` | C++ measurement tools (`locktime`, `spur`, `pulses`, `dnl`) and their CTest tests |
 | `tests/cases/` | waveform cases written by `make_cases.py`, and the tt block figures that the logic's bench runs on, written by `make_blocks_tt.sh` from the model bench's block runs with a hash of their inputs that `tests/blocks_case_test.py` compares with the tree |
 | `tests/faults/` | the deliberate test bugs that the `[[fault]]` entries apply to a copy |
+| `layout/` | the Magic script that draws `osc_core` |
 | `signoff/` | the sign-off configurations (`pomrel.toml`, `osc_core.toml`), their locked limits and the pending list |
 | `doc/` | `design_review.rst` (the review table), `failures.md` (design failures met) |
 

@@ -382,3 +382,22 @@ some fb periods, so the toggle looked still at every fb rise and the count passe
 domain sends a 4-bit Gray count, which only looks still across an fb period holding a multiple of
 16 ref rises. With fb faster than ref the count of idle fb rises stays under 8 for fb up to about
 6 x ref, and the fastest search trial runs at about 4.5 x ref.
+
+## Layout
+
+**Magic counted 66 met1 minimum-area errors in the first osc_core layout.** The generator contacts
+both ends of every finger when L is 0.35 um or more, and on a single finger, and the pads at the
+end away from the spine were left alone (0.31 x 0.23 um, under 0.083 um²). Fix: the script joins
+the outer pads to the spine too.
+
+**LVS split pbias in two, the bias resistor on its own net.** The met1 from the resistor's head
+ended on a track level where the bias diode's met2 spine did not reach, with no via. Fix: the via1
+sits on the pbias track's own level, read from the script's level table.
+
+**On the extracted cell clk stood still while the ring ran at 1346 MHz (tt, -40 C).** The
+shifter's nets had 13 to 17 fF of wire against the 1 to 3 fF estimated, from met3 tracks up to
+50 um long and met2 strips up to 8 um, and outa swung only 0.18 to 0.99 V, so the restoring
+inverter never overcame its keeper and sharpa stayed above 1.58 V. Scaling those capacitors to 0.4
+in the netlist was enough. Fix: the tails placed before the shifter inputs, the loads next to
+them, the inverters stacked NMOS under PMOS, and in-phase nets put next to each other. The
+shifter's nets now read 6.6 to 10.7 fF and osc_reach is met at every corner.
