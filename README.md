@@ -67,7 +67,7 @@ runs) on the commit named under the table. `signoff run` in CI runs them all aga
 | duty_low, duty_high (%), stretch | 45 to 55 | 48.3 to 49.4 | 47.8 to 48.3 | 49.2 to 50.5 | schematic, loop run (t) (10) |
 | relock_transistors (us), stretch | at most 1.5 | 0.737 | 0.877 | 0.597 | schematic and logic, loop settling run (10) |
 | rtl_failures, rtl_scenarios, rtl_reset_x | 0, at least 25, 0 | 0, 90, 0 | no corner | no corner | logic in the model, rtl (10) |
-| osc_reach (MHz at vring 1.25 V, -40 and 105 C) | at least 800 | 1062 | 853 | 1291 | schematic, osc (7); the row is judged on the drawn cell |
+| osc_reach (MHz at vring 1.25 V, -40 and 105 C) | at least 800 | 1311 | 1056 | 1561 | extracted layout, osc (12) |
 | jitter (ps rms, estimate) | at most 12 | not built | | | noise bench, waits for the drawn cell |
 | flow_* and logic_power | | not built | | | the logic's OpenROAD flow |
 
@@ -85,7 +85,8 @@ range, it spans runs (a), (b) and (t) or the bands and ratios. (10) `.ci/run` on
 of fdb3efd with nothing beside it (lock counted from the release, 24 clean cycles, run (a) of
 2 us), 2026-12-23. (11) `signoff sim signoff/pomrel.toml reg --corner ss_hot` at the bench of
 f696ae5, which counts a point that does not regulate as 0 MHz (it had left the point out and
-read 33.0 MHz).
+read 33.0 MHz). (12) `signoff run signoff/osc_core.toml -j 2` at the commit that lists
+osc_core:lvs on the pending list, 2026-12-23: the extracted cell, capacitance only.
 
 What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 
@@ -308,9 +309,10 @@ The ring's own wire is the same on every node within 1 %. r1 and r2 carry about 
 the shifter's gate spines and gate poly in the vdd well, where the schematic also loads only these
 two nodes with the shifter's gates. The shifter's nodes read 6.6 to 10.7 fF (outa 8.4, sharpa 10.7).
 
-`signoff run signoff/osc_core.toml -j 2` at 992f258 gives `SIGNOFF PASS`: DRC clean in the kit's
-KLayout deck and in Magic, LVS a match (37 devices, 4 ports), the layout fault caught by LVS, and
-osc_reach met on the extracted cell with vring held at 1.25 V:
+`signoff run signoff/osc_core.toml -j 2` at 992f258 and 1e76335, with the schematic's estimated
+wire loads taken out, gave `SIGNOFF PASS`: DRC clean in the kit's KLayout deck and in Magic, LVS
+a match (37 devices, 4 ports), the layout fault caught by LVS, and osc_reach met on the extracted
+cell with vring held at 1.25 V (the same figures on the extracted cell since):
 
 | f_1v25_mhz (MHz), limit at least 800 | -40 C | 105 C |
 |---|---|---|
@@ -319,6 +321,14 @@ osc_reach met on the extracted cell with vring held at 1.25 V:
 | ff_cold | 1600 | 1561 |
 
 The schematic with its estimated 66 fF a ring node gave 853 MHz at ss_hot, -40 C.
+
+The loop does not yet run on the drawn cell. Moved there (8f56968), the tuning bench's runs at -40
+and 27 C at tt did not finish in 20 minutes, where the schematic's take 5 to 7 (doc/failures.md);
+the level shifter on its drawn load, whose nodes carry 6.6 to 10.7 fF against the 1 to 3 fF
+estimated, is the first suspect. So `spice/osc_core.spice` keeps its estimated wire loads for the
+loop's benches, LVS refuses those ideal capacitors, and the layout fault cannot move LVS from pass
+to fail: `signoff run signoff/osc_core.toml` ends `SIGNOFF OPEN`, with DRC clean, osc_reach met on
+the extracted cell, and both items on the pending list until the loop moves (design review DR22).
 
 ## Registers
 

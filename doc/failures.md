@@ -147,6 +147,18 @@ gates on r1 to centre the duty cycle (47.3 to 52.0 % over seven corners).
 **Bench read a 2.05 V clock swing.** Trapezoidal ringing at a step of a fiftieth of the period
 against the fast clk edges. Fix: `trtol=1` in that bench, checked against a step of a two-hundredth.
 
+**On the extracted cell the tuning bench's runs at -40 and 27 C did not finish in 20 minutes (tt,
+`signoff sim signoff/pomrel.toml tuning` with osc_core as its layout, 8f56968).** The 105 C run
+finished, with every band usable. The runs at 27 C logged "Too many iterations without
+convergence" at the first step after four of their band changes; before, on the schematic with its
+estimated loads, each run took 5 to 7 minutes. The cause is not yet shown. The first suspect is
+the level shifter on its drawn load: its nodes carry 6.6 to 10.7 fF where the schematic put 1 to
+3 fF, the cell gave no clock at all on its first extraction (shifter nets of 13 to 17 fF, outa
+reaching 0.99 V), and the cold runs reach the fastest ring, about a quarter faster than the
+estimate. Not fixed: the loop's benches stay on the schematic with its estimated loads, and the
+move to the extracted cell (design review DR22) waits for the shifter to be checked and mended
+on the drawn load over the whole band range.
+
 ## Regulator and band DAC
 
 **Amplifier DC gain of only 36 to 48 dB.** Low-vt PMOS loads near triode, and cascode current rising
