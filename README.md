@@ -22,9 +22,9 @@ within 10 us. The output is gated, on whole pulses, from the write until lock.
 ## Results
 
 Every figure is from the schematic (transistors with junction areas and estimated wire loads) or
-from the model, as the last column says. These loop figures were made while `osc_core` still
-carried its estimated wire loads; the drawn cell's own figures, from its extracted layout, are under
-Layout below. The limits are the specification's. Each figure was made by `signoff sim
+from the model, as the last column says, except osc_reach, which comes from the extracted layout
+of `osc_core`. The loop's benches still simulate `osc_core` with its estimated wire loads, because
+they do not yet run on the drawn cell (Layout, below). The limits are the specification's. Each figure was made by `signoff sim
 signoff/pomrel.toml BENCH --corner C` (one bench at one corner, the machine shared with other
 runs) on the commit named under the table. `signoff run` in CI runs them all again;
 `signoff/pending` lists every row that is not met or not built, with its reason, and CI prints it.
@@ -85,8 +85,8 @@ range, it spans runs (a), (b) and (t) or the bands and ratios. (10) `.ci/run` on
 of fdb3efd with nothing beside it (lock counted from the release, 24 clean cycles, run (a) of
 2 us), 2026-12-23. (11) `signoff sim signoff/pomrel.toml reg --corner ss_hot` at the bench of
 f696ae5, which counts a point that does not regulate as 0 MHz (it had left the point out and
-read 33.0 MHz). (12) `signoff run signoff/osc_core.toml -j 2` at the commit that lists
-osc_core:lvs on the pending list, 2026-12-23: the extracted cell, capacitance only.
+read 33.0 MHz). (12) `signoff run signoff/osc_core.toml -j 2` on the tree of b613102, 2026-12-23: the
+extracted cell, capacitance only.
 
 What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 
