@@ -222,15 +222,21 @@ bring it, and the row is on ``signoff/pending`` until then.
      - The band plan is set again on the drawn ring's measured curve, so every band regulates at
        1.71 V with headroom at both window ends, and the unused bottom range goes to finer bands. A
        point that does not regulate counts against ``reg_pole``.
-     - still to come with the drawn oscillator cell (``band_plan`` on ``signoff/pending``)
+     - in part: the regulator bench counts a point that does not regulate as 0 MHz (f696ae5;
+       ``signoff sim signoff/pomrel.toml reg``: 0 MHz at ss_hot, band 31 at 0.60 V, 5.15 mV of
+       error; 33.7 MHz at tt), on ``signoff/pending`` as ``reg_pole``; the band plan is still to
+       come with the loop on the drawn cell (``band_plan``)
    * - DR22
      - The ring's nodes carry 66 fF estimated wire loads that halve its speed, and the band plan,
        ring gain, pump weights and regulator load rest on that guess.
      - medium
      - The estimates go when the cell is drawn, and the loop is designed again from the extracted
        ring's measured gain.
-     - still to come: the drawn cell (``osc_core:spec:osc_reach`` and ``fault_layout`` on
-       ``signoff/pending``)
+     - in part: ``osc_core`` is drawn (``layout/osc_core/osc_core.tcl``, 37 to 41 fF of wire a
+       ring node) and ``signoff run signoff/osc_core.toml`` judges osc_reach on its extracted
+       cell (1056 to 1600 MHz at 1.25 V). The loop is not on it yet: there the tuning bench's
+       runs at -40 and 27 C did not finish in 20 minutes (8f56968), so the schematic keeps its
+       estimates for the loop's benches and LVS and the layout fault wait on ``signoff/pending``
    * - DR23
      - The whole CI took 259 core-minutes (the loop bench about 160), past CI's 120 minutes on a
        2-core machine.
