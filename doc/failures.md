@@ -155,9 +155,14 @@ estimated loads, each run took 5 to 7 minutes. The cause is not yet shown. The f
 the level shifter on its drawn load: its nodes carry 6.6 to 10.7 fF where the schematic put 1 to
 3 fF, the cell gave no clock at all on its first extraction (shifter nets of 13 to 17 fF, outa
 reaching 0.99 V), and the cold runs reach the fastest ring, about a quarter faster than the
-estimate. Not fixed: the loop's benches stay on the schematic with its estimated loads, and the
-move to the extracted cell (design review DR22) waits for the shifter to be checked and mended
-on the drawn load over the whole band range.
+estimate. A deck by hand (not committed: the extracted cell of b613102 with the osc bench's loads,
+tt, -40 C, vring held by a 1 ohm source, 30 ns a point) bears that out at the top of the range:
+the ring ran 1315 MHz at 1.25 V and 1865 MHz at 1.45 V with a full clk, but at 1.60 V it ran
+2235 MHz while outa swung only 0.08 to 1.08 V and clk stayed low. The top bands ask up to 1.57 V.
+Not fixed: the loop's benches stay on the schematic with its estimated loads, and the move to the
+extracted cell (design review DR22) waits for the band plan, whose top band must sit lower for the
+regulator's headroom anyway (DR21), and for the shifter to be checked on the drawn load over the
+whole range that plan keeps.
 
 ## Regulator and band DAC
 
