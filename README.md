@@ -142,6 +142,7 @@ shared with other runs, one ngspice thread a run).
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
+| loop in the clean-clone CI run of 479a475, core-minutes (wall minutes), block runs read from the model bench's | 107.6 (66.8) | 91.2 (56.3) | 131.5 (70.0) | |
 | loop in the clean-clone CI run of fdb3efd, core-minutes (wall minutes), run (a) of 2 us | 67.6 (38.7) | 57.7 (33.9) | 76.7 (40.9) | |
 | loop alone at tt on 7f5ae23, two workers, block runs read from the model bench's run: core-minutes (wall); calibration 15.0, run (a) 24.8, settling run 9.8, run (t) 18.4 | 70.3 (47.1) | | | |
 | loop, CPU core-minutes of the bench and its children (wall minutes); 6cf26c2, `signoff sim signoff/pomrel.toml loop --corner C`, machine load 0.3 to 3.4 on 8 cores | 38.5 (17.0) | 27.8 (12.5) | stopped at run (t)'s start check | 10 a run, two side by side; about 25 core-minutes |
@@ -160,7 +161,10 @@ shared with other runs, one ngspice thread a run).
 | outbuf (3a31259, 770 ns with the reset sweep) | 1.3 | 1.3 | 1.3 | 2 |
 | rtl (no corner) | 0.5 | | | 10 |
 
-The clean-clone CI run of fdb3efd (`.ci/run`, 8 cores) took 60 minutes wall, against the 40 it
+The clean-clone CI run of 479a475 (`.ci/run`, 8 cores, 2026-12-23) took 102 minutes wall and
+597.8 core-minutes by its own count, its benches 722 process-minutes by `scripts/run_cost.py`
+(loop 386, pfdcp 96, model 79, the pump_dac_bit fault 48, tuning 44, reg 39, outbuf 18): the same benches, with the same figures, ran 1.6 to 2.5 times the CPU
+minutes of fdb3efd's run, on this session's machine. The clean-clone CI run of fdb3efd (`.ci/run`, 8 cores) took 60 minutes wall, against the 40 it
 may take, and its benches 431 process-minutes by `scripts/run_cost.py` (loop 246, model 62,
 pfdcp 38, reg 27, the pump_dac_bit fault's reruns 26, tuning 17, outbuf 9), over its 200
 core-minutes; its own CPU count printed 0.0, because `times` ran in a subshell, which is mended.
