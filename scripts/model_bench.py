@@ -859,7 +859,8 @@ def inputs_key(folder, vdd, corner_temp):
 def measure_shared(folder, vdd, corner_temp):
     """measure(), once for each set of inputs. The model bench and the loop bench at one corner
     make the same block runs from the same files; whichever comes first measures, under a lock,
-    and the other reads its blocks file, so a whole sign-off makes them once a corner. Returns
+    and the other reads its blocks file, so a whole sign-off makes them once a corner. The store
+    in build/blocks_shared outlives the run, so a later run on the same inputs reads it too. Returns
     the blocks, ngspice seconds and time points of this run (0 when read), and the folder that
     measured them."""
     key = inputs_key(folder, vdd, corner_temp)
@@ -954,8 +955,8 @@ def main():
     blocks_path.write_text(json.dumps(blocks, indent=1))
     measured = time.time() - started
     if source != str(folder):
-        print(f"# blocks: the block runs of {source}, made from the same inputs in this sign-off "
-              f"(read after {measured / 60:.2f} minutes)")
+        print(f"# blocks: the block runs of {source}, made from the same inputs (read after "
+              f"{measured / 60:.2f} minutes)")
     for name, seconds, points in RUNNERS[folder].times if folder in RUNNERS else ():
         rate = f", {points / seconds:.0f} points a second" if points else ""
         print(f"# {name}: {seconds:.1f} s{rate}")
