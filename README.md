@@ -83,7 +83,8 @@ generated again; (7) `signoff run signoff/osc_core.toml` at c5b6c33; (8) the out
 3a31259, whose figure now covers the reset sweep too, three corners at once. Where a row has a
 range, it spans runs (a), (b) and (t) or the bands and ratios. (10) `.ci/run` on a clean clone
 of fdb3efd with nothing beside it (lock counted from the release, 24 clean cycles, run (a) of
-2 us), 2026-12-23. (11) `signoff sim signoff/pomrel.toml reg --corner ss_hot` at the bench of
+2 us), 2026-12-23; the clean-clone run of 479a475, with the block runs shared, gave every loop,
+model, pfdcp, outbuf and tuning figure of the table again to the last digit. (11) `signoff sim signoff/pomrel.toml reg --corner ss_hot` at the bench of
 f696ae5, which counts a point that does not regulate as 0 MHz (it had left the point out and
 read 33.0 MHz). (12) `signoff run signoff/osc_core.toml -j 2` on the tree of b613102, 2026-12-23: the
 extracted cell, capacitance only.
