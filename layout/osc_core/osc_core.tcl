@@ -214,27 +214,23 @@ set vdd_start [expr {$x + 0.2}]
 set bp [put_device XBP sky130_fd_pr__pfet_01v8_lvt 2 1 2 $x p pbias pbias rail]
 set bias_spine [lindex $bp 1]
 set x [expr {[lindex $bp 0] + $gap}]
-set f [put_device XAT sky130_fd_pr__pfet_01v8_lvt 4 1 4 $x p taila pbias rail]
-joinwell $bp $f
-set x [expr {[lindex $f 0] + $gap}]
-set h [put_device XBT sky130_fd_pr__pfet_01v8_lvt 4 1 4 $x p tailb pbias rail]
-joinwell $f $h
-set x [expr {[lindex $h 0] + $gap}]
-
-# shifter inputs, the last devices under the ring tracks; their spines reach only their own track
-set a [put_device XAD sky130_fd_pr__pfet_01v8 1 0.15 2 $x p diodea r2 taila]
-joinwell $h $a
-set x [expr {[lindex $a 0] + $gap}]
-set b [put_device XAO sky130_fd_pr__pfet_01v8 0.6 0.15 2 $x p outa r1 taila]
-joinwell $a $b
-set x [expr {[lindex $b 0] + $gap}]
-set c [put_device XBD sky130_fd_pr__pfet_01v8 0.6 0.15 2 $x p diodeb r1 tailb]
-joinwell $b $c
-set x [expr {[lindex $c 0] + $gap}]
-set e [put_device XBO sky130_fd_pr__pfet_01v8 1 0.15 2 $x p outb r2 tailb]
-joinwell $c $e
-set ring_track_end [expr {[lindex $e 1] + 0.3}]
-set x [expr {[lindex $e 0] + $gap}]
+set prev $bp
+# then the tails, and the shifter inputs, the last devices under the ring tracks, whose spines
+# reach only their own track; all in the one vdd well
+foreach {name model w l nf d g s} {
+    XAT sky130_fd_pr__pfet_01v8_lvt 4 1 4 taila pbias rail
+    XBT sky130_fd_pr__pfet_01v8_lvt 4 1 4 tailb pbias rail
+    XAD sky130_fd_pr__pfet_01v8 1 0.15 2 diodea r2 taila
+    XAO sky130_fd_pr__pfet_01v8 0.6 0.15 2 outa r1 taila
+    XBD sky130_fd_pr__pfet_01v8 0.6 0.15 2 diodeb r1 tailb
+    XBO sky130_fd_pr__pfet_01v8 1 0.15 2 outb r2 tailb
+} {
+    set dev [put_device $name $model $w $l $nf $x p $d $g $s]
+    joinwell $prev $dev
+    set prev $dev
+    set x [expr {[lindex $dev 0] + $gap}]
+}
+set ring_track_end [expr {[lindex $prev 1] + 0.3}]
 
 # shifter loads
 foreach {name d g} {XAM diodea diodea  XAN outa diodea  XBN outb diodeb  XBM diodeb diodeb} {
