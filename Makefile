@@ -9,7 +9,7 @@ COSIM := build/cosim/pomrel_cosim.so
 # ngspice's own glue between d_cosim and a Verilated model
 SHIM := $(firstword $(wildcard /usr/local/share/ngspice/scripts/src /usr/share/ngspice/scripts/src))
 
-.PHONY: all setup tools cosim model test run sizing crossing layout plot-layout clean
+.PHONY: all setup tools cosim model test run sizing crossing layout extract plot-layout clean
 
 all: tools cosim model
 
@@ -51,6 +51,11 @@ layout:
 	grep "^osc_core: Magic DRC" build/layout/osc_core.log
 	test -s build/layout/osc_core.gds
 
+# its extracted netlist (capacitance only), which every bench simulates in place of the schematic
+extract: layout
+	signoff extract signoff/osc_core.toml osc_core --to build/extracted
+	test -s build/extracted/osc_core.spice
+
 # its picture in plots/, read with KLayout's Python module
 plot-layout: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/osc_core.gds plots/layout.png
@@ -62,13 +67,13 @@ test: setup
 	$(MAKE) tools cosim model
 	ctest --test-dir $(TOOLS) --output-on-failure
 	for t in tests/*_test.py; do $(PYTHON) $$t || exit 1; done
-	$(MAKE) layout
+	$(MAKE) extract
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # the main job: the transistor loop at one corner, its figures and its plot
 run: setup
-	$(MAKE) tools cosim model
+	$(MAKE) tools cosim model extract
 	mkdir -p build/loop plots
 	$(PYTHON) scripts/loop_bench.py --corner $(CORNER) --out build/loop/$(CORNER) | tee build/loop/$(CORNER).txt
 	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) plots/lock_$(CORNER).png --title "Pomrel loop, $(CORNER) (schematic, two-run form)"
@@ -85,7 +90,7 @@ sizing:
 CROSSING_BENCHES ?= bias pfdcp outbuf tuning reg model
 CROSSING_CORNERS ?= ss_xcold ff_xhot
 crossing: setup
-	$(MAKE) tools cosim model
+	$(MAKE) tools cosim model extract
 	mkdir -p build/crossing
 	failed=""; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  log=build/crossing/$$bench.$$corner.txt; \

@@ -14,6 +14,8 @@ LEAVES = ["bias_bm", "ref_rx", "pfd", "cp", "lf", "prechg", "reg_ea", "reg_pass"
 KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 FOLDER_PARTS = ("header.spice", "cells.spice", "levels.spice", "kit.spice", ".spiceinit")
+# drawn cells, simulated as their extracted layout (make extract writes them)
+EXTRACTED = {"osc_core": ROOT / "build/extracted/osc_core.spice"}
 FAILURE = re.compile(r"\s*(Error|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted")
 
 
@@ -36,9 +38,17 @@ def kit_cells(names):
     return "\n".join(found) + "\n"
 
 
+def leaf(name):
+    """A leaf's netlist: the extracted layout for a drawn cell, else its schematic in spice/."""
+    path = EXTRACTED.get(name, ROOT / "spice" / f"{name}.spice")
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: the drawn {name} is simulated as extracted (make extract)")
+    return path.read_text()
+
+
 def prepare(folder, corner, levels, kit=()):
     """Header, cells, levels and kit cells in a run folder. The header and cells are signoff's
-    where it gives them, else the corner's header from spice_at and the leaves from spice/."""
+    where it gives them, else the corner's header from spice_at and the leaves from leaf()."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
@@ -54,8 +64,7 @@ def prepare(folder, corner, levels, kit=()):
         if Path(netlist).resolve() != (folder / "cells.spice").resolve():
             shutil.copy(netlist, folder / "cells.spice")
     else:
-        (folder / "cells.spice").write_text("".join((ROOT / "spice" / f"{name}.spice").read_text()
-                                                    for name in LEAVES))
+        (folder / "cells.spice").write_text("".join(leaf(name) for name in LEAVES))
     text = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in levels)
     (folder / "levels.spice").write_text(text)
     used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)) | set(kit)

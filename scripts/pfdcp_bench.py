@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+import benchlib
+
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["bias_bm", "ref_rx", "pfd", "cp", "lf", "reg_ea", "reg_pass", "band_dac", "osc_core", "outbuf",
           "div2_tspc"]
@@ -43,7 +45,10 @@ def prepare(folder, corner):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / "spice" / f"{name}.spice").read_text() for name in LEAVES))
+        try:
+            netlist.write_text("".join(benchlib.leaf(name) for name in LEAVES))
+        except benchlib.BenchError as error:
+            raise BenchError(str(error)) from error
     levels = folder / "levels.spice"
     levels.write_text("".join((ROOT / "spice" / f"{name}.spice").read_text() for name in LEVELS))
     return [Path(header).resolve(), Path(netlist).resolve(), levels]

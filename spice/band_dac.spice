@@ -1,15 +1,32 @@
 * Band DAC: tapped feedback divider of the ring-supply regulator
 .subckt band_dac top fb s0 s1 s2 s3 s4 s5 s6 b0 b1 vdd vss
 
-* upper leg, 6 units of 160 ohm (9.6 kohm in the 60-unit string)
+* The string's ends are set from the drawn ring's measured curve (benches/osc/osc_core_tb.sp on the
+* extracted cell): 400 MHz needs vring 0.73 V at its fastest (ff, 105 C) and 800 MHz 1.15 V at
+* its slowest (ss, -40 C), with vpre at 0.525 and 0.475 V there. Band 1 at vpre then runs 0.68 V
+* (about 310 MHz at ff, 105 C) and band 30 at vpre 1.19 V (about 880 MHz at ss, -40 C), one band
+* spare at each end; band 31 asks 1.56 V at vctrl 0.60 V and band 0 0.51 V at 0.40 V.
+* upper leg, 17 units of 160 ohm (12.5 kohm in the 78-unit string)
 XRH0 top h1 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRH1 h1 h2 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRH2 h2 h3 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRH3 h3 h4 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRH4 h4 h5 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
-XRH5 h5 t0 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH5 h5 h6 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH6 h6 h7 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH7 h7 h8 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH8 h8 h9 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH9 h9 h10 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH10 h10 h11 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH11 h11 h12 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH12 h12 h13 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH13 h13 h14 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH14 h14 h15 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH15 h15 h16 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRH16 h16 t0 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 
-* tap string, 31 units; band k takes tap tk, so beta = (54 - k) / 60, 0.900 down to 0.383
+* tap string, 31 units; band k takes tap tk, so beta = (61 - k) / 78, 0.782 down to 0.385,
+* 1.6 % a band at the bottom and 3.3 % at the top
 XRT0 t0 t1 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRT1 t1 t2 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRT2 t2 t3 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
@@ -42,7 +59,7 @@ XRT28 t28 t29 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRT29 t29 t30 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRT30 t30 t31 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 
-* lower leg, 23 units
+* lower leg, 30 units
 XRL0 t31 l1 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRL1 l1 l2 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRL2 l2 l3 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
@@ -65,7 +82,14 @@ XRL18 l18 l19 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRL19 l19 l20 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRL20 l20 l21 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 XRL21 l21 l22 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
-XRL22 l22 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRL22 l22 l23 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRL23 l23 l24 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRL24 l24 l25 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRL25 l25 l26 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRL26 l26 l27 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRL27 l27 l28 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRL28 l28 l29 vss sky130_fd_pr__res_high_po w=5.73 l=1.53
+XRL29 l29 vss vss sky130_fd_pr__res_high_po w=5.73 l=1.53
 
 * tap switches, one tap of every segment onto lo0..lo7
 * We use nfets alone. In regulation the selected tap sits at vctrl (0.35 to 0.65 V),

@@ -27,16 +27,6 @@ XR5N r5 r4 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 XR5P r5 r4 vring vring sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XR5Q r5 r4 vring vring sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 
-* wire load, estimated, as the loop's benches still simulate it: 66f a node puts the ring at 0.51 of
-* its bare schematic (tt, vring 1.0 V, 1164 MHz bare and 588 MHz loaded). The drawn cell carries
-* 37 to 41 fF a node and runs about a quarter faster; these go once the loop moves to the extracted
-* cell, which waits for the level shifter on its drawn load (doc/failures.md)
-Cr1 r1 vss 66f
-Cr2 r2 vss 66f
-Cr3 r3 vss 66f
-Cr4 r4 vss 66f
-Cr5 r5 vss 66f
-
 * shifter bias, 23 uA at tt, 18 to 30 uA over corners
 XBP pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XBR pbias vss vss sky130_fd_pr__res_high_po w=0.35 l=30
@@ -44,17 +34,22 @@ XBR pbias vss vss sky130_fd_pr__res_high_po w=0.35 l=30
 * The r1 gates (XAO, XBD) are narrower than the r2 gates. The offset centres clk near 50 % duty,
 * because the ring's slower rising edges would otherwise hold it at 51 to 55 %.
 
+* Input pairs in lvt (L 0.35, its shortest), twice the plain devices' width: with plain inputs
+* the pair's tail left saturation once the ring's crossings rose past about 0.65 V, and clk
+* stopped above vring 1.35 V at ss, -40 C (1.45 V at tt, 27 C) on the drawn cell; lvt keeps it
+* to 1.5 V there and 1.6 V at ss, 27 C, at 3 % of the ring's speed for the added gate load on r1, r2.
+
 * shifter A, outa high while r2 is above r1, tail 4x the bias
 XAT taila pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XAD diodea r2 taila vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XAO outa r1 taila vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
+XAD diodea r2 taila vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XAO outa r1 taila vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
 XAM diodea diodea vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAN outa diodea vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * shifter B, the mirror image, outb high while r1 is above r2
 XBT tailb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
-XBD diodeb r1 tailb vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
-XBO outb r2 tailb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XBD diodeb r1 tailb vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
+XBO outb r2 tailb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XBM diodeb diodeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBN outb diodeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -73,16 +68,5 @@ XKBN sharpb sharpa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * clock buffer, fan-out about 4 into the 35 fF load
 XCP clk sharpa vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 XCN clk sharpa vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-
-* wire load, estimated (the drawn cell has 6.6 to 10.7 fF on these nodes)
-Ctaila taila vss 2f
-Ctailb tailb vss 2f
-Cdiodea diodea vss 1f
-Cdiodeb diodeb vss 1f
-Couta outa vss 2f
-Coutb outb vss 2f
-Csharpa sharpa vss 2f
-Csharpb sharpb vss 2f
-Cclk clk vss 3f
 
 .ends osc_core

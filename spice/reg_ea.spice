@@ -10,20 +10,21 @@ XMT tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=
 
 * tail steps, one per thermometer line
 * Segment m runs the tail at 40 uA x (beta(0) / beta(m))^(4/3), because gm only grows as
-* I^0.75 here. That holds beta x GBW within 17 % over bands and corners, 110 uA at band 31.
-XMT0 tp0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.76 l=2 ad=0.51 as=0.51 pd=4.1 ps=4.1
+* I^0.75 here, beta(m) taken at the segment's middle band. That held beta x GBW within 17 % over
+* bands and corners on the 60-unit string; 93 uA at band 31 on the 78-unit one.
+XMT0 tp0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=2 ad=0.452 as=0.452 pd=3.7 ps=3.7
 XMS0 tail sb0 tp0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1 tp1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=2 ad=0.626 as=0.626 pd=4.9 ps=4.9
+XMT1 tp1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=2 ad=0.534 as=0.534 pd=4.26 ps=4.26
 XMS1 tail sb1 tp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2 tp2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.64 l=2 ad=0.766 as=0.766 pd=5.86 ps=5.86
+XMT2 tp2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.21 l=2 ad=0.641 as=0.641 pd=5 ps=5
 XMS2 tail sb2 tp2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3 tp3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=2 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XMT3 tp3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.69 l=2 ad=0.78 as=0.78 pd=5.96 ps=5.96
 XMS3 tail sb3 tp3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT4 tp4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.36 l=2 ad=1.26 as=1.26 pd=9.3 ps=9.3
+XMT4 tp4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=3.33 l=2 ad=0.966 as=0.966 pd=7.24 ps=7.24
 XMS4 tail sb4 tp4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT5 tp5 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=2 ad=1.68 as=1.68 pd=12.2 ps=12.2
+XMT5 tp5 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.23 l=2 ad=1.227 as=1.227 pd=9.04 ps=9.04
 XMS5 tail sb5 tp5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT6 tp6 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMT6 tp6 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XMS6 tail sb6 tp6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * step line inverters

@@ -4,7 +4,9 @@
 * pass device
 * L = 0.18 rather than minimum: at ff_hot the 0.15 um device needs only 0.38 V of
 * gate drive at the minimum load, more than the amplifier can swing towards vdd.
-XMP vring g vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123 ps=144 $ 1.6 mA at 0.25 V dropout, ss_cold, gate at 0.45 V
+* 16 fingers of 10 um: band 31 at vctrl 0.60 V asks 1.56 V, where the drawn ring draws about
+* 1.5 mA at ss, 105 C; 12 fingers left 5.15 mV at the amplifier's inputs there
+XMP vring g vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.18 nf=16 ad=23.2 as=26.1 pd=163 ps=186
 
 * miller capacitor and nulling resistor
 * Rz is well above 1/gm of the pass device, so its zero sits in the left half plane near

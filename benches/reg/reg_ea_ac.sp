@@ -76,8 +76,8 @@ foreach seg 0 1 2 3 4 5 6 7
   ac dec 20 1 1e9
   meas ac a0_db find vdb(g) at=10
   meas ac fu when vdb(g)=0
-  * beta at the middle of the segment, (52.5 - 4 seg)/60
-  let beta = (52.5 - 4*$seg)/60
+  * beta at the middle of the segment, (59.5 - 4 seg)/78
+  let beta = (59.5 - 4*$seg)/78
   let bgbw = beta*fu/1e6
   echo "segment $seg a0_db $&a0_db beta_gbw_mhz $&bgbw"
 end

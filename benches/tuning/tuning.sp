@@ -93,6 +93,10 @@ let vd = @vdd[dc]
 let half = vd/2
 let low = 0.1*vd
 let high = 0.9*vd
+let vpre = 0.5*vd/1.8
+let vpre_done = 0
+let f_vpre_1 = 0
+let f_vpre_30 = 0
 let f_lo = vector(32)*0
 let f_hi = vector(32)*0
 let v_lo = vector(32)*0
@@ -233,7 +237,7 @@ while phase lt 3
 
     * ---- period and currents expected at this point, from the two points nearest in
     * ring supply measured so far (log-log), the ring supply from the band's nominal gain
-    let vt = plevel*60/(54 - pk)*gain_fix
+    let vt = plevel*78/(61 - pk)*gain_fix
     let est = 0.5e-9
     let ipre = 0
     if nh gt 0
@@ -298,13 +302,13 @@ while phase lt 3
     * ---- the transient, extended until it holds enough clk rises after tset
     let ncyc = 1
     let spc = 20
-    if pmode eq 2
+    if pmode ge 2
       let ncyc = 20
       let spc = 50
     end
     let need = ncyc + 1
     let coarse = 1.5
-    if pmode eq 2
+    if pmode ge 2
       let coarse = 1.02
     end
     let attempt = 0
@@ -524,7 +528,7 @@ while phase lt 3
         let nh = nh + 1
       end
       if abs(err_mv) lt 5
-        let gain_fix = vr/(plevel*60/(54 - pk))
+        let gain_fix = vr/(plevel*78/(61 - pk))
       end
     else
       let stopped_points = stopped_points + 1
@@ -718,6 +722,17 @@ while phase lt 3
       let pmode = 1
   else
 
+      * ---- band 1 and band 30 at vpre, measured directly once the figures are set
+      if pmode eq 3
+        if vpre_done lt 1
+          let f_vpre_1 = f*running*swing_ok
+        else
+          let f_vpre_30 = f*running*swing_ok
+        end
+        let vpre_done = vpre_done + 1
+        let pmode = 0
+      end
+
       * ---- a direct measurement replaces the check's figure at its point
       if pmode eq 2
         if ok lt 1
@@ -868,8 +883,17 @@ while phase lt 3
         end
       end
       if plevel lt 0
-        let pending = 0
-        let phase = 3
+        * The search decides at vpre (0.50 V x vdd / 1.8), so band 1 must run below 400 MHz
+        * there and band 30 above 800 MHz, one band spare at each end (0 when a point gives
+        * no full clock)
+        let pending = 1
+        let pmode = 3
+        let plevel = vpre
+        let pk = 1 + 29*vpre_done
+        if vpre_done gt 1
+          let pending = 0
+          let phase = 3
+        end
       else
         let pmode = 2
       end
@@ -900,5 +924,8 @@ echo "overlap_min_band = $&pair_band"
 echo "f_low_mhz = $&f_low"
 echo "f_high_mhz = $&f_high"
 echo "overlap_min_pct = $&overlap_min"
+echo "vpre_v = $&vpre"
+echo "f_band1_vpre_mhz = $&f_vpre_1"
+echo "f_band30_vpre_mhz = $&f_vpre_30"
 .endc
 .end

@@ -220,10 +220,10 @@ set prev $bp
 foreach {name model w l nf d g s} {
     XAT sky130_fd_pr__pfet_01v8_lvt 4 1 4 taila pbias rail
     XBT sky130_fd_pr__pfet_01v8_lvt 4 1 4 tailb pbias rail
-    XAD sky130_fd_pr__pfet_01v8 1 0.15 2 diodea r2 taila
-    XAO sky130_fd_pr__pfet_01v8 0.6 0.15 2 outa r1 taila
-    XBD sky130_fd_pr__pfet_01v8 0.6 0.15 2 diodeb r1 tailb
-    XBO sky130_fd_pr__pfet_01v8 1 0.15 2 outb r2 tailb
+    XAD sky130_fd_pr__pfet_01v8_lvt 2 0.35 2 diodea r2 taila
+    XAO sky130_fd_pr__pfet_01v8_lvt 1.2 0.35 2 outa r1 taila
+    XBD sky130_fd_pr__pfet_01v8_lvt 1.2 0.35 2 diodeb r1 tailb
+    XBO sky130_fd_pr__pfet_01v8_lvt 2 0.35 2 outb r2 tailb
 } {
     set dev [put_device $name $model $w $l $nf $x p $d $g $s]
     joinwell $prev $dev

@@ -4,8 +4,9 @@ import hashlib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-PATTERNS = ["spice/*.spice", "benches/model/*.sp", "scripts/model_bench.py", "scripts/benchlib.py",
-            "scripts/spice_at"]
+# the drawn oscillator cell enters as its layout script, from which make extract writes its netlist
+PATTERNS = ["spice/*.spice", "layout/osc_core/*.tcl", "benches/model/*.sp", "scripts/model_bench.py",
+            "scripts/benchlib.py", "scripts/spice_at"]
 
 
 def inputs(root=ROOT):

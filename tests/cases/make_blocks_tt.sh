@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Writes blocks_tt.json, the tt block figures that the logic's bench (rtl/rtl_bench.sh) runs the
-# loop model on: the model bench's block runs at tt without the model, on the circuits in spice/.
+# loop model on: the model bench's block runs at tt without the model, on the circuits in spice/
+# and the oscillator cell as extracted from its layout.
 # It refuses a tree whose inputs have uncommitted edits, and records the commit and a content hash
 # of those inputs, which tests/blocks_case_test.py compares with the tree (about 4 minutes, two
 # ngspice processes).
@@ -9,13 +10,14 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 out=${1:-$root/build/blocks_case/tt}
 cd "$root"
-dirty=$(git status --porcelain -- spice benches/model scripts/model_bench.py scripts/benchlib.py scripts/spice_at)
+dirty=$(git status --porcelain -- spice layout benches/model scripts/model_bench.py scripts/benchlib.py scripts/spice_at)
 if [ -n "$dirty" ]; then
   echo "the block runs' inputs have uncommitted edits; commit them first:"
   echo "$dirty"
   exit 1
 fi
 mkdir -p "$out"
+make -s extract > /dev/null
 python3 "$root/scripts/model_bench.py" --corner tt --blocks-only --out "$out" > "$out/bench.log"
 python3 - "$out/blocks.json" "$here/blocks_tt.json" "$(git rev-parse --short HEAD)" <<'PY'
 import datetime
