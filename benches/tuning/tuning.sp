@@ -84,7 +84,7 @@ Ctile tile_clk 0 500f
 .option method=trap klu bypass=1 itl1=400
 
 .control
-save v(clk) v(vctrl) v(xreg.fb) v(vring) i(vprobe)
+save v(clk) v(vctrl) v(xreg.fb) v(vring) i(vprobe) v(xosc.r1)
 
 * Vectors that must outlive each run live in the constants plot, so they are all made
 * here, before the first analysis. Names set by meas are never made here, so that a
@@ -193,6 +193,7 @@ let low_band = 0
 let high_band = 0
 let pair_band = 0
 let share = 0
+let ring_rises = 0
 let span = 0
 let j = 0
 let j1 = 0
@@ -420,15 +421,23 @@ while phase lt 3
               let tend = trise + (max(need - rises, 0) + 0.75)*seen
               let going = tend lt tlimit
             else
-              * No rise yet: either the ring is slow for this step, or it is stopped.
+              * No rise yet: either the ring is slow for this step, or it is stopped, or
+              * it runs and the level shifter does not follow it (at the top of the range
+              * when cold). The last counts as stopped once the ring has made four cycles.
               * A slow ring is restarted with a ten times longer estimate, so that its
               * step grows too; past 5 us the point counts as stopped.
+              let above = v(xosc.r1) gt v(vring)/2
+              let ring_rises = mean(((above[1,$&last] - above[0,$&ahead]) gt 0.5)*tafter)*length(ups)
+              if ring_rises ge 4
+                let restart = 0
+              else
               if tnow - tset lt 6*est
                 let tend = tset + 6*est
                 let going = 1
               else
                 let est = 10*est
                 let restart = (tset + 6*est) lt tlimit
+              end
               end
             end
             if going
