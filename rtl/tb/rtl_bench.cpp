@@ -936,31 +936,57 @@ void search_flat_ring(Bench& bench, int point, double offset, Report& report)
 
 // A stored preset with the pump scaled down so far that it would settle just after the preset's
 // time-out: the search's preset fails too, and the open loop must never show lock (DR30). A little
-// more pump current locks in the last cycles before the time-out.
+// more pump current locks in the last cycles before the time-out. The ring runs 2 % fast against
+// the stored code, so that the pump has a frequency error to pull out; the boundary moves with the
+// blocks, so it is found on them by bisection of the pump's scale, to 0.2 % of it.
 void late_settling(Bench& bench, Report& report)
 {
     const int point = 3;
-    const double in_time = 0.135, late = 0.13;
-    {
+    const double ring_error = 1.02;
+    // cycle of the preset's lock after its release with the pump at this scale, -1 if it did not
+    // lock without a search
+    auto lock_cycle = [&](double scale) -> long {
         Report dry;
-        Run first(bench.blocks, dry, [&](Blocks& blocks) { scale_pump(blocks, in_time); });
+        Run first(bench.blocks, dry, [&](Blocks& blocks) { scale_ring(blocks, ring_error); scale_pump(blocks, scale); });
         first.restore(bench.codes, point);
-        if (!first.wait([](const Sample& s) { return s.lock; }, 400, "lock")) {
-            report.misses.push_back("the preset with the pump at x" + std::to_string(in_time) + " did not lock");
-            return;
-        }
-        long cycle = first.edge() - first.closed_edge;
-        if (first.searches != 0 || cycle < 120)
-            report.misses.push_back("the preset with the pump at x" + std::to_string(in_time) + " locked on cycle "
-                                    + std::to_string(cycle) + " after the release, after " + std::to_string(first.searches)
-                                    + " searches, not late in the time-out");
-        report.notes.push_back("pump x" + std::to_string(in_time).substr(0, 5) + " locks on cycle " + std::to_string(cycle)
-                               + " after the release, x" + std::to_string(late).substr(0, 4) + " runs out of time");
-    }
-    Run run(bench.blocks, report, [&](Blocks& blocks) { scale_pump(blocks, late); });
-    run.restore(bench.codes, point);
-    if (!run.wait([](const Sample& s) { return s.lol; }, 1000, "lol after the stored preset, search and preset"))
+        if (!first.wait([](const Sample& s) { return s.lock; }, 400, "lock") || first.searches != 0)
+            return -1;
+        return first.edge() - first.closed_edge;
+    };
+    double in_time = 1.0, late = 0.02;
+    if (lock_cycle(in_time) < 0 || lock_cycle(late) >= 0) {
+        report.misses.push_back("the preset locks at neither or both of the pump at x1 and x0.02");
         return;
+    }
+    while (in_time - late > 0.002 * in_time) {
+        double middle = 0.5 * (in_time + late);
+        (lock_cycle(middle) >= 0 ? in_time : late) = middle;
+    }
+    {
+        long cycle = lock_cycle(in_time);
+        if (cycle < 120)
+            report.misses.push_back("the preset with the pump at x" + std::to_string(in_time) + " locked on cycle "
+                                    + std::to_string(cycle) + " after the release, not late in the time-out");
+        report.notes.push_back("pump x" + std::to_string(in_time).substr(0, 6) + " locks on cycle " + std::to_string(cycle)
+                               + " after the release, x" + std::to_string(late).substr(0, 6) + " runs out of time");
+    }
+    // Just under the boundary the stored preset runs out of time with lock low, and a search
+    // follows. The search's code is nearer the point, so its preset may lock in time; if it does
+    // not, the calibration has failed and the loop stays open and still.
+    Run run(bench.blocks, report, [&](Blocks& blocks) { scale_ring(blocks, ring_error); scale_pump(blocks, late); });
+    run.restore(bench.codes, point);
+    if (!run.wait([&](const Sample&) { return run.searches > 0; }, 400, "a search after the stored preset"))
+        return;
+    run.expect(run.lock_rises.empty(), "lock rose in the stored preset that settles late");
+    if (!run.wait([](const Sample& s) { return s.lol || s.lock; }, 1000, "the search's preset locking or failing"))
+        return;
+    if (run.last().lock) {
+        run.note("the search's preset locked on cycle " + std::to_string(run.edge() - run.closed_edge) + " after its release");
+        run.expect(run.closures == 2, "expected the stored and the search's preset, saw " + std::to_string(run.closures)
+                                          + " closed loops");
+        return;
+    }
+    run.note("the search's preset ran out of time too");
     run.check_failed("after the late preset");
     run.expect(run.searches == 1, "expected one search after the stored code failed, saw " + std::to_string(run.searches));
     run.expect(run.lock_rises.empty(), "lock rose in a preset that settles late");
