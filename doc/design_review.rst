@@ -222,21 +222,29 @@ bring it, and the row is on ``signoff/pending`` until then.
      - The band plan is set again on the drawn ring's measured curve, so every band regulates at
        1.71 V with headroom at both window ends, and the unused bottom range goes to finer bands. A
        point that does not regulate counts against ``reg_pole``.
-     - in part: the regulator bench counts a point that does not regulate as 0 MHz (f696ae5;
-       ``signoff sim signoff/pomrel.toml reg``: 0 MHz at ss_hot, band 31 at 0.60 V, 5.15 mV of
-       error; 33.7 MHz at tt), on ``signoff/pending`` as ``reg_pole``; the band plan is still to
-       come with the loop on the drawn cell (``band_plan``)
+     - in part: the regulator bench counts a point that does not regulate as 0 MHz (f696ae5). The
+       string's ends are set from the drawn ring's curve (149079d): 78 units, 17 above the taps and
+       30 below, so G = vring / vctrl runs 1.28 to 2.60 and band 0 at 0.40 V asks 0.51 V; the pass
+       device has 16 fingers and the amplifier's tail steps follow the new fractions. Every band
+       regulates at ss_hot at both window ends (``signoff sim signoff/pomrel.toml reg --corner
+       ss_hot`` at 4f69887), but band 31 at 0.60 V sits at 1.553 V so near dropout that its pole
+       is 23.7 MHz (``reg_pole`` on ``signoff/pending``), and the drawn ring's ripple on vring
+       (+-2.3 % at band 31, 0.50 V) reads as a settling time of 189.7 ns there (``reg_settle``);
+       the top cannot come down while band 30 must run above 800 MHz at vpre at ss, -40 C (DR27)
    * - DR22
      - The ring's nodes carry 66 fF estimated wire loads that halve its speed, and the band plan,
        ring gain, pump weights and regulator load rest on that guess.
      - medium
      - The estimates go when the cell is drawn, and the loop is designed again from the extracted
        ring's measured gain.
-     - in part: ``osc_core`` is drawn (``layout/osc_core/osc_core.tcl``, 37 to 41 fF of wire a
-       ring node) and ``signoff run signoff/osc_core.toml`` judges osc_reach on its extracted
-       cell (1056 to 1600 MHz at 1.25 V). The loop is not on it yet: there the tuning bench's
-       runs at -40 and 27 C did not finish in 20 minutes (8f56968), so the schematic keeps its
-       estimates for the loop's benches and LVS and the layout fault wait on ``signoff/pending``
+     - ``osc_core`` is drawn (``layout/osc_core/osc_core.tcl``, 37 to 43 fF of wire a ring node)
+       and has no estimated loads left; every bench simulates it as extracted (``[[cell]]
+       osc_core`` with its layout in ``signoff/pomrel.toml``; ``make extract`` for the benches run
+       by hand). On the drawn load the shifter's plain inputs stopped clk above vring 1.35 V at
+       ss, -40 C; its inputs are lvt since 149079d (clk to 1.5 V there). ``signoff run
+       signoff/osc_core.toml`` passes DRC, LVS and osc_reach (1024 to 1545 MHz at 1.25 V) with
+       the layout fault caught, in the clean-clone CI run of 14c63e3; the loop and model rows on
+       the extracted cell are in the README's table from that run, against their values before
    * - DR23
      - The whole CI took 259 core-minutes (the loop bench about 160), past CI's 120 minutes on a
        2-core machine.
@@ -280,7 +288,12 @@ bring it, and the row is on ``signoff/pending`` until then.
      - high
      - At every corner and both temperature ends, band 1 runs below 400 MHz and band 30 above 800
        MHz at vpre, and the tuning bench prints both.
-     - still to come with the band plan (``band_plan`` on ``signoff/pending``)
+     - the tuning bench prints ``f_band1_vpre_mhz`` and ``f_band30_vpre_mhz`` (149079d). At ss,
+       -40 C band 30 runs 883 MHz at vpre (0.475 V) and band 1 7 MHz (``signoff sim
+       signoff/pomrel.toml tuning --corner ss_hot --at temp=-40`` at 4f69887); at the crossing
+       corners band 30 runs 880.7 MHz at ss_xcold and band 1 198.3 MHz at ff_xhot, at vpre 0.475
+       V (``signoff sim benches/crossing/crossing.toml tuning --samples 0``, at -40 and 105 C
+       alone, 93104fe's circuits); the three corners at both ends are in the CI run of 14c63e3
    * - DR28
      - A calibration taken only from the block runs is off by 1.8 to 2.7 MHz a millivolt of control
        error at 800 MHz, which is the whole of ``model_match``'s margin on a 1 ns step, and a run
@@ -310,14 +323,20 @@ bring it, and the row is on ``signoff/pending`` until then.
      - the logic's bench (``bash rtl/rtl_bench.sh`` on faca76a: 90 scenarios, no failure): a flat
        ring on the point and 0.4 % either side at points 1 and 3, where the search trial counts 32
        and lock never rises, and a preset after a search whose loop would settle just after the
-       time-out (pump at 0.13 of its current), where lock never rises and ``lol`` holds
+       time-out (pump at 0.13 of its current), where lock never rises and ``lol`` holds. On the
+       blocks of the drawn ring (93104fe: 90 scenarios, no failure) that pump is found by
+       bisection with the ring 2 % off its stored code (x0.0239): the stored preset times out with
+       lock low, and the search's preset, whose code lies nearer the point, locked in time
    * - DR31
      - At ss_xcold 800 MHz needs band 30 of 31, so no band is spare at the top, and ``model_match``
        read 25.25 % there.
      - medium
      - The spare band at each end holds at the crossing corners too, and the loop bench runs once
        at both crossing corners after the bands are set again.
-     - still to come with the band plan (``band_plan`` on ``signoff/pending``)
+     - in part: the spare band at each end holds at the crossing corners on the tuning bench
+       (band 30 at vpre 880.7 MHz at ss_xcold, band 1 198.3 MHz at ff_xhot; DR27). The loop bench
+       has not yet run at the crossing corners on the new band plan, and the model's reading at
+       ss_xcold is not yet found (``band_plan`` on ``signoff/pending``)
    * - DR32
      - The logic runs on the received reference, so with the reference stopped while locked
        ``lock`` stays high and ``lol`` low for as long as it is away.

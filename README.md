@@ -269,9 +269,9 @@ One subcircuit a file in `spice/`, sizes explained beside each device. The level
 | lf | 4 kohm and 120 pF with 4 pF, R cut to 0.31 of itself in gear |
 | prechg | drives vctrl and vc1 to 0.5 V x vdd/1.8 from a resistor divider of vdd |
 | reg_ea | folded-cascode error amplifier, PMOS input, tail stepped with the band's segment |
-| reg_pass | PMOS pass device, Miller capacitor with nulling resistor, minimum load |
-| band_dac | 5-bit segmented resistor-string feedback divider (3 thermometer MSBs, 2 binary LSBs) |
-| osc_core | five-stage ring on vring, level shifter to 1.8 V, first clock buffer (drawn: `layout/osc_core/`) |
+| reg_pass | PMOS pass device of 16 fingers, Miller capacitor with nulling resistor, minimum load |
+| band_dac | 5-bit segmented resistor-string feedback divider (3 thermometer MSBs, 2 binary LSBs): 78 units, 17 above the 31-unit tap string and 30 below, so vring = vctrl x 78 / (61 - band), from 1.28 (band 0) to 2.60 (band 31), set on the drawn ring's curve so that band 1 runs below 400 MHz and band 30 above 800 MHz at vpre |
+| osc_core | five-stage ring on vring, level shifter to 1.8 V (lvt inputs), first clock buffer; drawn (`layout/osc_core/`) and simulated as extracted |
 | outbuf | output driver with a glitch-free gate: `out_en` and the IP's reset (`rstb`) through two ring-clock flops, then a latch open while the clock is low; in reset, a clock that stands still for T_stop clears the flops and the latch |
 | div2_tspc | TSPC divide-by-2 |
 | mmd23 | 2/3 cell; three in a chain with range extension give N/2 = 4 to 8 |
@@ -285,7 +285,9 @@ measurement tools in `tools/README.md`.
 `osc_core` is drawn by one Magic script, `layout/osc_core/osc_core.tcl`, which places the kit's
 own generated devices (the sky130 MOS and res_high_po generators of `$PDK_ROOT`) and draws the
 wires of this cell. `make layout` runs it and writes `build/layout/osc_core.gds`; `make
-plot-layout` also redraws `plots/layout.png` from it. The cell is 108.5 x 15.9 um (1721 um²).
+plot-layout` also redraws `plots/layout.png` from it, and `make extract` writes its extracted
+netlist (capacitance only) to `build/extracted/osc_core.spice`, which every bench simulates in
+place of the schematic. The cell is 109.8 x 15.9 um (1741 um²).
 
 ![osc_core layout](plots/layout.png)
 
@@ -308,32 +310,32 @@ including coupling to the other nodes:
 
 | node | r1 | r2 | r3 | r4 | r5 |
 |---|---|---|---|---|---|
-| wire (fF) | 41.35 | 41.42 | 37.24 | 37.60 | 37.17 |
+| wire (fF) | 42.33 | 42.62 | 37.43 | 37.79 | 37.36 |
 
-The ring's own wire is the same on every node within 1 %. r1 and r2 carry about 4 fF more, from
+The ring's own wire is the same on every node within 1 %. r1 and r2 carry about 5 fF more, from
 the shifter's gate spines and gate poly in the vdd well, where the schematic also loads only these
-two nodes with the shifter's gates. The shifter's nodes read 6.6 to 10.7 fF (outa 8.4, sharpa 10.7).
+two nodes with the shifter's gates (its inputs are lvt at L 0.35 um since 149079d, so that clk
+follows the ring up to vring 1.5 V at ss, -40 C). The shifter's nodes read 6.6 to 10.7 fF (outa
+8.7, sharpa 10.7). Extracted from the layout of 149079d.
 
-`signoff run signoff/osc_core.toml -j 2` at 992f258 and 1e76335, with the schematic's estimated
-wire loads taken out, gave `SIGNOFF PASS`: DRC clean in the kit's KLayout deck and in Magic, LVS
-a match (37 devices, 4 ports), the layout fault caught by LVS, and osc_reach met on the extracted
-cell with vring held at 1.25 V (the same figures on the extracted cell since):
+`signoff run signoff/osc_core.toml` in the clean-clone CI run of 14c63e3 (2026-12-24)
+gave `SIGNOFF PASS`: DRC clean in the kit's KLayout deck and in Magic, LVS a match (37 devices, 4
+ports; the schematic has no estimated loads any more), the layout fault caught by LVS, and
+osc_reach met on the extracted cell with vring held at 1.25 V:
 
 | f_1v25_mhz (MHz), limit at least 800 | -40 C | 105 C |
 |---|---|---|
-| tt | 1311 | 1331 |
-| ss_hot | 1056 | 1129 |
-| ff_cold | 1600 | 1561 |
+| tt | 1268 | 1285 |
+| ss_hot | 1024 | 1091 |
+| ff_cold | 1545 | 1506 |
 
-The schematic with its estimated 66 fF a ring node gave 853 MHz at ss_hot, -40 C.
+With plain shifter inputs the same cell gave 1311 / 1331, 1056 / 1129 and 1600 / 1561 MHz, and the
+schematic with its estimated 66 fF a ring node 853 MHz at ss_hot, -40 C.
 
-The loop does not yet run on the drawn cell. Moved there (8f56968), the tuning bench's runs at -40
-and 27 C at tt did not finish in 20 minutes, where the schematic's take 5 to 7 (doc/failures.md);
-the level shifter on its drawn load, whose nodes carry 6.6 to 10.7 fF against the 1 to 3 fF
-estimated, is the first suspect. So `spice/osc_core.spice` keeps its estimated wire loads for the
-loop's benches, LVS refuses those ideal capacitors, and the layout fault cannot move LVS from pass
-to fail: `signoff run signoff/osc_core.toml` ends `SIGNOFF OPEN`, with DRC clean, osc_reach met on
-the extracted cell, and both items on the pending list until the loop moves (design review DR22).
+Every bench of `signoff/pomrel.toml` simulates this extracted cell (`[[cell]] osc_core` with its
+layout), and so do the Python benches and `scripts/spice_at` when run by hand, from
+`build/extracted/osc_core.spice` (`make extract`). The band plan was set again on its measured
+curve (Blocks, below, and design review DR21, DR27).
 
 ## Registers
 

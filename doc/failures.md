@@ -1,7 +1,8 @@
 # Design failures
 
 Each note gives the symptom, the cause and the fix, block by block. Figures are from the block's
-own bench at the corner named, schematic with estimated wire loads.
+own bench at the corner named, on the schematic with estimated wire loads until 2026-12-23, and
+with the oscillator cell as extracted from its layout from 2026-12-24.
 
 ## Whole loop
 
@@ -149,20 +150,18 @@ against the fast clk edges. Fix: `trtol=1` in that bench, checked against a step
 
 **On the extracted cell the tuning bench's runs at -40 and 27 C did not finish in 20 minutes (tt,
 `signoff sim signoff/pomrel.toml tuning` with osc_core as its layout, 8f56968).** The 105 C run
-finished, with every band usable. The runs at 27 C logged "Too many iterations without
-convergence" at the first step after four of their band changes; before, on the schematic with its
-estimated loads, each run took 5 to 7 minutes. The cause is not yet shown. The first suspect is
-the level shifter on its drawn load: its nodes carry 6.6 to 10.7 fF where the schematic put 1 to
-3 fF, the cell gave no clock at all on its first extraction (shifter nets of 13 to 17 fF, outa
-reaching 0.99 V), and the cold runs reach the fastest ring, about a quarter faster than the
-estimate. A deck by hand (not committed: the extracted cell of b613102 with the osc bench's loads,
-tt, -40 C, vring held by a 1 ohm source, 30 ns a point) bears that out at the top of the range:
-the ring ran 1315 MHz at 1.25 V and 1865 MHz at 1.45 V with a full clk, but at 1.60 V it ran
-2235 MHz while outa swung only 0.08 to 1.08 V and clk stayed low. The top bands ask up to 1.57 V.
-Not fixed: the loop's benches stay on the schematic with its estimated loads, and the move to the
-extracted cell (design review DR22) waits for the band plan, whose top band must sit lower for the
-regulator's headroom anyway (DR21), and for the shifter to be checked on the drawn load over the
-whole range that plan keeps.
+finished, with every band usable. Two causes, found with benches/osc/osc_core_tb.sp on the
+extracted cell (vring 0.5 to 1.6 V, tt, ss and ff at -40, 27 and 105 C, 2026-12-24). The level
+shifter's plain PMOS input pair took its tail out of saturation once the ring's crossings rose past
+about 0.65 V, so clk stopped above vring 1.35 V at ss, -40 C, 1.40 V at ss, 27 C and 1.45 V at tt,
+-40 C, while the ring itself ran on (1436 MHz at 1.40 V, ss, 27 C); the top bands ask up to 1.56 V.
+And at such a point the tuning bench, seeing no clk rise, took the point for a slow ring and
+simulated it again with a ten times longer estimate, up to 5 us of a ring at 1.5 GHz at a step of
+its own edges. Fix: the shifter's four input devices are lvt at L 0.35 um and twice the width (clk
+now runs to 1.50 V at ss, -40 C and 1.60 V at ss, 27 C, at 3 % of the ring's speed for the gate
+load on r1 and r2; layout, DRC and LVS again), and the bench counts a point whose ring makes four
+cycles with no clk rise as stopped at once. The tuning run at ss, -40 C then took 16 831 time
+points with one point stopped (band 31 at 0.60 V, 1.56 V).
 
 ## Regulator and band DAC
 
@@ -209,6 +208,32 @@ follows its measured period.
 against 90.88 %, b14deb9).** The pair was picked on check readings, which run up to about 1 % low
 and unevenly between the window's ends. Fix: every pair within a point of the smallest by the
 checks is measured directly.
+
+
+**On the drawn ring, the band plan of the 60-unit string left band 31 at 0.60 V at 1.565 V and
+the bottom bands at 6 to 29 MHz, and the search's decision at vpre had no spare band at the top at
+ss, -40 C.** The string's ends were set on the estimated ring. Fix: the ends set from the drawn
+ring's curve (osc_core_tb on the extracted cell): 400 MHz needs 0.73 V at its fastest (ff, 105 C)
+and 800 MHz 1.15 V at its slowest (ss, -40 C). A 78-unit string (upper leg 17, taps 31, lower
+leg 30) puts band 1 at vpre at 0.68 V and band 30 at vpre at 1.19 V: band 30 read 883 MHz at vpre
+at ss, -40 C (tuning at 4f69887). The drawn ring is only about 4 % faster in supply than the
+estimate at ss, -40 C, because its log slope there is about 4.5, so the top cannot come down:
+0.60 / 0.475 of band 30's 1.19 V is 1.50 V before band 31's step. The amplifier's tail steps
+were set again for the narrower fraction range (0.782 to 0.385).
+
+**Band 31 at 0.60 V did not regulate at ss_hot (5.15 mV at the amplifier's inputs), and once it
+did, its pole was 23.7 MHz.** At 1.56 V the pass device of 12 fingers ran out of gate drive at
+about 1.5 mA. With 16 fingers the point regulates (2.86 mV) but sits so near dropout that the
+loop gain falls, and the pole with it: 23.7 MHz at band 31, 28.6 at band 30, 35.9 at band 29 (reg
+at ss_hot, 4f69887). Not fixed: a larger pass device, whose gate the amplifier must then drive,
+is the next attempt (pending: reg_pole).
+
+**reg_settle read 189.7 ns at ss_hot on the drawn ring, against 49.3 on the estimated one.** The
+step itself settles within 0.3 % in 20 ns, but the drawn ring's sharper edges leave a ripple of
+1.266 to 1.327 V on vring about 1.300 V at band 31 and 0.50 V (a hand deck of the reg bench's
+circuit, spice_at ss_hot), wider than the row's 2 % band, so the bench reads its last excursion at
+the end of its window. Not fixed: decoupling on vring, against the regulator's output pole, or a
+ring with slower edges (pending: reg_settle).
 
 ## Charge pump
 
@@ -411,6 +436,17 @@ some fb periods, so the toggle looked still at every fb rise and the count passe
 domain sends a 4-bit Gray count, which only looks still across an fb period holding a multiple of
 16 ref rises. With fb faster than ref the count of idle fb rises stays under 8 for fb up to about
 6 x ref, and the fastest search trial runs at about 4.5 x ref.
+
+
+**The logic's late-settling case failed on the blocks of the drawn ring (rtl bench on the blocks
+of 4f69887).** The case held the pump at fixed scales, x0.135 to lock late and x0.13 to run out of
+time, found on the old blocks. On the new ones the stored code lands so near the point that the
+preset locked on cycle 55 from x1 down to x0.1, and lock against scale was not monotonic (x0.05
+never locked, x0.02 locked on cycle 138), so the two scales tested nothing. Fix: the ring runs 2 %
+fast against the stored code, the pump's boundary is found by bisection to 0.2 % (x0.0239 locks
+on cycle 139 of the 150-cycle time-out), and just under it the stored preset must time out with
+lock low. The search's code then lies nearer the point, and its preset may lock in time (it did,
+on cycle 118); if it does not, the calibration must fail with the loop open and still, as before.
 
 ## Layout
 
