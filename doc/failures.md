@@ -226,14 +226,20 @@ did, its pole was 23.7 MHz.** At 1.56 V the pass device of 12 fingers ran out of
 about 1.5 mA. With 16 fingers the point regulates (2.86 mV) but sits so near dropout that the
 loop gain falls, and the pole with it: 23.7 MHz at band 31, 28.6 at band 30, 35.9 at band 29 (reg
 at ss_hot, 4f69887). Not fixed: a larger pass device, whose gate the amplifier must then drive,
-is the next attempt (pending: reg_pole).
+is the next attempt (pending: reg_pole). Tried on a branch of e67dcdd at ss_hot, neither taken:
+24 fingers gave 24.5 MHz at band 31 and 31.5 at band 30; 24 fingers with a string of 15 + 30 1/3 +
+30 units, whose last tap step is a third of a unit (three units in parallel), put band 31 at
+1.507 V with band 30 still at 840.8 MHz at vpre at ss, -40 C, but band 31's pole stayed at 24.8
+MHz (band 30 35.5 MHz). The bench's 10 mV step takes band 31 to 1.53 V, into dropout, so the pole
+there falls faster than its settled supply says.
 
 **reg_settle read 189.7 ns at ss_hot on the drawn ring, against 49.3 on the estimated one.** The
 step itself settles within 0.3 % in 20 ns, but the drawn ring's sharper edges leave a ripple of
 1.266 to 1.327 V on vring about 1.300 V at band 31 and 0.50 V (a hand deck of the reg bench's
 circuit, spice_at ss_hot), wider than the row's 2 % band, so the bench reads its last excursion at
-the end of its window. Not fixed: decoupling on vring, against the regulator's output pole, or a
-ring with slower edges (pending: reg_settle).
+the end of its window. Tried on a branch of e67dcdd, not yet taken because the loop has not run
+on it: a 0.82 pF MIM capacitor from vring to vss in reg_pass settles the step in 43.6 ns at
+ss_hot, with the pole unchanged (23.6 MHz) and overshoot 6.0 % (pending: reg_settle).
 
 ## Charge pump
 
