@@ -9,7 +9,7 @@ COSIM := build/cosim/pomrel_cosim.so
 # ngspice's own glue between d_cosim and a Verilated model
 SHIM := $(firstword $(wildcard /usr/local/share/ngspice/scripts/src /usr/share/ngspice/scripts/src))
 
-.PHONY: all setup tools cosim model test run sizing crossing layout extract plot-layout clean
+.PHONY: all setup tools cosim model test run sizing crossing layout extract plot-layout plot-tuning clean
 
 all: tools cosim model
 
@@ -59,6 +59,11 @@ extract: layout
 # its picture in plots/, read with KLayout's Python module
 plot-layout: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/osc_core.gds plots/layout.png
+
+# every band's usable range at each corner and temperature, from the tuning runs of the last
+# sign-off (make test)
+plot-tuning:
+	$(PYTHON) scripts/plot_tuning.py build/signoff/pomrel/spec/tuning plots/tuning.png
 
 # the tests: the tools' own and the Python benches' measurements, then the whole sign-off of every
 # configuration in signoff/, then the list of what is open

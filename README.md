@@ -21,55 +21,70 @@ within 10 us. The output is gated, on whole pulses, from the write until lock.
 
 ## Results
 
-Every figure is from the schematic (transistors with junction areas and estimated wire loads) or
-from the model, as the last column says, except osc_reach, which comes from the extracted layout
-of `osc_core`. The loop's benches still simulate `osc_core` with its estimated wire loads, because
-they do not yet run on the drawn cell (Layout, below). The limits are the specification's. Each figure was made by `signoff sim
-signoff/pomrel.toml BENCH --corner C` (one bench at one corner, the machine shared with other
-runs) on the commit named under the table. `signoff run` in CI runs them all again;
-`signoff/pending` lists every row that is not met or not built, with its reason, and CI prints it.
+Every figure is from transistors or from the model, as the last column says. The transistor
+benches simulate the schematics of `spice/` (junction areas and estimated wire loads) with the
+oscillator cell `osc_core` as extracted from its drawn layout (capacitance only): "schematic and
+extracted cell" below. osc_reach is judged on the extracted cell alone. The limits are the
+specification's. Unless a row says otherwise, each figure is from the clean-clone CI run (13) named
+under the table, which ran `signoff run` on every configuration; `signoff/pending` lists every row
+that is not met or not built, with its reason, and CI prints it. The column "before" gives the
+figure on the schematic with the estimated 66 fF a ring node (the runs of 2026-12-22 and 23 named
+in the older notes below), worst of the three corners where the row is judged at each.
 
-| row | limit | tt | ss_hot | ff_cold | from |
-|---|---|---|---|---|---|
-| freq_low (MHz), worst of -40, 27, 105 C | at most 400 | 13.2 | 5.7 | 29.3 | schematic, tuning (1) |
-| freq_high (MHz), worst of -40, 27, 105 C | at least 800 | 1607 | 1403 | 1835 | schematic, tuning (1) |
-| band_overlap (%) | at least 20 | 91.1 | 91.2 | 90.9 | schematic, tuning (1) |
-| band_monotonic (mV, smallest step of vring) | at least 1 | 10.5 | 10.1 | 10.5 | schematic, reg (1) |
-| reg_pole (MHz) | at least 30 | 33.7 | 0, missed: band 31 at 0.60 V does not regulate | 52.1 | schematic, reg (1), ss_hot (11) |
-| reg_overshoot (%) | at most 10 | 2.2 | 2.3 | 3.3 | schematic, reg (1) |
-| reg_settle (ns, band 0 to 31 and back) | at most 150 | 40.7 | 49.3 | 36.5 | schematic, reg (1) |
-| reg_ripple (dB), stretch | at most -20 | -36.4 | -34.2 | -38.6 | schematic, reg (1) |
-| dac_dnl (LSB), worst of 40 samples | at most 0.5 | 0.031 | 0.030 | 0.032 | schematic, dac (2) |
-| bias_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic, bias (2) |
-| vpre_drift (mV, -40 to 105 C) | at most 5 | 0.42 | 0.36 | 0.60 | schematic, bias (2) |
-| spur_pfdcp (dBc) | at most -35 | -53.7 | -49.4 | -40.0 | schematic, pfdcp (3) |
-| spur_pfdcp_mismatch (dBc), worst of 10 | at most -35 | -49.6 | -45.5 (by hand) | -39.9 (by hand) | schematic, pfdcp (3) |
-| dump minus vctrl (mV) at 0.35, 0.50, 0.65 V | a few | 1.65, 0.71, 0.54 | 3.74, 0.99, 0.62 | 1.09, 0.62, 0.51 | schematic, pfdcp's pump bench (3) |
-| lock_window (wrong readings) | 0 | 0 | 0 | 0 | schematic, pfdcp (3) |
-| gate_no_runt (ps) | at least 500 | 605.6 | 606.6 | 601.7 | schematic, outbuf (8) |
-| stopped-clock time-out T_stop (ns), reported | | 3.4 | 4.9 | 2.6 | schematic, outbuf (8) |
-| loop_bw_low, loop_bw_high (MHz) | 2 to 4.5 | 2.75 to 3.37 | 2.37 to 3.19 | 2.76 to 3.80 | model (4) |
-| phase_margin (deg), stretch | at least 55 | 60.7 | 60.9 | 59.9 | model (4) |
-| relock_preset (us), worst of 20 pairs | at most 1.5 | 0.717 | 0.957 | 1.317 | model (4) |
-| relock_drift (us) | at most 1.5 | 0.937 | 1.257 | 1.317 | model (4) |
-| gate_open (us), write to the first whole pulse at the tile | at most 1.5 | 1.384 | 1.384 | 1.384 | model (10) |
-| no_runt_drift (ps) | at least 500 | 596 | 600 | 589 | model (4) |
-| relock_search (us) | at most 10 | 5.58 | 5.84 | 6.18 | model (4) |
-| locks_typical, locks_all_corners (ps) | at most 100 | 19.6 to 24.3 | 4.2 to 15.8 | 9.0 to 26.6 | schematic, loop (10) |
-| lock_flag (us from the write) | at most 1.5 | 1.377 | 1.377 | 1.377 | schematic and logic, loop settling run (10) |
-| no_runt (ps) | at least 500 | 601.1 | 594.4 | 612.6 | schematic, loop (10) |
-| full_swing (%) | at least 90 | 100 | 100 | 100 | schematic, loop (10) |
-| spur_loop (dBc) | at most -35 | -55.2 | -58.2 | -57.1 | schematic, loop run (t) (10) |
-| power (mW, 800 MHz, over 1 us) | at most 13, tt only | 3.76 | 3.48 | 4.19 | schematic, loop run (t) (10) |
-| model_match (%) | at most 20 | 16.04 | 1.94 | 34.93, missed | model against loop run (a) of 2 us (10) |
-| model_match_relock (%) | at most 20 | 0.06 | 2.34 | 117.4, missed | model against the settling run (10) |
-| static_phase (ps), stretch | reported | -9.7 | -81.2 | 55.2 | schematic, loop run (t) (10) |
-| duty_low, duty_high (%), stretch | 45 to 55 | 48.3 to 49.4 | 47.8 to 48.3 | 49.2 to 50.5 | schematic, loop run (t) (10) |
-| relock_transistors (us), stretch | at most 1.5 | 0.737 | 0.877 | 0.597 | schematic and logic, loop settling run (10) |
-| rtl_failures, rtl_scenarios, rtl_reset_x | 0, at least 25, 0 | 0, 90, 0 | no corner | no corner | logic in the model, rtl (10) |
-| osc_reach (MHz at vring 1.25 V, -40 and 105 C) | at least 800 | 1311 | 1056 | 1561 | extracted layout, osc (12) |
-| jitter (ps rms, estimate) | at most 12 | not built | | | noise bench, waits for the drawn cell |
-| flow_* and logic_power | | not built | | | the logic's OpenROAD flow |
+| row | limit | tt | ss_hot | ff_cold | before (worst) | from |
+|---|---|---|---|---|---|---|
+| freq_low (MHz), worst of -40, 27, 105 C | at most 400 | 38.0 | 17.8 | 74.7 | 29.3 | schematic and extracted cell, tuning |
+| freq_high (MHz), worst of -40, 27, 105 C | at least 800 | 1881 | 1646 | 2142 | 1403 | schematic and extracted cell, tuning |
+| band_overlap (%) | at least 20 | 93.2 | 93.3 | 93.1 | 90.9 | schematic and extracted cell, tuning |
+| band 1 at vpre (MHz), highest of -40, 27, 105 C (DR27) | below 400 | 159.9 | 68.9 | 303.0 | | schematic and extracted cell, tuning |
+| band 30 at vpre (MHz), lowest of -40, 27, 105 C (DR27) | above 800 | 1294 | 883.4 | 1667 | | schematic and extracted cell, tuning |
+| band_monotonic (mV, smallest step of vring) | at least 1 | 10.5 | 10.2 | 9.1 | 10.1 | schematic, reg |
+| reg_pole (MHz) | at least 30 | 33.9 | 23.7, missed: band 31 at 0.60 V near dropout | 54.8 | 0 (ss_hot) | schematic and extracted cell, reg |
+| reg_overshoot (%) | at most 10 | 4.8 | 5.5 | 2.7 | 3.3 | schematic and extracted cell, reg |
+| reg_settle (ns, band 0 to 31 and back) | at most 150 | 189.9, missed | 189.7, missed | 190.0, missed: the ring's own ripple | 49.3 | schematic and extracted cell, reg |
+| reg_ripple (dB), stretch | at most -20 | -35.3 | -33.7 | -37.8 | -34.2 | schematic and extracted cell, reg |
+| dac_dnl (LSB), worst of 40 samples | at most 0.5 | 0.032 | | | 0.032 | schematic, dac |
+| bias_start | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | schematic, bias |
+| vpre_drift (mV, -40 to 105 C) | at most 5 | 0.42 | 0.36 | 0.60 | 0.60 | schematic, bias |
+| spur_pfdcp (dBc) | at most -35 | -52.6 | -48.0 | -39.3 | -40.0 | schematic and extracted cell, pfdcp |
+| spur_pfdcp_mismatch (dBc), worst of 10 at tt | at most -35 | -48.5 | | | -49.6 | schematic and extracted cell, pfdcp |
+| lock_window (wrong readings) | 0 | 0 | 0 | 0 | 0 | schematic, pfdcp |
+| gate_no_runt (ps) | at least 500 | 605.6 | 606.6 | 601.7 | 601.7 | schematic, outbuf |
+| loop_bw_low, loop_bw_high (MHz) | 2 to 4.5 | 2.91 to 3.66 | 2.58 to 3.16 | 2.90 to 3.99 | 2.37 to 3.80 | model on blocks of the extracted cell |
+| phase_margin (deg), stretch | at least 55 | 60.1 | 60.5 | 59.6 | 59.9 | model |
+| relock_preset (us), worst of 20 pairs | at most 1.5 | 0.677 | 0.897 | 1.317 | 1.317 | model |
+| relock_drift (us) | at most 1.5 | 0.877 | 1.257 | 1.317 | 1.317 | model |
+| gate_open (us), write to the first whole pulse at the tile | at most 1.5 | 1.384 | 1.384 | 1.384 | 1.384 | model |
+| no_runt_drift (ps) | at least 500 | 564.7 | 584.3 | 541.5 | 589 | model |
+| relock_search (us) | at most 10 | 5.54 | 5.70 | 6.16 | 6.18 | model |
+| locks_typical, locks_all_corners (ps) | at most 100 | 8.5 to 23.4 | 0.7 to 24.9 | no figure: run (t)'s start check | 26.6 | schematic and extracted cell, loop |
+| lock_flag (us from the write) | at most 1.5 | 1.377 | 1.377 | no figure | 1.377 | schematic, extracted cell and logic, loop settling run |
+| no_runt (ps) | at least 500 | 559.1 | 574.8 | no figure | 594.4 | schematic and extracted cell, loop |
+| full_swing (%) | at least 90 | 100 | 100 | no figure | 100 | schematic and extracted cell, loop |
+| spur_loop (dBc) | at most -35 | -49.5 | -51.3 | no figure | -55.2 | schematic and extracted cell, loop run (t) |
+| power (mW, 800 MHz, over 1 us) | at most 13, tt only | 3.62 | 3.28 | no figure | 3.76 (tt) | schematic and extracted cell, loop run (t) |
+| model_match (%) | at most 20 | 21.16, missed | 10.42 | no figure | 34.93 | model against loop run (a) of 2 us |
+| model_match_relock (%) | at most 20 | 5.65 | 7.79 | no figure | 117.4 | model against the settling run |
+| static_phase (ps), stretch | reported | -0.7 | -59.3 | no figure | | schematic and extracted cell, loop run (t) |
+| duty_low, duty_high (%), stretch | 45 to 55 | 45.2 to 46.5 | 46.2 to 46.7 | no figure | 47.8 to 50.5 | schematic and extracted cell, loop run (t) |
+| relock_transistors (us), stretch | at most 1.5 | 0.717 | 0.777 | no figure | 0.877 | schematic, extracted cell and logic, loop settling run |
+| rtl_failures, rtl_scenarios, rtl_reset_x | 0, at least 25, 0 | 0, 90, 0 | no corner | no corner | 0, 90, 0 | logic in the model, rtl |
+| osc_reach (MHz at vring 1.25 V, -40 and 105 C) | at least 800 | 1268 | 1024 | 1506 | 1056 (plain shifter inputs) | extracted layout, osc |
+| jitter (ps rms, estimate) | at most 12 | not built | | | | noise bench, not built yet |
+| flow_* and logic_power | | not built | | | | the logic's OpenROAD flow |
+
+![tuning on the extracted cell](plots/tuning.png)
+
+`plots/tuning.png` is made by `scripts/plot_tuning.py` (`make plot-tuning`) from that run's tuning
+logs: each band's usable range over the lock window at -40, 27 and 105 C.
+
+(13) The clean-clone CI run of 14c63e3 (`.ci/run` with an empty HOME and nothing beside the
+clone, 8 cores, 2026-12-24), from its `build/signoff/pomrel/spec/values.csv`, the loop bench's
+and the tuning bench's logs; osc_reach from its `signoff run signoff/osc_core.toml`. At ff_cold
+the loop bench stopped at run (t)'s start check: after the lock trial's correction its ring ran
++0.0420 % off 800 MHz over its first ten fb periods, against 0.03 %, so it gave no figure there
+(`signoff/pending`). The older runs below made the "before" column, on the schematic with its
+estimated ring loads.
 
 Runs, 2026-12-22 and 23: (1) tuning at commit 19771ce (-40, 27 and 105 C at each corner), reg at
 9e1a2e1; (2) commit 984289e (these circuits have not changed since e998806); (3) the pump with its
@@ -91,29 +106,41 @@ extracted cell, capacitance only.
 
 What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 
-- model_match at ff_cold, 34.9 % with run (a) at 2 us: the transistor step settles in 0.801 us
-  and the model's in 0.521 us. At 1.6 us the record ended before the transistor step's slow
-  tail left the 100 ps band again, and the row read 8.8 %.
-- model_match_relock at ff_cold, 117 %: with the dump buffer the settling run relocks in 0.597 us
-  (1.277 us on the pump before), while the model still reads 1.297 us, so a block figure that the
-  model takes at that corner does not follow the new pump yet.
-- The design review's gear target of 1.25 us (DR16) holds at tt only (1.26 us at ss_hot, 1.32
+- The loop at ff_cold gave no figure: run (t) started +0.042 % off 800 MHz after the lock
+  trial's one correction, against the bench's 0.03 %, on the drawn ring's steeper curve there.
+- model_match at tt, 21.16 %: the transistor step settles in 0.661 us and the model's in 0.521 us.
+- reg_pole at ss_hot, 23.7 MHz: band 31 at vctrl 0.60 V asks 1.56 V of the 1.71 V rail and
+  regulates only just; it cannot ask much less while band 30 must run above 800 MHz at vpre at
+  ss, -40 C (883 MHz there). Larger pass devices and a finer top step were tried (24.5 and 24.8
+  MHz).
+- reg_settle at every corner, 190 ns: the step settles in about 40 ns, but the drawn ring's own
+  ripple on vring (+-2.3 % at band 31, 0.50 V) is wider than the row's 2 % band; 0.82 pF of
+  decoupling settles it in 43.6 ns at ss_hot, not yet run through the loop.
+- The design review's gear target of 1.25 us (DR16) holds at tt only (1.257 us at ss_hot, 1.317
   at ff_cold in the model); the specification's 1.5 us holds at every corner.
-- reg_pole at ss_hot: band 31 at vctrl 0.60 V asks 1.565 V of the 1.71 V rail and does not
-  regulate (5.15 mV of error), so the point counts as 0 MHz; the band plan is to be set again on
-  the drawn ring (design review DR21).
-- Bench cost: the loop bench takes 57.7 to 76.7 core-minutes a corner in CI against about 25, and
-  70.3 alone at tt; the tuning bench 3.6 CPU minutes at tt against 3, and the model bench 6.8 CPU
-  minutes at tt against 5.
+- Bench cost: CI took far over its 40 minutes and 200 core-minutes (Run cost, below).
 
 ## Crossing corners
 
 `make crossing` runs the block benches and the model, once, outside CI, at two corners that
 work against the design: ss transistors at -40 C with low-resistance, low-capacitance passives,
 and ff transistors at 105 C with high ones, both at 1.71 V (`benches/crossing/crossing.toml`).
-Figures from `signoff sim benches/crossing/crossing.toml BENCH --corner C --samples 0`,
-2026-12-22 and 23: bias, pfdcp and outbuf on the circuits of e998806 (pfdcp with the pump before
-its gear was rebuilt), tuning and reg at c4cd364, the model at 6cb85b9.
+On the drawn cell and the band plan of 149079d only the tuning bench has run there so far, at
+each corner's own temperature (`signoff sim benches/crossing/crossing.toml tuning --corner C
+--at temp=T --samples 0` on the circuits of 93104fe, 2026-12-24):
+
+| row | ss_xcold (-40 C) | ff_xhot (105 C) |
+|---|---|---|
+| freq_low, freq_high (MHz) | 0.39, 1788 | 74.7, 2152 |
+| band_overlap (%) | 94.4 | 92.9 |
+| band 1 and band 30 at vpre 0.475 V (MHz) | 6.9 and 880.7 | 198.3 and 1400 |
+
+Band 30 runs above 800 MHz at vpre at ss_xcold and band 1 below 400 MHz at ff_xhot, so one band
+is spare at each end there (design review DR27, DR31). The table below is from the plan before,
+on the schematic with the estimated ring loads: `signoff sim benches/crossing/crossing.toml BENCH
+--corner C --samples 0`, 2026-12-22 and 23: bias, pfdcp and outbuf on the circuits of e998806
+(pfdcp with the pump before its gear was rebuilt), tuning and reg at c4cd364, the model at
+6cb85b9.
 
 | row | ss_xcold | ff_xhot |
 |---|---|---|
@@ -131,10 +158,9 @@ its gear was rebuilt), tuning and reg at c4cd364, the model at 6cb85b9.
 | relock_preset, relock_drift (us) | 0.617, 0.877 | 1.337, 1.337 |
 | no_runt_drift (ps), relock_search (us) | 603, 5.56 | 597, 6.16 |
 
-The regulator's pole falls near dropout: at ss_xcold band 31 at the window's top end asks 1.56 V
-of a 1.71 V rail, and its pole is 24 MHz there (38 MHz at band 30); at ss_hot the same point
-does not regulate and is left out, as the tuning rows leave it out. The loop's transistor runs
-were not run at these corners.
+The regulator's pole falls near dropout: at ss_xcold band 31 at the window's top end asked 1.56 V
+of a 1.71 V rail, and its pole was 24 MHz there (38 MHz at band 30). The loop's transistor runs
+have not run at these corners on the drawn cell.
 
 ## Run cost
 
@@ -143,6 +169,7 @@ shared with other runs, one ngspice thread a run).
 
 | bench | tt | ss_hot | ff_cold | budget a corner |
 |---|---|---|---|---|
+| loop in the clean-clone CI run of 14c63e3 on the extracted oscillator cell, core-minutes (wall minutes) | 91.5 (63.6) | 83.0 (58.9) | stopped at run (t)'s start check | |
 | loop in the clean-clone CI run of 479a475, core-minutes (wall minutes), block runs read from the model bench's | 107.6 (66.8) | 91.2 (56.3) | 131.5 (70.0) | |
 | loop in the clean-clone CI run of fdb3efd, core-minutes (wall minutes), run (a) of 2 us | 67.6 (38.7) | 57.7 (33.9) | 76.7 (40.9) | |
 | loop alone at tt on 7f5ae23, two workers, block runs read from the model bench's run: core-minutes (wall); calibration 15.0, run (a) 24.8, settling run 9.8, run (t) 18.4 | 70.3 (47.1) | | | |
@@ -162,7 +189,11 @@ shared with other runs, one ngspice thread a run).
 | outbuf (3a31259, 770 ns with the reset sweep) | 1.3 | 1.3 | 1.3 | 2 |
 | rtl (no corner) | 0.5 | | | 10 |
 
-The clean-clone CI run of 479a475 (`.ci/run`, 8 cores, 2026-12-23) took 102 minutes wall and
+The clean-clone CI run of 14c63e3 (`.ci/run`, 8 cores, 2026-12-24), the first on the extracted
+oscillator cell, took 104 minutes wall and 570.7 core-minutes by its own count, its benches 742
+process-minutes by `scripts/run_cost.py` (loop 368, pfdcp 96, model 84, tuning 69, the
+pump_dac_bit fault 58, reg 38, outbuf 17, the pfd_short_tw fault 11, the osc bench of
+`signoff/osc_core.toml` 0.9 for its six runs). The clean-clone CI run of 479a475 (`.ci/run`, 8 cores, 2026-12-23) took 102 minutes wall and
 597.8 core-minutes by its own count, its benches 722 process-minutes by `scripts/run_cost.py`
 (loop 386, pfdcp 96, model 79, the pump_dac_bit fault 48, tuning 44, reg 39, outbuf 18): the same benches, with the same figures, ran 1.6 to 2.5 times the CPU
 minutes of fdb3efd's run, on this session's machine. The clean-clone CI run of fdb3efd (`.ci/run`, 8 cores) took 60 minutes wall, against the 40 it
@@ -251,7 +282,8 @@ to. Then it runs:
     spur and duty, and its last 25 cycles the static phase.
 
 Each figure's comment line in the bench's output names the run that made it. The plot below was
-made by `scripts/plot_lock.py` from the tt loop run named under Results (5).
+made by `scripts/plot_lock.py` from the tt loop run of the clean-clone CI run of 14c63e3
+(Results, (13)), on the extracted oscillator cell.
 
 ![lock transient at tt](plots/lock_tt.png)
 
