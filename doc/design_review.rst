@@ -303,7 +303,10 @@ bring it, and the row is on ``signoff/pending`` until then.
        bench fails if run (t) is more than 0.03 % off frequency in its first ten cycles.
      - the loop bench's start check: run (t) +0.002 % at ss_hot and +0.017 % at ff_cold (commit
        85638fb); at tt it read +0.043 % there, so a closed-loop trial of the first ten periods now
-       corrects the voltage once more (commit 79de761, not yet run)
+       corrects the voltage once more (commit 79de761). On the extracted oscillator cell (CI run
+       of 14c63e3) run (t) met the check at tt and ss_hot and missed it at ff_cold, +0.042 %, where
+       one correction by the block curves' slope falls short; the loop rows at ff_cold are on
+       ``signoff/pending``
    * - DR29
      - A single transistor run at N = 16 giving the step and the locked figures would take 24 to 51
        minutes as one job.

@@ -233,9 +233,10 @@ run's wall and CPU minutes. `make run CORNER=ss_hot` runs another corner.
 
 `make test` runs `signoff run` on `signoff/pomrel.toml` (the whole IP, kind models) and on
 `signoff/osc_core.toml` (the oscillator cell, kind analog, judged on its extracted layout, which
-`make test` first builds with `make layout`). Only a last line of `SIGNOFF PASS` is signed off. CI passes on `SIGNOFF OPEN`, which means
+`make test` first builds and extracts with `make extract`). Only a last line of `SIGNOFF PASS` is signed off. CI passes on `SIGNOFF OPEN`, which means
 that everything that failed is on the pending list, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
-Other make targets: `make crossing` (the crossing corners, below; it fails if any run fails), `make
+Other make targets: `make layout` and `make extract` (the drawn oscillator cell and its extracted
+netlist), `make plot-layout` and `make plot-tuning` (the plots), `make crossing` (the crossing corners, below; it fails if any run fails), `make
 sizing` (the gm/ID and inverter-delay sweeps behind the device sizes), `make model` and `make cosim`
 (the loop model, and the logic built for ngspice's d_cosim). `python3 scripts/run_cost.py` tables the
 process-minutes of each bench from the run folders that a sign-off run leaves in `build/signoff`.

@@ -130,6 +130,15 @@ was 79 and 60 ps. The settled mean over the last 25 cycles was higher, so the tr
 settled within 100 ps of it at 0.420 us against the model's 0.581. At N = 12 the two agree (3.2 %
 at tt on the same pump), so run (a) stays at N = 12. Open: what slows the tail at N = 8.
 
+
+**On the extracted oscillator cell the loop bench stopped at ff_cold: run (t)'s ring ran +0.0420 %
+off 800 MHz over its first ten fb periods, against 0.03 % (clean-clone CI run of 14c63e3).** The
+lock trial before run (t) reads the ring's offset over the same ten periods and corrects the
+control voltage once, by the slope of the block curves. It left +0.054 % at tt and +0.027 % at
+ss_hot before their corrections, which run (t) then met; at ff_cold, where the drawn ring's curve
+is steepest, one correction was not enough. Not fixed yet: a second trial, or the slope read
+between the two trials, is the fix to try, at the cost of one more short run at N = 16.
+
 ## Oscillator cell
 
 **Ring stuck at its metastable point in early decks.** `.ic` with `uic` left every node equal, a
