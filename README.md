@@ -83,8 +83,11 @@ clone, 8 cores, 2026-12-24), from its `build/signoff/pomrel/spec/values.csv`, th
 and the tuning bench's logs; osc_reach from its `signoff run signoff/osc_core.toml`. At ff_cold
 the loop bench stopped at run (t)'s start check: after the lock trial's correction its ring ran
 +0.0420 % off 800 MHz over its first ten fb periods, against 0.03 %, so it gave no figure there
-(`signoff/pending`). The older runs below made the "before" column, on the schematic with its
-estimated ring loads.
+(`signoff/pending`). The clean-clone CI run of 79b2caa (2026-12-24, the same circuits and
+benches, the pending list completed from the run of 14c63e3) gave the same loop and model
+figures at tt and ss_hot, ended `SIGNOFF PASS` on osc_core and `SIGNOFF OPEN` on pomrel, in 103
+minutes wall and 605.2 core-minutes. The older runs below made the "before" column, on the
+schematic with its estimated ring loads.
 
 Runs, 2026-12-22 and 23: (1) tuning at commit 19771ce (-40, 27 and 105 C at each corner), reg at
 9e1a2e1; (2) commit 984289e (these circuits have not changed since e998806); (3) the pump with its
