@@ -935,8 +935,9 @@ void search_flat_ring(Bench& bench, int point, double offset, Report& report)
 }
 
 // A stored preset with the pump scaled down so far that it would settle just after the preset's
-// time-out: the search's preset fails too, and the open loop must never show lock (DR30). A little
-// more pump current locks in the last cycles before the time-out. The ring runs 2 % fast against
+// time-out: it must time out with lock low and start a search (DR30), and if the search's preset
+// fails too, the open loop must never show lock. A little more pump current locks in the last
+// cycles before the time-out. The ring runs 2 % fast against
 // the stored code, so that the pump has a frequency error to pull out; the boundary moves with the
 // blocks, so it is found on them by bisection of the pump's scale, to 0.2 % of it.
 void late_settling(Bench& bench, Report& report)
