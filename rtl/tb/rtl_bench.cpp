@@ -937,9 +937,9 @@ void search_flat_ring(Bench& bench, int point, double offset, Report& report)
 // A stored preset with the pump scaled down so far that it would settle just after the preset's
 // time-out: it must time out with lock low and start a search (DR30), and if the search's preset
 // fails too, the open loop must never show lock. A little more pump current locks in the last
-// cycles before the time-out. The ring runs 2 % fast against
-// the stored code, so that the pump has a frequency error to pull out; the boundary moves with the
-// blocks, so it is found on them by bisection of the pump's scale, to 0.2 % of it.
+// cycles before the time-out. The ring runs 2 % fast against the stored code, so that the pump has
+// a frequency error to pull out; the boundary moves with the blocks, so it is found on them by
+// bisection of the pump's scale, to 0.2 % of it.
 void late_settling(Bench& bench, Report& report)
 {
     const int point = 3;
@@ -955,16 +955,22 @@ void late_settling(Bench& bench, Report& report)
         return first.edge() - first.closed_edge;
     };
     double in_time = 1.0, late = 0.02;
-    if (lock_cycle(in_time) < 0 || lock_cycle(late) >= 0) {
+    long cycle = lock_cycle(in_time);
+    if (cycle < 0 || lock_cycle(late) >= 0) {
         report.misses.push_back("the preset locks at neither or both of the pump at x1 and x0.02");
         return;
     }
     while (in_time - late > 0.002 * in_time) {
         double middle = 0.5 * (in_time + late);
-        (lock_cycle(middle) >= 0 ? in_time : late) = middle;
+        long found = lock_cycle(middle);
+        if (found >= 0) {
+            in_time = middle;
+            cycle = found;
+        } else {
+            late = middle;
+        }
     }
     {
-        long cycle = lock_cycle(in_time);
         if (cycle < 120)
             report.misses.push_back("the preset with the pump at x" + std::to_string(in_time) + " locked on cycle "
                                     + std::to_string(cycle) + " after the release, not late in the time-out");
