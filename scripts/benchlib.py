@@ -1,11 +1,14 @@
 """ngspice helpers shared by the Python benches: run folders, decks and their printed figures."""
 
+import fcntl
 import os
 import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,6 +75,52 @@ def prepare(folder, corner, levels, kit=()):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
 
+# Cores. signoff counts one core for each bench run it starts, so a bench's first ngspice process
+# is already counted. Every further process that runs beside it takes a slot from POMREL_SLOTS, a
+# folder of lock files that `make test` makes with as many files as the cores that signoff's -j
+# leaves over; without it (a bench run alone) a bench may run one process beside its first.
+OWN_CORE = threading.Lock()
+LOCAL_EXTRA = threading.Semaphore(1)
+
+
+@contextmanager
+def core():
+    """Hold a core for one ngspice process: the bench's own, or a slot beside it."""
+    slots = os.environ.get("POMREL_SLOTS")
+    files = sorted(Path(slots).glob("slot*")) if slots else []
+    if slots and not files:
+        raise BenchError(f"POMREL_SLOTS={slots} holds no slot files")
+    while True:
+        if OWN_CORE.acquire(blocking=False):
+            try:
+                yield
+            finally:
+                OWN_CORE.release()
+            return
+        if not slots:
+            if LOCAL_EXTRA.acquire(timeout=0.5):
+                try:
+                    yield
+                finally:
+                    LOCAL_EXTRA.release()
+                return
+            continue
+        for path in files:
+            handle = open(path, "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.5)
+
+
 class Runner:
     """Runs decks in their own folders under a prepared folder and keeps each run's cost."""
 
@@ -96,7 +145,7 @@ class Runner:
         started = time.time()
         # The child is reaped with wait4 for its own CPU time, which a shared machine's wall time
         # overstates.
-        with open(run / "run.log", "w") as output:
+        with core(), open(run / "run.log", "w") as output:
             child = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=output, stderr=subprocess.STDOUT,
                                      env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
             _, status, usage = os.wait4(child.pid, 0)
