@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -27,6 +28,8 @@ LOCK_WINDOW_LOW = 0.40
 CONTROL_WINDOW_HIGH = 0.65
 # cycles of the ring over which each local slope is fitted
 SLOPE_SPAN = 9
+# CPU seconds of each deck's ngspice run
+CPU_SECONDS = {}
 
 
 class BenchError(Exception):
@@ -54,23 +57,22 @@ def prepare(folder, corner):
     return [Path(header).resolve(), Path(netlist).resolve(), levels]
 
 
-def start(folder, name, parts):
-    """The decks run at once, each in its own folder, one thread each."""
+def simulate(folder, name, parts):
+    """One deck in its own folder, one thread. The decks run one after another, so the bench
+    never holds more than the one core that signoff counts for it."""
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     body = (ROOT / DECKS[name]).read_text().split("\n")
     includes = [f".include {part}" for part in parts]
     (run / "run.sp").write_text("\n".join([body[0], *includes, *body[1:]]))
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    log = open(run / "run.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
-                               env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
-    return run, process, log
-
-
-def finish(run, process, log):
-    code = process.wait()
-    log.close()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = used.ru_utime + used.ru_stime
+    with open(run / "run.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(run))).returncode
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[name] = used.ru_utime + used.ru_stime - before
     text = (run / "run.log").read_text()
     errors = [line.strip() for line in text.split("\n") if FAILURE.match(line)]
     if code != 0 or errors:
@@ -176,8 +178,7 @@ def main():
     started = time.time()
     parts = prepare(folder, arguments.corner)
 
-    runs = [start(folder, name, parts) for name in ("detector", "vco", "dump")]
-    detector, vco, dump = [finish(*run) for run in runs]
+    detector, vco, dump = [simulate(folder, name, parts) for name in ("detector", "vco", "dump")]
 
     ripple_mv = max(number(detector, f"ripple_50mhz_mv_at_{tag}") for tag in ("v035", "v050", "v065"))
     errors = number(detector, "window_errors")
@@ -198,6 +199,8 @@ def main():
     print(f"vco_gain_at_mhz = {at_freq / 1e6:.4g}")
     print(f"spur_dbc = {spur_dbc(gain, ripple_mv * 1e-3):.2f}")
     print(f"window_errors = {errors:.0f}")
+    for name, seconds in CPU_SECONDS.items():
+        print(f"cpu_seconds_{name} = {seconds:.1f}")
     print(f"bench_seconds = {time.time() - started:.1f}")
     return 0
 
