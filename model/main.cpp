@@ -20,9 +20,10 @@ const char* usage =
     "pomrel_model --blocks FILE [--gear-current X] [--gear-r X] COMMAND [options]\n"
     "  (the two what-if options are for sizing: geared pump current and R over normal)\n"
     "  bench                      every figure of the model bench at the blocks' corner\n"
-    "  step [--ratio N] [--length S] [--band B --vctrl V]\n"
+    "  step [--ratio N] [--length S] [--band B --vctrl V] [--start-offset F]\n"
     "                             1 ns reference step at N (12) from a preset lock, run S seconds (1.6e-6)\n"
-    "                             after the release (loop run a)\n"
+    "                             after the release (loop run a); --start-offset starts the ring F (a\n"
+    "                             fraction, within +-0.05) above N x fref by moving vctrl and vc1\n"
     "  relock [--from P --to Q] [--code K | --offset D] [--resolution]\n"
     "                             locked at point P (0), write to point Q (4) whose stored code is K, or\n"
     "                             the searched code plus D (1): loop run b by default; --resolution speeds\n"
@@ -489,15 +490,34 @@ int command_bench(const Blocks& blocks, Overrides gear)
     return 0;
 }
 
-int command_step(const Blocks& blocks, Overrides gear, int ratio, double length, int band, double control)
+int command_step(const Blocks& blocks, Overrides gear, int ratio, double length, int band, double control,
+                 double start_offset)
 {
     if (ratio < 8 || ratio > 16 || ratio % 2 != 0)
         throw Error("--ratio must be 8, 10, 12, 14 or 16");
     if (!(length > 0))
         throw Error("--length must be positive");
+    if (!(std::abs(start_offset) <= 0.05))
+        throw Error("--start-offset must be a fraction within +-0.05");
     if (band < 0) {
         if (!calibrate(blocks, blocks.temperature, ratio, band, control))
             throw Error("no band at vpre for N = " + std::to_string(ratio));
+    }
+
+    // start offset, through the ring's own slope at the band and point
+    double slope = 0;
+    if (start_offset != 0) {
+        const RingCurve& ring = blocks.ring.at(blocks.temperature);
+        auto made = [&](double v) {
+            double supply = blocks.vring_at(band, v);
+            return supply < ring.freq.x.front() ? 0.0 : ring.freq(supply);
+        };
+        slope = (made(control + 2e-3) - made(control - 2e-3)) / 4e-3;
+        if (!(slope > 0))
+            throw Error("the ring does not run at band " + std::to_string(band) + " and this vctrl");
+        control += start_offset * ratio / blocks.ref_period / slope;
+        if (!(control > 0 && control < blocks.vdd))
+            throw Error("--start-offset moves vctrl outside the supply");
     }
     const double release = 65e-9, step = 1e-9;
     auto prepare = [&](Simulation& sim) {
@@ -530,6 +550,9 @@ int command_step(const Blocks& blocks, Overrides gear, int ratio, double length,
     Settling found = settling(sim, release, release + length, blocks.ref_period);
     std::printf("# N = %d, band %d, vctrl %.4f V, first fb edge %.3f ns after the release\n", ratio, band, control,
                 (dry.fb_edges.front() - release) * 1e9);
+    if (start_offset != 0)
+        std::printf("# started %.3g off N x fref, vctrl moved by %.3f mV at %.4g MHz/V\n", start_offset,
+                    start_offset * ratio / blocks.ref_period / slope * 1e3, slope * 1e-6);
     std::printf("peak_error_ps = %.1f\n", found.peak * 1e12);
     std::printf("settle_us = %.3f\n", found.settle * 1e6);
     std::printf("static_phase_ps = %.2f\n", found.value * 1e12);
@@ -623,7 +646,7 @@ int main(int argc, char** argv)
         std::string blocks_path, command;
         Overrides gear;
         int band = -1, code = -1, from = 0, to = 4, offset = 1, ratio = 12;
-        double control = 0, first_error = std::nan(""), length = 1.6e-6;
+        double control = 0, first_error = std::nan(""), length = 1.6e-6, start_offset = 0;
         bool resolution = false;
         double fraction = -1;
         for (int i = 1; i < argc; ++i) {
@@ -657,7 +680,17 @@ int main(int argc, char** argv)
                 offset = std::stoi(value());
             else if (word == "--first-error")
                 first_error = std::stod(value()) * 1e-12;
-            else if (word == "--phase")
+            else if (word == "--start-offset") {
+                std::string text = value();
+                std::size_t used = 0;
+                try {
+                    start_offset = std::stod(text, &used);
+                } catch (const std::exception&) {
+                    used = 0;
+                }
+                if (used == 0 || used != text.size())
+                    throw Error("--start-offset needs a number, not " + text);
+            } else if (word == "--phase")
                 fraction = std::stod(value());
             else if (word == "--resolution")
                 resolution = true;
@@ -682,7 +715,7 @@ int main(int argc, char** argv)
         if (command == "bench")
             status = command_bench(blocks, gear);
         else if (command == "step")
-            status = command_step(blocks, gear, ratio, length, band, control);
+            status = command_step(blocks, gear, ratio, length, band, control, start_offset);
         else if (command == "calibrate")
             status = command_calibrate(blocks, ratio);
         else if (command == "relock")

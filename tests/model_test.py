@@ -87,6 +87,30 @@ class Model(unittest.TestCase):
         self.assertTrue(900 < figures["peak_error_ps"] < 1200, figures)
         self.assertTrue(0 < figures["settle_us"] < 1.6, figures)
 
+    def test_start_offset_moves_the_first_fb_periods(self):
+        # the first fb period is N ring cycles, so a ring started F fast shortens it by F of a ref
+        # period against the run without the offset, before the loop has pulled either in
+        periods = {}
+        for offset in (0.0, 2e-3, -2e-3):
+            with tempfile.TemporaryDirectory() as folder:
+                series = Path(folder) / "series.csv"
+                status, _, error = run_model(self.blocks, "step", "--start-offset", str(offset),
+                                             "--series", str(series))
+                self.assertEqual(status, 0, error)
+                rows = [line.split(",") for line in series.read_text().split("\n")[1:] if line]
+            edges = [float(row[0]) + float(row[1]) * 1e-12 for row in rows]
+            periods[offset] = edges[1] - edges[0]
+        period = self.blocks["ref_period"]
+        for offset in (2e-3, -2e-3):
+            moved = (periods[offset] - periods[0.0]) / period
+            self.assertAlmostEqual(moved, -offset, delta=0.2 * abs(offset), msg=periods)
+
+    def test_bad_start_offset_fails(self):
+        for value in ("0.5", "nan", "fast"):
+            status, _, error = run_model(self.blocks, "step", "--start-offset", value)
+            self.assertNotEqual(status, 0, value)
+            self.assertIn("--start-offset", error)
+
     def test_width_moves_the_static_phase(self):
         # an extra width W a cycle is cancelled by a phase error of about -W: 50 ps against -50 ps
         # moves the settled phase by 100 ps, the other way

@@ -52,7 +52,8 @@ cmake --build build/model -j
 
 ```
 build/model/pomrel_model --blocks B bench                 # the bench's figures
-build/model/pomrel_model --blocks B step [--ratio N] [--length S] [--band K --vctrl V] [--series CSV]
+build/model/pomrel_model --blocks B step [--ratio N] [--length S] [--band K --vctrl V] [--start-offset F]
+                                          [--series CSV]
 build/model/pomrel_model --blocks B calibrate [--ratio N]    # the search's band and vctrl at N
 build/model/pomrel_model --blocks B relock [--from P --to Q] [--code K | --offset D] [--resolution]
                                            [--first-error PS | --phase F] [--series CSV]
@@ -63,9 +64,13 @@ build/model/pomrel_model --blocks B gear                  # all pairs, searched 
 `step` is the loop bench's run (a): the reference 1 ns late against the first fb edge after the
 release at N = 12 (`--ratio`), run for 1.6 us after the release (`--length`, in seconds), and it
 prints `peak_error_ps` and `settle_us` as `locktime` defines them. Without `--band` it uses the
-band the search would keep and the vctrl that makes N x 50 MHz. `calibrate` prints that band and
-vctrl, the band the search may keep within one count of the target, and the ring's slope against
-vctrl there; the loop bench starts its calibration trials from these.
+band the search would keep and the vctrl that makes N x 50 MHz. `--start-offset F` starts the ring
+a fraction F above N x 50 MHz instead (F = 4.5e-4 is 0.045 % fast, negative is slow), which lets the
+step begin where a transistor run's ring was measured to start. Both vctrl and vc1 are moved by
+F x N x 50 MHz over the model's own df/dvctrl at that band and vctrl, and F must lie within +-0.05.
+`calibrate` prints the band and vctrl of the step, the band the search may keep within one count of
+the target, and the ring's slope against vctrl there. The loop bench starts its calibration trials
+from these.
 `relock` is run (b): locked at point 0, the write to point 4 whose stored code is the searched
 one plus one band, and it prints `relock_us` and `out_en_us`. `--resolution` adds the search's
 count resolution to that error (see below). The ring's phase when the divider is released
