@@ -5,14 +5,15 @@ Vdd vdd 0 {vdd}
 Xbias vdd 0 pb nb bias_bm
 
 * pump enabled at N = 16, controls through 100 ohm with 100 ps edges; the pulse run steers one
-* side to vctrl for 10 ns at 20 ns, so the buffer takes the other side's current alone
-Vup ups 0 pwl(0 0 20n 0 20.1n {pup*vdd} 30n {pup*vdd} 30.1n 0)
+* side to vctrl for 10 ns at 5 ns, so the buffer takes the other side's current alone. The run
+* starts from its operating point, so the pulse needs no idle time ahead of it.
+Vup ups 0 pwl(0 0 5n 0 5.1n {pup*vdd} 15n {pup*vdd} 15.1n 0)
 Rup ups up 100
-Vupb upbs 0 pwl(0 {vdd} 20n {vdd} 20.1n {(1-pup)*vdd} 30n {(1-pup)*vdd} 30.1n {vdd})
+Vupb upbs 0 pwl(0 {vdd} 5n {vdd} 5.1n {(1-pup)*vdd} 15n {(1-pup)*vdd} 15.1n {vdd})
 Rupb upbs upb 100
-Vdn dns 0 pwl(0 0 20n 0 20.1n {pdn*vdd} 30n {pdn*vdd} 30.1n 0)
+Vdn dns 0 pwl(0 0 5n 0 5.1n {pdn*vdd} 15n {pdn*vdd} 15.1n 0)
 Rdn dns dn 100
-Vdnb dnbs 0 pwl(0 {vdd} 20n {vdd} 20.1n {(1-pdn)*vdd} 30n {(1-pdn)*vdd} 30.1n {vdd})
+Vdnb dnbs 0 pwl(0 {vdd} 5n {vdd} 5.1n {(1-pdn)*vdd} 15n {(1-pdn)*vdd} 15.1n {vdd})
 Rdnb dnbs dnb 100
 Ven ens 0 {vdd}
 Ren ens en 100
@@ -50,7 +51,8 @@ end
 echo "dump_offset_max_mv = $&worst"
 
 * one side steered to vctrl for 10 ns in gear at 0.65 V: the largest excursion of dump and what
-* is left 10 ns after the pulse
+* is left 10 ns after the pulse. Dump swings back past zero after the pulse, so the peak is
+* sought until 30 ns after it.
 alterparam pgear=1
 alterparam v0=0.65
 foreach up 0 1
@@ -63,11 +65,11 @@ foreach up 0 1
     set side = dn
   end
   reset
-  tran 20p 60n
+  tran 20p 45n
   let error = 1e3 * (v(xcp.dump) - v(vctrl))
-  meas tran peak_pos max error from=19n to=60n
-  meas tran peak_neg min error from=19n to=60n
-  meas tran left find error at=40n
+  meas tran peak_pos max error from=4n to=45n
+  meas tran peak_neg min error from=4n to=45n
+  meas tran left find error at=25n
   let peak = peak_pos
   if abs(peak_neg) > peak_pos
     let peak = peak_neg

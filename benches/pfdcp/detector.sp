@@ -110,11 +110,13 @@ while k le 3
   let k = k + 1
 end
 
-* window run, late read before each reference edge for the error of the cycle before
+* window run, late read before each reference edge for the error of the cycle before. The
+* flag is a logic level read 1 ns before the edge, so this run takes steps of up to 50 ps; the
+* 25 ps limit above is for the ripple's 50 MHz component.
 alterparam v0=0.5
 alterparam shift=0
 reset
-tran 2p 122n 0 25p
+tran 2p 122n 0 50p
 let vd = v(vdd)[0]
 set errors = ( zero fb_late_300ps fb_late_1500ps fb_early_300ps fb_early_1500ps fb_late_300ps_again )
 set expected = ( 0 0 1 0 1 0 )

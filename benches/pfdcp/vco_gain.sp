@@ -4,8 +4,11 @@ Pomrel pfdcp bench, oscillator: ring frequency against its supply at band 31, an
 Vdd vdd 0 {vdd}
 Xbias vdd 0 pb nb bias_bm
 
-* control input behind the filter's R and C2, held, then a falling ramp
-Vvco vco_src 0 pwl(0 0.55 15n 0.55 215n 0.2)
+* Control input behind the filter's R and C2, held, then falling at 1.75 mV/ns. The ring
+* passes 800 MHz 45 ns into the ramp at ss_hot and 400 MHz by 118 ns at ff_cold, so the run
+* stops at 140 ns. A ramp started 17 ns later moved the gain at ss_hot by 1.4 %, because the
+* control node had not yet settled into the ramp.
+Vvco vco_src 0 pwl(0 0.47 15n 0.47 175n 0.19)
 Rvco vco_src vctrl 4k
 Cvco vctrl 0 4p
 
@@ -45,7 +48,7 @@ let gain = v(vring) / v(vctrl)
 echo "band31_gain = $&gain"
 
 * 25 ps steps are 50 a cycle at 800 MHz
-tran 25p 215n 0 25p
+tran 25p 140n 0 25p
 set wr_singlescale
 set wr_vecnames
 wrdata ring.txt v(vring) v(clk) v(vctrl)
