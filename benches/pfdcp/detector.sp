@@ -65,10 +65,12 @@ let k = 0
 
 * Ripple at three control voltages, each from its operating point with the pump's dump node
 * preset to the filter's level, where its buffer holds it. Four reference cycles settle the
-* pattern and the next two are used, within 2 % of the settled 50 MHz component. The drift is the mean change over one cycle,
-* from the pump's small mismatch moving C1, and is taken out before the 50 MHz component is
-* found, because a straight-line fit would also take in the sawtooth's own slope. A step of
-* 25 ps at most keeps that component within 3 % of a 5 ps run.
+* pattern and the next two are used. At tt the 50 MHz component then reads 3 to 3.5 % below
+* its value after six cycles, and after only two it reads 10 to 28 % above, so the settling
+* is not shortened. The drift is the mean change over one cycle, from the pump's small
+* mismatch moving C1, and is taken out before the 50 MHz component is found, because a
+* straight-line fit would also take in the sawtooth's own slope. The step is held to 25 ps.
+* That component reads 2 to 6 % above a 12.5 ps run and 13 to 29 % below a 50 ps one at tt.
 set levels = ( 0.35 0.50 0.65 )
 set tags = ( v035 v050 v065 )
 let k = 1
