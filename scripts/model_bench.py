@@ -3,18 +3,17 @@
 
 import argparse
 import concurrent.futures
-import fcntl
-import hashlib
 import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from benchlib import ROOT, BenchError, Runner, numbers, read_table
+from benchlib import ROOT, BenchError, Runner, number, numbers, read_table
 import benchlib
 
 LEVELS = ["vreg", "vco", "divider"]
@@ -25,7 +24,9 @@ TEMPERATURE_ENDS = (-40, 105)
 BANDS = 32
 REF_PERIOD = 20e-9
 
-# regulator walk: each band is held this long, and vctrl steps up by STEP_V partway through
+# regulator walk: each band is held this long, and vctrl steps up by STEP_V partway through.
+# The holds are not shortened: 26 ns with the step at 8 ns moved the fitted gains of the
+# running bands by up to 18 % and bw_min by 5 % at tt, because a band change settles slowly.
 REG_VCTRL = 0.5
 REG_STEP_V = 0.01
 REG_HOLD = 30e-9
@@ -37,7 +38,7 @@ SLEW_HOLD = 150e-9
 RAMP_TOP_BELOW_VDD = 0.2
 RAMP_KNEE = 0.75
 RAMP_END = 0.45
-RAMP_SLOW = 220e-9
+RAMP_SLOW = 160e-9
 RAMP_FAST = 60e-9
 
 RING_GRID = 0.005
@@ -362,7 +363,7 @@ def pump_stimulus():
             for side in ("up", "dn"):
                 run += [f"alterparam pm{i}={bits[i]}" for i in range(4)]
                 run += [f"alterparam pgear={gear}", f"alterparam pup={int(side == 'up')}",
-                        f"alterparam pdn={int(side == 'dn')}", "reset", "dc Vout 0.25 0.75 0.025",
+                        f"alterparam pdn={int(side == 'dn')}", "reset", "dc Vout 0.2 0.8 0.1",
                         f"wrdata pump_{side}_{ratio}_{gear}.txt i(vout)", "destroy all"]
     return control_text(run)
 
@@ -456,18 +457,29 @@ def detector_figures(log):
     return detector
 
 
-# the detector and pump held at a fixed phase error (fb behind ref), gear off: three cycles to
-# settle, then the charge over four
-CHARGE_ERRORS = (-400e-12, -120e-12, -40e-12, 0.0, 40e-12, 120e-12, 400e-12)
+# the detector and pump held at a fixed phase error (fb behind ref), gear off: two cycles to
+# settle, then the charge of the third. Zero error is measured with fb replaying the divider's
+# own edges (charge_div.sp), because they set the locked phase and an ideal edge does not.
+CHARGE_ERRORS = (-1000e-12, -400e-12, -100e-12, 100e-12, 400e-12, 1000e-12)
 CHARGE_HELD_VC1 = 0.5
-CHARGE_SETTLE = 3
-CHARGE_CYCLES = 4
+CHARGE_SETTLE = 2
+CHARGE_CYCLES = 1
+CHARGE_FIRST = 5e-9
+# ref crosses mid-supply half its 125 ps edge and its 100 ohm and 30 fF behind its source, so the
+# replayed fb rise is placed that late; its measured error must then lie within CHARGE_ALIGNED
+REF_LAG = 62.5e-12 + 100 * 30e-15
+CHARGE_ALIGNED = 20e-12
+# the divider's edges, from 300 ps ahead of the mid-supply crossing to 500 ps after it
+EDGE_SPAN = (300e-12, 500e-12)
+
+
+def charge_window():
+    start = CHARGE_FIRST + CHARGE_SETTLE * REF_PERIOD - 2e-9
+    return start, start + CHARGE_CYCLES * REF_PERIOD
 
 
 def charge_stimulus(ratios):
-    first = 5e-9
-    start = first + CHARGE_SETTLE * REF_PERIOD - 2e-9
-    stop = start + CHARGE_CYCLES * REF_PERIOD
+    start, stop = charge_window()
     run = [f"alterparam vhold={CHARGE_HELD_VC1}"]
     for ratio in ratios:
         half = ratio // 2
@@ -479,8 +491,52 @@ def charge_stimulus(ratios):
     return control_text(run)
 
 
+def divider_edges(path, vdd, first):
+    """The rise and fall of the divider's first fb pulse (rising at first), each as (time from its
+    crossing, voltage)."""
+    table = read_table(path)
+    times, fb = table["time"], table["v(fb)"]
+    rises = [t for t in crossings(times, fb, vdd / 2, True) if t > first - 1e-12]
+    falls = crossings(times, fb, vdd / 2, False)
+    if not rises:
+        raise BenchError(f"{path}: no fb rise to replay")
+    falls = [t for t in falls if t > rises[0]]
+    if not falls:
+        raise BenchError(f"{path}: no fb fall to replay")
+    edges = []
+    for at in (rises[0], falls[0]):
+        edge = []
+        for t, v in zip(times, fb):
+            if -EDGE_SPAN[0] <= t - at <= EDGE_SPAN[1] and (not edge or t - at > edge[-1][0]):
+                edge.append((t - at, v))
+        edges.append(edge)
+    return {"rise": edges[0], "fall": edges[1]}
+
+
+def charge_div_stimulus(ratio, edges, high_cycles):
+    """fb replaying the divider's edges on each ref edge, its fall after the divider's high time
+    at this ratio's ring period, for the charge run's cycles."""
+    start, stop = charge_window()
+    high = high_cycles * REF_PERIOD / ratio
+    low_level, high_level = edges["rise"][0][1], edges["rise"][-1][1]
+    points = [(0.0, low_level)]
+    for k in range(CHARGE_SETTLE + CHARGE_CYCLES + 1):
+        rise = CHARGE_FIRST + REF_LAG + k * REF_PERIOD
+        points += [(rise + t, v) for t, v in edges["rise"]]
+        points += [(rise + high + t, v) for t, v in edges["fall"]]
+    text = " ".join(f"{t:.6e} {v:.5f}" for t, v in points if t <= stop + 1e-9)
+    half = ratio // 2
+    run = [f"alterparam vhold={CHARGE_HELD_VC1}", *(f"alterparam pm{i}={(half >> i) & 1}" for i in range(4)),
+           "reset", f"tran 10p {stop:.4e} 0 50p", "let vh = 0.5*v(vdd)[0]",
+           f"meas tran q_div_{ratio} integ i(vhold) from={start:.4e} to={stop:.4e}",
+           f"meas tran fb_edge when v(fb)=vh rise={CHARGE_SETTLE + 1}",
+           f"meas tran ref_edge when v(ref)=vh rise={CHARGE_SETTLE + 1}",
+           f"let e_div_{ratio} = fb_edge - ref_edge", f"print q_div_{ratio} e_div_{ratio}"]
+    return f"Vfb fb 0 pwl({text})\n" + control_text(run)
+
+
 def charge_figures(log, ratios):
-    """The charge a cycle at each phase error, per ratio."""
+    """Per ratio: the phase errors and the charge a cycle at each."""
     found = {}
     for ratio in ratios:
         charges = []
@@ -489,21 +545,38 @@ def charge_figures(log, ratios):
             if not value:
                 raise BenchError(f"the pump's charge at N = {ratio} and {error * 1e12:.0f} ps was not measured")
             charges.append(value[-1] / CHARGE_CYCLES)
-        found[str(ratio)] = charges
+        found[str(ratio)] = {"error": list(CHARGE_ERRORS), "charge": charges}
     return found
 
 
-def charge_widths(charges, pump, reset_width):
-    """Per ratio: the charge a cycle against the phase error, and what it holds beyond the static
-    currents at the held vc1 over the pulses (up for the error plus a reset width when fb is
-    behind, dn likewise when it leads), as a width of the mean of the two currents."""
+def charge_div_figures(log, ratio):
+    """The charge a cycle with the divider's fb edges, at the error it was measured at."""
+    charge, error = numbers(log, f"q_div_{ratio}"), numbers(log, f"e_div_{ratio}")
+    if not (charge and error):
+        raise BenchError(f"the pump's charge with the divider's fb at N = {ratio} was not measured")
+    if abs(error[-1]) > CHARGE_ALIGNED:
+        raise BenchError(f"ref missed the divider's fb at N = {ratio} by {error[-1] * 1e12:.0f} ps")
+    return {"error": error[-1], "charge": charge[-1] / CHARGE_CYCLES}
+
+
+def charge_widths(charges, divided, pump, reset_width):
+    """Per ratio: the charge a cycle against the phase error, the divider's point among the ideal
+    ones, and what it holds beyond the static currents at the held vc1 over the pulses (up for the
+    error plus a reset width when fb is behind, dn likewise when it leads), as a width of the mean
+    of the two currents."""
     held = pump["vctrl"].index(min(pump["vctrl"], key=lambda v: abs(v - CHARGE_HELD_VC1)))
     found = {"vctrl": CHARGE_HELD_VC1}
-    for ratio, charge in sorted(charges.items(), key=lambda item: int(item[0])):
+    for ratio, measured in sorted(charges.items(), key=lambda item: int(item[0])):
+        points = sorted([*zip(measured["error"], measured["charge"]),
+                         (divided[ratio]["error"], divided[ratio]["charge"])])
+        errors = [e for e, _ in points]
+        if any(b <= a for a, b in zip(errors, errors[1:])):
+            raise BenchError(f"the divider's point at N = {ratio} falls on an ideal one")
         up, down = pump[f"up_{ratio}_0"][held], pump[f"dn_{ratio}_0"][held]
-        static = [up * (max(e, 0.0) + reset_width) - down * (max(-e, 0.0) + reset_width) for e in CHARGE_ERRORS]
-        found[ratio] = {"error": list(CHARGE_ERRORS), "charge": charge,
-                        "width": [(q - s) / (0.5 * (up + down)) for q, s in zip(charge, static)]}
+        static = [up * (max(e, 0.0) + reset_width) - down * (max(-e, 0.0) + reset_width) for e in errors]
+        found[ratio] = {"error": errors, "charge": [q for _, q in points],
+                        "width": [(q - s) / (0.5 * (up + down)) for (_, q), s in zip(points, static)],
+                        "divider_error": divided[ratio]["error"]}
     return found
 
 
@@ -516,7 +589,7 @@ def divider_stimulus(frequency):
     release = 1.05e-9 + 2.75 * period
     for ratio in PUMP_RATIOS:
         half = ratio // 2
-        stop = release + (ratio + 4) * period + 3e-9
+        stop = release + (ratio + 3) * period + 1e-9
         run += [f"alterparam mv={half}", f"alterparam fclk={frequency:.6e}", f"alterparam trel={release:.4e}",
                 "reset", f"tran {0.02 * period:.4e} {stop:.4e} 0 {0.02 * period:.4e}",
                 "let vh = 0.5*v(vdd)[0]",
@@ -526,8 +599,9 @@ def divider_stimulus(frequency):
                 "meas tran clk_after when v(clk)=vh rise=1 td=armed",
                 f"let first_{ratio} = fb_first", f"let clk_{ratio} = clk_after",
                 f"let high_{ratio} = fb_fall - fb_first", f"let arm_{ratio} = armed - {release + 50e-12:.4e}",
-                f"print first_{ratio} clk_{ratio} high_{ratio} arm_{ratio}", "destroy all"]
-    return control_text(run)
+                f"print first_{ratio} clk_{ratio} high_{ratio} arm_{ratio}",
+                f"wrdata fb_{ratio}.txt v(fb)", "destroy all"]
+    return control_text(["set wr_singlescale", "set wr_vecnames", *run])
 
 
 def divider_figures(log, frequency):
@@ -597,10 +671,11 @@ def gear_figures(log, filter_normal):
 
 # the gear's end in lock: ref and fb aligned, the gear falling one logic delay after ref edge
 # GEAR_END_CYCLE, then GEAR_TAIL cycles; once with the pump pulsing and once with it idle. The
-# gear ends after ten cycles, once the pulses have brought the pump's nodes to their level in
-# lock, and its excess is the mean of the three cycles before.
-GEAR_END_CYCLE = 10
-GEAR_TAIL = 12
+# gear ends after six cycles, once the pulses have brought the pump's nodes to their level in
+# lock (the third cycle at tt), and its excess is the mean of the three cycles before. The tail
+# is back at its level in lock seven cycles after the end.
+GEAR_END_CYCLE = 6
+GEAR_TAIL = 10
 GEAR_HELD_VCTRL = 0.5
 
 
@@ -763,11 +838,6 @@ def job_small(folder, vdd, corner_temp):
     seconds, points = seconds + s, points + p
     found["gear_kick"] = gear_figures(log, found["filter"]["normal"])
 
-    frequency = 800e6
-    log, s, p = ngspice(folder, "div.sp", "div", divider_stimulus(frequency))
-    seconds, points = seconds + s, points + p
-    found["divider"] = divider_figures(log, frequency)
-
     log, s, p = ngspice(folder, "precharge.sp", "precharge", precharge_stimulus(corner_temp))
     seconds, points = seconds + s, points + p
     found["precharge"] = precharge_figures(log, corner_temp)
@@ -785,9 +855,35 @@ def job_small(folder, vdd, corner_temp):
     return found, seconds, points
 
 
-def job_charge(folder, ratios, tag):
+DIVIDER_CLOCK = 800e6
+
+
+def job_divider(folder, vdd, ready):
+    """The divider's figures, and its first fb pulse for the charge runs' replay (set in ready)."""
+    try:
+        log, seconds, points = ngspice(folder, "div.sp", "div", divider_stimulus(DIVIDER_CLOCK))
+        found = divider_figures(log, DIVIDER_CLOCK)
+        edges = {str(ratio): divider_edges(folder / "div" / f"fb_{ratio}.txt", vdd, number(log, f"first_{ratio}"))
+                 for ratio in PUMP_RATIOS}
+    except BaseException as error:
+        ready.set_exception(error)
+        raise
+    ready.set_result((found, edges))
+    return found, seconds, points
+
+
+def job_charge(folder, ratios, tag, divider):
+    """The charge against phase error with ideal edges, then at zero error with the divider's."""
     log, seconds, points = ngspice(folder, "charge.sp", tag, charge_stimulus(ratios))
-    return charge_figures(log, ratios), seconds, points
+    found = charge_figures(log, ratios)
+    figures, edges = divider.result()
+    zero = {}
+    for ratio in ratios:
+        stimulus = charge_div_stimulus(ratio, edges[str(ratio)], figures[str(ratio)]["high_cycles"])
+        log, more, extra = ngspice(folder, "charge_div.sp", f"{tag}_div{ratio}", stimulus)
+        zero[str(ratio)] = charge_div_figures(log, ratio)
+        seconds, points = seconds + more, points + extra
+    return (found, zero), seconds, points
 
 
 def measure(folder, vdd, corner_temp):
@@ -795,17 +891,20 @@ def measure(folder, vdd, corner_temp):
     temperatures = sorted({corner_temp, *TEMPERATURE_ENDS})
     RUNNERS.setdefault(Path(folder).resolve(), Runner(folder))
     lower, upper = list(range(BANDS // 2)), list(range(BANDS // 2, BANDS))
+    divider = concurrent.futures.Future()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         # the quick decks end with the gear's end in lock, so they share a lane with the short walk;
-        # the pump's charge against phase error is split between the lanes' ends
+        # the pump's charge against phase error is split between the lanes' ends, and both wait
+        # for the divider's edges, which come first in the second lane
         first = pool.submit(lambda: (job_regulator(folder, vdd, upper, True, "reg_high"),
                                      job_ring(folder, vdd, temperatures[:-1], "ring_a"),
                                      job_ring(folder, vdd, temperatures[-1:], "ring_b"),
-                                     job_charge(folder, (12, 16), "charge_a")))
-        second = pool.submit(lambda: (job_regulator(folder, vdd, lower, False, "reg_low"),
+                                     job_charge(folder, (12, 16), "charge_a", divider)))
+        second = pool.submit(lambda: (job_divider(folder, vdd, divider),
+                                      job_regulator(folder, vdd, lower, False, "reg_low"),
                                       job_small(folder, vdd, corner_temp),
-                                      job_charge(folder, (8,), "charge_b")))
-        (reg_high, ring_a, ring_b, charge_a), (reg_low, small, charge_b) = first.result(), second.result()
+                                      job_charge(folder, (8,), "charge_b", divider)))
+        (reg_high, ring_a, ring_b, charge_a), (div, reg_low, small, charge_b) = first.result(), second.result()
     bands = reg_low[0] + reg_high[0]
     # The step's own gain where the ring ran through it; with the ring stopped, the DAC's ratio.
     for found in bands:
@@ -822,60 +921,18 @@ def measure(folder, vdd, corner_temp):
         "pump": small_found["pump"],
         "filter": small_found["filter"],
         "detector": small_found["detector"],
-        "divider": small_found["divider"],
+        "divider": div[0],
         "precharge": small_found["precharge"],
         "logic_delay": small_found["logic_delay"],
         "gear_kick": small_found["gear_kick"],
         "gear_pulse": small_found["gear_pulse"],
-        "pump_charge": charge_widths({**charge_a[0], **charge_b[0]}, small_found["pump"],
+        "pump_charge": charge_widths({**charge_a[0][0], **charge_b[0][0]}, {**charge_a[0][1], **charge_b[0][1]},
+                                     small_found["pump"],
                                      small_found["detector"]["reset_width"]),
     }
-    spice_seconds = reg_low[2] + reg_high[2] + ring_a[1] + ring_b[1] + small[1] + charge_a[1] + charge_b[1]
-    spice_points = reg_low[3] + reg_high[3] + ring_a[2] + ring_b[2] + small[2] + charge_a[2] + charge_b[2]
+    spice_seconds = div[1] + reg_low[2] + reg_high[2] + ring_a[1] + ring_b[1] + small[1] + charge_a[1] + charge_b[1]
+    spice_points = div[2] + reg_low[3] + reg_high[3] + ring_a[2] + ring_b[2] + small[2] + charge_a[2] + charge_b[2]
     return blocks, spice_seconds, spice_points
-
-
-SHARED = ROOT / "build/blocks_shared"
-
-
-def inputs_key(folder, vdd, corner_temp):
-    """The sha256 of everything that the block runs read: the folder's header, cells, levels and
-    kit cells without their comment lines (signoff names the bench in a comment of the cells), the
-    block decks, this script and its library, the corner's supply and temperature, and ngspice's
-    version."""
-    digest = hashlib.sha256()
-    for name in benchlib.FOLDER_PARTS[:4]:
-        lines = (Path(folder) / name).read_text().split("\n")
-        text = "\n".join(line for line in lines if not line.startswith("*"))
-        digest.update(name.encode() + b"\0" + text.encode() + b"\0")
-    sources = sorted(path for path in (ROOT / "benches/model").rglob("*") if path.is_file())
-    for path in sources + [ROOT / "scripts/model_bench.py", ROOT / "scripts/benchlib.py"]:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
-    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    digest.update(f"{vdd!r} {corner_temp!r}\n{version}".encode())
-    return digest.hexdigest()
-
-
-def measure_shared(folder, vdd, corner_temp):
-    """measure(), once for each set of inputs. The model bench and the loop bench at one corner
-    make the same block runs from the same files; whichever comes first measures, under a lock,
-    and the other reads its blocks file, so a whole sign-off makes them once a corner. The store
-    in build/blocks_shared outlives the run, so a later run on the same inputs reads it too. Returns
-    the blocks, ngspice seconds and time points of this run (0 when read), and the folder that
-    measured them."""
-    key = inputs_key(folder, vdd, corner_temp)
-    SHARED.mkdir(parents=True, exist_ok=True)
-    stored = SHARED / f"{key}.json"
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.exists():
-            found = json.loads(stored.read_text())
-            return found["blocks"], 0.0, 0, found["folder"]
-        blocks, seconds, points = measure(folder, vdd, corner_temp)
-        partial = stored.with_suffix(".part")
-        partial.write_text(json.dumps({"folder": str(Path(folder).resolve()), "blocks": blocks}))
-        partial.rename(stored)
-    return blocks, seconds, points, str(Path(folder).resolve())
 
 
 # ---------------------------------------------------------------- model
@@ -920,7 +977,8 @@ def summary(blocks):
         if ratio == "vctrl":
             continue
         print(f"# pump charge a cycle at N = {ratio}, vc1 held at {charge['vctrl']} V: "
-              + ", ".join(f"{q * 1e15:.3f} fC at {e * 1e12:.0f} ps" for e, q in zip(found["error"], found["charge"])))
+              + ", ".join(f"{q * 1e15:.3f} fC at {e * 1e12:.0f} ps" for e, q in zip(found["error"], found["charge"]))
+              + f" (the divider's fb at {found['divider_error'] * 1e12:.1f} ps)")
     for ratio, edges in blocks["gear_kick"].items():
         print(f"# gear kick N = {ratio}: on {edges['on']['area'] * 1e12:.1f} mV ns, "
               f"off {edges['off']['area'] * 1e12:.1f} mV ns on vctrl over 100 ns")
@@ -949,27 +1007,27 @@ def main():
     started = time.time()
     prepare(folder, arguments.corner)
 
-    blocks, spice_seconds, spice_points, source = measure_shared(folder, vdd, corner_temp)
+    blocks, spice_seconds, spice_points = measure(folder, vdd, corner_temp)
     blocks["corner"] = arguments.corner
     blocks_path = folder / "blocks.json"
     blocks_path.write_text(json.dumps(blocks, indent=1))
     measured = time.time() - started
-    if source != str(folder):
-        print(f"# blocks: the block runs of {source}, made from the same inputs (read after "
-              f"{measured / 60:.2f} minutes)")
-    for name, seconds, points in RUNNERS[folder].times if folder in RUNNERS else ():
+    runner = RUNNERS[folder]
+    cpu = dict(runner.cpu)
+    for name, seconds, points in runner.times:
         rate = f", {points / seconds:.0f} points a second" if points else ""
-        print(f"# {name}: {seconds:.1f} s{rate}")
-    if source == str(folder):
-        print(f"# blocks measured in {measured / 60:.2f} minutes ({spice_points} transient points, "
-              f"{spice_seconds / 60:.2f} ngspice minutes in two processes)")
+        print(f"# {name}: {cpu.get(name, 0.0):.1f} CPU s, {seconds:.1f} s{rate}")
+    print(f"# blocks measured in {measured / 60:.2f} minutes ({spice_points} transient points, "
+          f"{spice_seconds / 60:.2f} ngspice minutes in two processes, "
+          f"{sum(cpu.values()) / 60:.2f} ngspice CPU minutes)")
     summary(blocks)
-    if arguments.blocks_only:
-        return 0
-
-    output = run_model(blocks_path, ["bench"])
-    sys.stdout.write(output)
-    print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+    if not arguments.blocks_only:
+        output = run_model(blocks_path, ["bench"])
+        sys.stdout.write(output)
+        print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"# bench, ngspice and model CPU: {spent / 60:.2f} core-minutes")
     return 0
 
 

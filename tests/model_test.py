@@ -37,25 +37,37 @@ class ChargeWidths(unittest.TestCase):
     def static(self, error, reset_width):
         return 10e-6 * (max(error, 0) + reset_width) - 8e-6 * (max(-error, 0) + reset_width)
 
+    def widths(self, extra):
+        errors = list(bench.CHARGE_ERRORS)
+        charges = {"12": {"error": errors, "charge": [self.static(e, 200e-12) + extra for e in errors]}}
+        divided = {"12": {"error": 3e-12, "charge": self.static(3e-12, 200e-12) + extra}}
+        return bench.charge_widths(charges, divided, self.pump, 200e-12)
+
     def test_static_pulses_leave_no_width(self):
-        charges = {"12": [self.static(e, 200e-12) for e in bench.CHARGE_ERRORS]}
-        found = bench.charge_widths(charges, self.pump, 200e-12)
-        for width in found["12"]["width"]:
+        for width in self.widths(0.0)["12"]["width"]:
             self.assertAlmostEqual(width, 0.0, delta=1e-16)
 
     def test_extra_charge_as_width_of_the_mean_current(self):
         # 0.9 fC beyond the static pulses over the mean of 10 and 8 uA is 100 ps, whatever the sign
         # of the error; up and dn swapped would read 90 or 112.5 ps
-        charges = {"12": [self.static(e, 200e-12) + 0.9e-15 for e in bench.CHARGE_ERRORS]}
-        found = bench.charge_widths(charges, self.pump, 200e-12)
-        for width in found["12"]["width"]:
+        found = self.widths(0.9e-15)["12"]
+        for width in found["width"]:
             self.assertAlmostEqual(width, 100e-12, delta=1e-15)
-        self.assertEqual(found["12"]["error"], list(bench.CHARGE_ERRORS))
+        self.assertEqual(found["error"], sorted([*bench.CHARGE_ERRORS, 3e-12]))
 
     def test_unmeasured_point_fails(self):
         log = "".join(f"q_12_{k} = 1e-15\n" for k in range(len(bench.CHARGE_ERRORS) - 1))
         with self.assertRaises(BenchError):
             bench.charge_figures(log, (12,))
+
+    def test_divider_point(self):
+        found = bench.charge_div_figures("q_div_12 = -1.2e-15\ne_div_12 = 4e-13\n", 12)
+        self.assertAlmostEqual(found["charge"], -1.2e-15 / bench.CHARGE_CYCLES, delta=1e-20)
+        with self.assertRaises(BenchError):
+            bench.charge_div_figures("q_div_12 = -1.2e-15\n", 12)
+        # ref a ring period off the divider's rise is no zero-error point
+        with self.assertRaises(BenchError):
+            bench.charge_div_figures("q_div_12 = -1.2e-15\ne_div_12 = 1.6e-09\n", 12)
 
 
 class Detector(unittest.TestCase):

@@ -1,8 +1,7 @@
 Pomrel model bench: the detector and pump held at a fixed phase error, charge into the filter a cycle
 * stimulus.spice holds the ratio and phase error sweep, written by the bench.
 * fb runs a fixed time behind ref (de, negative when it leads) for a few cycles, and the charge
-* the pump leaves in the filter over the next cycles is what the held vc1 takes. At 100 ps of
-* error that is about 1 fC a cycle, so the figure is the integral over four cycles.
+* the pump leaves in the filter over the next cycles is what the held vc1 takes.
 
 .param pm0=0 pm1=0 pm2=0 pm3=1 vhold=0.5 de=0
 
@@ -14,7 +13,9 @@ Vref refs 0 pulse(0 {vdd} 5n 125p 125p 9.875n 20n)
 Vfb fbs 0 pulse(0 {vdd} {5n+de} 125p 125p 9.875n 20n)
 Rref refs ref 100
 Rfb fbs fb 100
-Vrst rsts 0 0
+* The detector is held in reset until 2.5 ns, ahead of the earliest fb edge (4 ns). Its flops
+* can leave the operating point with up high (ff_cold), and fb 1 ns early then slipped a cycle.
+Vrst rsts 0 pwl(0 {vdd} 2.5n {vdd} 2.6n 0)
 Rrst rsts rst 100
 
 Xpfd ref fb rst up upb dn dnb late vdd 0 pfd

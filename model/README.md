@@ -114,10 +114,12 @@ supply ramp on an ideal source, so the regulator's ripple is not in it. The dete
 delay to up and dn is common to both paths and left out. The gear kick was measured with the
 pump idle at N = 8 and 16, and the gear end's pulse charge in lock (ref and fb aligned) at N = 8
 and 16, with the filter node held at 0.5 V; ratios between are interpolated. The pump's charge
-a cycle against the phase error comes from the detector and pump held at seven errors from -400 to
-400 ps for three cycles and integrated over four more, vc1 held at 0.5 V behind the real filter, at
-N = 8, 12 and 16 (10 and 14 interpolated, the extra width held beyond 400 ps). It is not the static
-currents over the pulse widths: at tt and N = 12 it grows by about 7.3 uA a second of error, not
-the tables' 8.7 uA, and is -0.35 fC at no error (+0.59 at ss_hot, -1.15 at ff_cold, e6cfb39
-circuits). The linear loop still takes the static currents for Icp. The divider's first edge was measured from a fresh start at each
-ratio. There is no noise.
+a cycle against the phase error comes from the detector and pump held at six errors from -1 to
+1 ns, vc1 held at 0.5 V behind the real filter, at N = 8, 12 and 16 (10 and 14 interpolated, the
+extra width held beyond 1 ns). The detector is held in reset until just before the first edges,
+two cycles settle the filter's ripple and the third is integrated. The point at zero error is
+measured with fb replaying the rise and fall of the divider's first fb pulse from the divider
+run, because that edge, not an ideal one, decides where the charge crosses zero and so the locked
+phase. It is not the static currents over the pulse widths, and the linear loop still takes the
+static currents for Icp. The divider's first edge was measured from a fresh start at each ratio.
+There is no noise.
