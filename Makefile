@@ -9,7 +9,15 @@ COSIM := build/cosim/pomrel_cosim.so
 # ngspice's own glue between d_cosim and a Verilated model
 SHIM := $(firstword $(wildcard /usr/local/share/ngspice/scripts/src /usr/share/ngspice/scripts/src))
 
-.PHONY: all setup tools cosim model test run sizing crossing layout extract plot-layout plot-tuning clean
+.PHONY: all setup tools cosim model test run loop-transistors sizing crossing layout extract plot-layout plot-tuning clean
+
+# Cores: signoff runs JOBS bench runs at once and counts one core for each, and the benches' further
+# ngspice processes take the SLOTS left over (scripts/benchlib.py), so no more ngspice processes
+# run at once than there are cores.
+CORES := $(shell nproc)
+SLOTS := $(shell slots=$$(( $(CORES) / 4 )); echo $$(( slots < 1 ? 1 : slots )))
+JOBS := $(shell jobs=$$(( $(CORES) - $(SLOTS) )); echo $$(( jobs < 1 ? 1 : jobs )))
+SLOT_FOLDER := build/slots
 
 all: tools cosim model
 
@@ -73,15 +81,28 @@ test: setup
 	ctest --test-dir $(TOOLS) --output-on-failure
 	for t in tests/*_test.py; do $(PYTHON) $$t || exit 1; done
 	$(MAKE) extract
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	rm -rf $(SLOT_FOLDER) && mkdir -p $(SLOT_FOLDER) && for k in $$(seq $(SLOTS)); do touch $(SLOT_FOLDER)/slot$$k; done
+	echo "signoff: -j $(JOBS) on $(CORES) cores, $(SLOTS) slots for the benches' further ngspice processes"
+	status=0; for config in $(CONFIGS); do POMREL_SLOTS=$(CURDIR)/$(SLOT_FOLDER) signoff run -j $(JOBS) $$config || status=1; done; \
 	  echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-# the main job: the transistor loop at one corner, its figures and its plot
+# the main job: the loop at one corner in the two-run form (its own block runs, the model, the
+# settling run, the step on its deck and ten cycles on transistors), its figures and its plot
 run: setup
 	$(MAKE) tools cosim model extract
 	mkdir -p build/loop plots
-	$(PYTHON) scripts/loop_bench.py --corner $(CORNER) --out build/loop/$(CORNER) | tee build/loop/$(CORNER).txt
-	$(PYTHON) scripts/plot_lock.py build/loop/$(CORNER) plots/lock_$(CORNER).png --title "Pomrel loop, $(CORNER) (schematic, two-run form)"
+	signoff sim signoff/pomrel.toml loop --corner $(CORNER) --out build/loop/$(CORNER) | tee build/loop/$(CORNER).txt
+	$(PYTHON) scripts/plot_lock.py $$(dirname $$(find build/loop/$(CORNER) -name settle_b -type d | head -n 1)) \
+	  plots/lock_$(CORNER).png --title "Pomrel loop, $(CORNER) (schematic and extracted cell, two-run form)"
+
+# The whole-transistor runs, outside CI: the 1 ns step at N = 12 for 2 us and 1 us locked at
+# 800 MHz, at one corner (about 25 core-minutes). The log in build/loop-transistors is what the
+# README records.
+loop-transistors: setup
+	$(MAKE) tools cosim model extract
+	mkdir -p build/loop-transistors
+	POMREL_LOOP_RUNS=transistors signoff sim signoff/pomrel.toml loop --corner $(CORNER) \
+	  --out build/loop-transistors/$(CORNER) 2>&1 | tee build/loop-transistors/$(CORNER).txt
 
 # the sizing sweeps behind the device sizes
 sizing:
@@ -89,10 +110,10 @@ sizing:
 	$(PYTHON) scripts/spice_at tt benches/sizing/inv_delay.sp --out build/sizing/inv_delay > /dev/null
 	@echo "logs in build/sizing/*/run.log"
 
-# the crossing corners, once outside CI: every block bench and the model at each, one log a bench
-# and corner in build/crossing. The loop's transistor runs are left out (an hour of cores a
-# corner), and so are the mismatch samples, which CI runs at its own corners.
-CROSSING_BENCHES ?= bias pfdcp outbuf tuning reg model
+# the crossing corners, once outside CI: every block bench, the model and the loop's two-run form
+# at each, one log a bench and corner in build/crossing. The mismatch samples are left out, since
+# CI runs them at its own corners.
+CROSSING_BENCHES ?= bias pfdcp outbuf tuning reg model loop
 CROSSING_CORNERS ?= ss_xcold ff_xhot
 crossing: setup
 	$(MAKE) tools cosim model extract

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the whole-loop runs: control voltage, ring supply and phase error against time."""
+"""Plot the loop bench's runs: control voltage, ring supply, phase error and output against time."""
 
 import argparse
 from pathlib import Path
@@ -36,15 +36,15 @@ def phase(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the loop bench's run folder (holding run_a, settle_b and run_t)")
+    parser.add_argument("run", help="the loop bench's run folder (holding settle_b, step_s and run_t)")
     parser.add_argument("png")
     parser.add_argument("--title", default="")
     arguments = parser.parse_args()
     folder = Path(arguments.run)
 
-    runs = [("run_a", "run (a): whole transistor loop, N = 12, reference 1 ns late", "xdut."),
-            ("settle_b", "run (b), settling run: N = 8 to 16 by preset, logic in the loop", ""),
-            ("run_t", "run (t): transistors alone from lock, N = 16", "xdut.")]
+    runs = [("settle_b", "settling run: N = 8 to 16 by preset, logic in the loop", ""),
+            ("step_s", "settling deck: N = 12, reference 1 ns late", ""),
+            ("run_t", "whole transistor loop from lock, N = 16, ten cycles", "xdut.")]
     figure, axes = plt.subplots(4, len(runs), figsize=(14, 8.5), sharex="col", dpi=90)
     for column, (run, caption, prefix) in enumerate(runs):
         signals = wave(folder / run / "wave.txt")
@@ -67,9 +67,10 @@ def main():
             axes[3, column].fill_between(middle * 1e6, low, high, color="C0", lw=0)
             axes[3, column].set_ylabel("clk_out (V)")
         else:
-            axes[3, column].plot(time[::step], signals["v(lock)"][::step], lw=0.8, color="C0", label="lock")
+            axes[3, column].plot(time[::step], signals["v(late)"][::step], lw=0.8, color="C0", label="late")
             axes[3, column].set_ylabel("V")
-        axes[3, column].plot(time[::step], signals["v(out_en)"][::step], lw=0.8, color="C1", label="out_en")
+        if "v(out_en)" in signals:
+            axes[3, column].plot(time[::step], signals["v(out_en)"][::step], lw=0.8, color="C1", label="out_en")
         axes[3, column].legend(loc="upper right", fontsize=8)
         axes[3, column].set_xlabel("time (us)")
         for row in range(4):

@@ -2,8 +2,8 @@ Pomrel loop settling run: analog blocks in transistors, ring and divider behavio
 * The ring and the feedback divider are the only stand-ins, fitted at the corner: a supply
 * current drawn from vring and a ring frequency, both functions of vring (ring_current and
 * ring_freq in stimulus.spice), and a divider whose phase counts ring cycles over N and starts
-* after the measured first-edge latency. The ring's own clock is not simulated, so this deck has
-* no clk_out. The logic, reference, writes and run length come from logic.spice and stimulus.spice.
+* after the measured first-edge latency. The logic (or the held lines), reference, writes and
+* run length come from logic.spice and stimulus.spice.
 
 Vdd vdd 0 {vdd}
 
@@ -37,8 +37,31 @@ Bfb fb_drive 0 V = {vdd}*0.25*(1 + tanh(140*sin(2*pi*v(psi))))*(1 + tanh(40*(v(p
 + *(1 - u(v(div_rst) - {vdd/2}))
 Rfb fb_drive fb 100
 
+* The ring's clock, only while clk_run is at 1 V: its phase in ring cycles drives an edge of
+* about 45 ps at 800 MHz into the output buffer. The script runs it around a DVFS change alone,
+* because its edges cost the run about ten time points a ring cycle.
+Vclk_run clk_run 0 0
+Cphi phi 0 1n
+Rphi phi 0 1e12
+Bphi 0 phi I = 1n*v(clk_run)*ring_freq(v(vring))
+Bclk clk_drive 0 V = {vdd}*0.5*(1 + tanh(10*sin(2*pi*(v(phi) - 0.25))))
+* about the drive of the cell's 6/3 um clock buffer
+Rclk clk_drive clk 400
+Cdiv_in clk 0 4f
+
+* the ring's frequency in GHz, for the script's start readings
+Bfring fring 0 V = 1e-9*ring_freq(v(vring))
+
+* output buffer and the next-stage load on its own supply
+Xout clk out_en rst_n clk_out vdd 0 outbuf
+Vload vload 0 {vdd}
+Cwire_out clk_out 0 50f
+Xload clk_out 0 0 vload vload tile_clk sky130_fd_sc_hd__clkbuf_16
+Ctile tile_clk 0 500f
+
 * wires between blocks, as in pll_analog
 Cw_vctrl vctrl 0 30f
+Cw_clk clk 0 20f
 Cw_ref ref 0 20f
 Cw_fb fb 0 20f
 Cw_up up 0 5f
