@@ -526,7 +526,7 @@ def deck_trial(folder, tag, vdd, cal, control, behaviour_text):
         behaviour_text,
         f".ic v(vctrl)={control:.6f} v(vc1)={control:.6f} v(psi)={behaviour_phase(cal):.6f}",
         f".option {SOLVER}",
-        f".tran {SETTLE_STEP} {stop:.6e}",
+        f".tran {STEP_MAX_STEP} {stop:.6e}",
         ".control", "save v(ref) v(fb) v(refsrc) v(fring)", "run",
         f"meas tran f_ghz avg v(fring) from={RELEASE - 30e-9:.6e} to={RELEASE:.6e}",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -564,7 +564,7 @@ def step_s(folder, vdd, cal, fit, step=1e-9):
         text,
         f".ic v(vctrl)={control:.6f} v(vc1)={control:.6f} v(psi)={behaviour_phase(cal):.6f}",
         f".option {SOLVER}",
-        f".tran {SETTLE_STEP} {stop:.6e}",
+        f".tran {STEP_MAX_STEP} {stop:.6e}",
         ".control", f"save {saves}", "run",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
         f"wrdata wave.txt {saves}", "rusage all", ".endc", ""])
@@ -599,6 +599,10 @@ RING_FIT_HOLD = 30e-9
 RING_FIT_SETTLE = 10e-9
 RING_FIT_STEP = 0.04
 SETTLE_STEP = "0.25n"
+# The step's record at 0.25 ns steps carried one-cycle phase spikes of up to 120 ps at ff_cold, and
+# 0.1 ns up to 40 ps, from where the fitted divider's fast fb edge fell between time points; at
+# 50 ps its lock error over the last 25 cycles was 10.9 ps, at 2.4 times the CPU of 0.25 ns.
+STEP_MAX_STEP = "50p"
 START_ERROR = 0.15e-9
 FILTER_C1 = 120e-12
 FILTER_C2 = 4e-12
@@ -886,9 +890,9 @@ def blocks_and_estimates(folder, vdd, corner):
 
 def print_calibration(cal):
     for divide, found in sorted(cal.items()):
-        trials = ", ".join(f"{f / 1e6:.3f} MHz at {v:.5f} V" for v, f in found["trials"])
+        trials = ", ".join(f"{f / 1e6:.3f} MHz at {v:.5f} V" for v, f in found["trials"]) or "no trial"
         print(f"# N = {divide}: band {found['band']} (the search may keep {found['kept']}), vctrl from the block "
-              f"curves {found['estimate']:.4f} V, ring in the loop's deck {trials}, run at {found['vctrl']:.5f} V, "
+              f"curves {found['estimate']:.4f} V, ring in the loop's deck: {trials}, run at {found['vctrl']:.5f} V, "
               f"divider latency {found['latency'] * 1e9:.3f} ns")
 
 
@@ -942,14 +946,22 @@ def locked_figures(vdd, t, cal16, tolerance, spur_from, label):
 def two_run_form(folder, vdd, corner, workers):
     blocks, fit, estimates = blocks_and_estimates(folder, vdd, corner)
 
-    # one short trial on transistors for N = 8 and 12 (the settling deck's divider latency), at
-    # most two for N = 16 (run t's start), and the ring alone for the band the search may keep
+    # At most two short trials on transistors for N = 16 (run t's start), and the ring alone for the
+    # band the search may keep. N = 8 and 12 run on the settling deck alone, so they take the block
+    # curves' estimate and the divider's latency at N = 16 (19.9, 20.3 and 20.0 ns at N = 8, 12
+    # and 16 at tt). Point 0's lock is not judged, and the step aligns its reference to the deck's
+    # own first fb edge.
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {divide: pool.submit(calibrate, folder, vdd, divide, estimates[divide], 2 if divide == 16 else 1,
-                                    FREQUENCY_TOLERANCE) for divide in sorted(estimates)}
+        job = pool.submit(calibrate, folder, vdd, 16, estimates[16], 2, FREQUENCY_TOLERANCE)
         kept16 = pool.submit(kept_band, folder, vdd, 16, int(estimates[16]["band"]))
-        cal = {divide: job.result() for divide, job in jobs.items()}
+        cal = {16: job.result()}
         cal[16]["kept"] = kept16.result()
+    for divide in (8, STEP_RATIO):
+        estimate = estimates[divide]
+        cal[divide] = {"band": int(estimate["band"]), "kept": int(estimate["kept_band"]), "vctrl": estimate["vctrl_v"],
+                       "trials": [], "estimate": estimate["vctrl_v"], "latency": cal[16]["latency"],
+                       "slope": estimate["slope_hz_per_v"], "frequency": divide / REF_PERIOD, "fb": None,
+                       "receiver": cal[16]["receiver"]}
     print_calibration(cal)
     band16 = min(cal[16]["kept"] + 1, 31)
 
