@@ -29,7 +29,8 @@ A crossing time is found by linear interpolation between the two samples around 
 
 ```
 locktime --wave FILE --ref COL --fb COL --vth V [--from T] [--window N] [--band PS] [--drift PS]
-         [--series CSV]
+         [--final PS] [--series CSV]
+locktime --samples CSV [--from T] [--window N] [--band PS] [--drift PS] [--final PS]
 ```
 
 Every rising edge of fb is paired with the nearest rising edge of ref, provided it lies within half a reference period (the median ref period). The phase error is e = t_fb - t_ref, so a late feedback edge gives a positive error. A sample is counted as being at its ref edge time, and only samples at or after `--from` (default the start of the record) are used. The settled value is the mean of e over the last N samples (`--window`, default 25), and at least N + 1 samples are needed.
@@ -46,6 +47,8 @@ Every rising edge of fb is paired with the nearest rising edge of ref, provided 
 A record whose last N samples are not settled is refused: the tool fails if any of them lies outside the band, or if the fitted line moves by more than `--drift` (default half the band) across them. A slow tail cut short can sit inside the band and still give a mean that is far from the settled one (a 300 ns decay cut at 0.85 us reads 111 ps against 37 ps in `tests/cases/lock_drifting.txt`).
 
 If e is still outside the band within the last N samples, the loop has not settled and the run is an error. `--series` writes every paired sample of the record (not only those after `--from`) as `time_s,error_ps` rows. The file is written before the settling check, so a loop that fails to settle can still be plotted.
+
+`--samples` reads such rows (a `time_s,error_ps` header, further columns ignored, `#` lines before it skipped) in place of a wave, which is how the loop bench reads the model's `--series`. `--final` gives the settled value instead of the record's own mean for `peak_error_ps`, `settle_us` and the check that the last N samples lie within the band, so that two runs can be read about the same final phase. `static_phase_ps`, `lock_error_ps` and the drift check stay on the record's own mean.
 
 ## spur
 
@@ -107,6 +110,12 @@ The cases in `tests/cases/` are written by `tests/cases/make_cases.py`, and the 
 | `locktime_unsettled` | same step with `--band 1`: fails |
 | `locktime_too_few_edges` | 28 pairs with `--window 30`: fails |
 | `locktime_missing_file` | no such file: fails |
+| `locktime_samples_settle` | the settle case as samples: `settle_us` 0.22 to 0.23, `peak_error_ps` 796 to 802 |
+| `locktime_final_settle` | the same with `--final 87`: `settle_us` 0.18 to 0.19, `peak_error_ps` 749 to 751, `static_phase_ps` still the record's 39.0 to 39.2 |
+| `locktime_final_below` | `--final -13`: `settle_us` 0.28 to 0.29, `peak_error_ps` 849 to 851 |
+| `locktime_samples_garbled` | a non-number in row 7: fails |
+| `locktime_samples_and_wave` | both inputs given: fails |
+| `locktime_samples_missing` | no such file: fails |
 | `spur_minus_30` | 50 MHz PM on 800 MHz at -30 dBc: `spur_dbc` -30.5 to -29.5 |
 | `spur_minus_45` | the same at -45 dBc: `spur_dbc` -45.5 to -44.5 |
 | `spur_output_frequency` | -30 dBc case: `f_out_mhz` 799.95 to 800.05 |
