@@ -139,6 +139,57 @@ ss_hot before their corrections, which run (t) then met; at ff_cold, where the d
 is steepest, one correction was not enough. Not fixed yet: a second trial, or the slope read
 between the two trials, is the fix to try, at the cost of one more short run at N = 16.
 
+**CI took 102 to 104 minutes wall and 571 to 605 core-minutes on 8 cores (clean-clone runs of
+14c63e3 and 79b2caa).** The loop bench simulated about 4.2 us of the whole transistor loop a
+corner (trials, run (a) of 2 us, run (t) of 1 us) at 0.40 s a ns, and up to 24 ngspice processes
+shared the 8 cores, which cost 1.5 to 2.5 times the CPU of the same runs alone. Fix: the loop's
+rows in the specification's two-run form (the settling run, the step on its deck, ten cycles on
+transistors), the whole-transistor runs as `make loop-transistors`, no store shared between
+benches, and `make test` gives signoff `-j` the cores less the slots that the benches' further
+ngspice processes take (`scripts/benchlib.py`). The pfdcp bench runs its decks one after another.
+
+**The step on the settling deck spiked by up to 120 ps in single cycles at ff_cold (loop bench
+at c915845, 0.25 ns steps).** Its lock error over the last 25 cycles read 107.9 ps and locktime
+refused the record. The fitted divider's fb edge (about 45 ps) fell between time points, so the
+detector and the reading both saw it late or early by a fraction of a step. At 0.1 ns steps the
+spikes were 40 ps and at 50 ps the lock error read 10.9 ps, at 2.4 times the CPU of 0.25 ns. Fix:
+the step and its trials run at 50 ps. The settling run keeps 0.25 ns (lock error 6 to 27 ps).
+
+**model_match read 67.8 % at tt when both settling times were first read about the run's final
+phase (loop bench at c915845 on the model bench before 2b6686f).** The model settled in 0.161 us
+against the deck's 0.501 us, because its locked phase sat tens of ps from the deck's and the
+deck's record was spiky (above). Fix: the pump's charge table measured to +-1 ns and at zero error
+with fb replaying the divider's own edge (model bench), and the step at 50 ps. model_match then
+read 12.93 % at tt (3df62b1), 0.06 % at ss_hot and 11.44 % at ff_cold (2443876), against 21.16 %
+at tt before, when each run was read about its own mean and the transistor step started 0.045 to
+0.1 % off frequency.
+
+**Run (t) started 0.118 % and 0.099 % fast at ss_hot and ff_cold after two open trials (loop
+bench at 3df62b1).** Each open trial reads the ring from the loop's closing to the first fb edge,
+and at these corners that read about 0.1 % slower than the first ten fb periods of a run closed
+from lock, referred to the same control voltage. Fix: the second trial is four reference cycles
+closed from lock, whose referred offset sets the last correction; run (t) then started -0.039 %
+(ss_hot) and +0.034 % (ff_cold) off, within the 0.075 % that ten cycles need.
+
+**The whole-transistor locked run at tt stopped at its start check, +0.046 % against 0.03 %
+(`make loop-transistors CORNER=tt` on the bench of 3df62b1, run in a worktree, 2026-12-24).** That
+bench still took run (l)'s voltage from the open trials. The step of the same run had finished.
+Fix: run (l) takes its voltage from the closed trial like run (t), with the same 0.075 % check;
+not yet run again.
+
+**transistor_cycles read 1 at ss_hot and at ff_cold (bench of 2443876).** Every fb period held 16
+ring cycles and the fit of charge against error was good, but one cycle at each corner, 28.8 and
+-25.7 ps from the zero-charge error, read -0.07 and +0.16 fC where the fit expects +0.23 and
+-0.41 fC. The charge a cycle is read from C1 x vc1 + C2 x vctrl at half a reference period either
+side of the edge, and its residual about the fit is 0.1 to 0.3 fC, so the reading may be the
+cause and not the pump. Not fixed yet: the next attempt reads the pump's own output charge.
+
+**The settling run takes 14 to 17 core-minutes with its ring clocking the output buffer (loop
+bench at 3df62b1 and 2443876).** Without the clock it took about 5. Over the 1.5 us the clock
+runs, the run takes 47 time points a ns, where the same clock and buffer in a deck of their own
+take 17, and a quarter of the points are rejected. The cause is not yet found; the loop bench is
+30.6 to 39.4 core-minutes a corner against its 25 (pending: loop_run_cost).
+
 ## Oscillator cell
 
 **Ring stuck at its metastable point in early decks.** `.ic` with `uic` left every node equal, a
