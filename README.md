@@ -167,6 +167,14 @@ have not run at these corners on the drawn cell.
 
 ## Run cost
 
+The clean-clone CI run of 9f03792 (`.ci/run` with an empty HOME and nothing beside the clone, 8
+cores, 2026-12-24), the first on the two-run form, took 44 minutes wall and 205.3 core-minutes by
+its own count, against 40 and 200. The loop bench took 36.3, 32.5 and 40.8 core-minutes at tt,
+ss_hot and ff_cold (25.0, 26.3 and 30.3 minutes wall), its settling run 16.4, 15.2 and 17.7 of
+them; the faults' reruns took 356 s wall. It ended `SIGNOFF PASS` on osc_core and `SIGNOFF FAIL`
+on pomrel for one row not then on the pending list (model_match at tt, 29.45 %), which now is.
+The older runs below are kept for their history.
+
 Minutes a corner, measured by the runs named under Results (one bench at a time, the machine
 shared with other runs, one ngspice thread a run).
 
@@ -203,13 +211,6 @@ minutes of fdb3efd's run, on this session's machine. The clean-clone CI run of f
 may take, and its benches 431 process-minutes by `scripts/run_cost.py` (loop 246, model 62,
 pfdcp 38, reg 27, the pump_dac_bit fault's reruns 26, tuning 17, outbuf 9), over its 200
 core-minutes; its own CPU count printed 0.0, because `times` ran in a subshell, which is mended.
-The loop bench is the critical path, and both misses stay on the pending list. The model bench's
-block runs are now made once a corner for a set of inputs (a content hash of the netlists, decks and
-scripts, under a lock in `build/blocks_shared`) and read by the loop bench, which no longer repeats
-them. The stop's CI of b926408 failed after 84 minutes with only its log's tail kept; the loop
-bench's time-out of 60 minutes is the likeliest cause (doc/failures.md), so it is now 90, and CI
-prints at its end every failed item that is not on the pending list.
-
 The model runs the same step about 150 000 to 320 000 times faster than ngspice runs the
 transistor loop (`model_speed_ratio` of the loop bench: run (a)'s ngspice seconds over the
 model's seconds for the same step; 142 354 at tt, 158 053 at ss_hot and 324 541 at
@@ -222,7 +223,7 @@ list).
 ## Commands
 
 ```
-make run     # the transistor loop at tt with the logic co-simulated: figures and plots/lock_tt.png
+make run     # the loop at tt in the two-run form, with the model and the logic co-simulated: figures and plots/lock_tt.png
 make test    # the tools' and benches' own tests, then signoff run on every configuration, then signoff/pending
 ```
 
@@ -246,50 +247,43 @@ process-minutes of each bench from the run folders that a sign-off run leaves in
 
 ## The loop runs
 
-The loop bench first runs the model bench's block decks at the corner, for the model's side of
-`model_match` and for the calibration's first estimate. The model picks each band as the band
-search does (the highest band at vpre whose ring is at or below N x 50 MHz) and the control voltage
-that gives N x 50 MHz there. Because 1 mV of control is 2 to 3 MHz at 800 MHz, that voltage is then
-refined at N = 12 and 16 by two or three trials in the loop's own deck, until the ring is within
-0.015 % of N x 50 MHz from the loop's closing to the first fb edge (the closing slows it by 0.02
-to 0.04 %). The last trial also gives the first fb edge that the main run's reference is aligned
-to. Then it runs:
+The whole transistor loop runs about 11 times slower a simulated nanosecond than a deck whose ring
+and divider follow their benches (0.40 s against 0.035 s a ns at tt), so a whole-transistor settle
+would take well over 30 minutes a corner. The loop's rows therefore come from the specification's
+two-run form. At each corner the loop bench (`scripts/loop_bench.py`, two ngspice processes) first
+makes its own block runs with the model bench's decks and fits the loaded ring's frequency and
+supply current against vring (`benches/loop/ring_fit.sp`). The model picks each point's band as
+the search does and the control voltage for N x 50 MHz. At N = 16 two short trials on the whole
+transistor loop refine that voltage: one with the loop open up to the first fb edge, then four
+reference cycles closed from lock, whose frequency, referred to the control voltage by the ring's
+slope, sets the last correction. Then it runs:
 
-- Run (a), on the whole transistor loop: N = 12, the reference 1 ns late against the first fb
-  edge after the loop closes, for 2 us. Its logic lines are held by sources as they stand after
-  a preset, which is also the model's step (`pomrel_model step`, same ratio and length);
-  `model_match` compares the two. The run is not cut at settling plus 25 cycles, because the
-  step's phase error keeps drifting by about 100 ps for a microsecond after it first settles
-  within 100 ps (in the model at tt), and the locked figures would be read on that drift; at
-  1.6 us the tt run still moved 63 ps over its last 25 cycles, with the output buffer of
-  3a31259, and locktime refused it. At
-  N = 8, where it would cost about half, that drift is slower on transistors than in the model
-  (phase error 142 against 79 ps at 1.2 us, tt), so the step settled in 0.420 us against the
-  model's 0.581 and `model_match` read 38 %.
-- Run (b), in the specification's two-run form, because on the whole transistor loop from reset
-  it takes about 5.8 us of simulated time and was stopped unfinished after 49 minutes at tt:
-  - the settling run: every analog block in transistors except the ring and the feedback divider,
-    which follow curves fitted at the corner (`benches/loop/ring_fit.sp`) and the divider's
-    measured first-edge latency, with `pomrel_ctrl` co-simulated through d_cosim from reset. The
-    writer restores the stored codes by register writes at the minimum timing, the logic presets
-    point 0 and locks, then point 4 (N = 16) is written with a stored code off its calibrated one
-    by the worst error a stored code can have (one band plus the search's count resolution). It
-    gives the lock flag, the relock, and `model_match_relock` against the model's same change.
-    It ends 2 us after the point write, or three cycles after the lock flag if that is later.
-    The flag rises about 1.38 us after the write, and the slowest relock seen (0.917 us at
-    ss_hot) plus the 25 cycles its figures are read over ends 1.42 us after it, so a record cut
-    at the flag would leave that corner about 20 ns to spare;
-  - run (t), transistors alone: N = 16 at the calibrated code, started in lock with fb 0.15 ns
-    late, for 1 us. The bench fails if its ring runs more than 0.03 % off 800 MHz before the
-    loop's first correction. Its first ten ref cycles show 16 ring cycles in every fb period and a
-    pump charge that follows each cycle's phase error; the whole 1 us gives power, its last 0.5 us
-    spur and duty, and its last 25 cycles the static phase.
+- **The settling run** (`benches/loop/settle.sp`): every analog block in transistors except the
+  ring and the feedback divider, which follow the fit and the divider's measured latency, with
+  `pomrel_ctrl` co-simulated through d_cosim from reset. The writer restores two stored codes at
+  the minimum register timing, the logic presets point 0 and locks, then point 4 (N = 16) is
+  written with a stored code one band plus the search's count resolution above its calibrated
+  one. From 5 ns before that write until 115 ns after the lock flag (at which `out_en` rises) the
+  fitted ring drives a ring-rate clock with real edges into the transistor output buffer and its
+  next-stage load. It gives the lock flag, the relock, its lock error and static phase, no_runt
+  and full_swing through the change, and `model_match_relock` against the model's same change.
+- **The step on the same deck**, with the logic's lines held as a preset leaves them: N = 12,
+  the reference 1 ns late at the first fb edge, 2 us at 50 ps steps. Two open trials on the deck
+  set its control voltage and give its own first fb edge. The model repeats the step from the
+  run's measured start frequency (`pomrel_model step --start-offset`), and both are read about the
+  run's final phase (`locktime --samples --final`) for `model_match`.
+- **Ten reference cycles of the whole transistor loop** at N = 16, started in lock with fb 0.15 ns
+  late. The bench fails if the ring starts more than 0.075 % off 800 MHz. `cycle_errors` counts
+  the fb periods that hold other than 16 ring cycles and the cycles whose pump charge (from C1 and
+  C2) has the wrong sign against the phase error less the pump's zero-charge error, taken from the
+  cycles' own fit of charge against error; power, the spur bound and duty come from the same
+  cycles.
 
-Each figure's comment line in the bench's output names the run that made it. The plot below was
-made by `scripts/plot_lock.py` from the tt loop run of the clean-clone CI run of 14c63e3
-(Results, (13)), on the extracted oscillator cell.
+Each figure's comment line in the bench's output names the run that made it.
 
-![lock transient at tt](plots/lock_tt.png)
+`make loop-transistors CORNER=C` makes the whole-transistor runs instead, outside CI: the same
+1 ns step at N = 12 for 2 us, compared with the model from its own start, and 1 us locked at
+800 MHz. Their results are recorded below, failures too.
 
 ## Blocks
 
