@@ -49,7 +49,7 @@ LOCKED_LENGTH = 1e-6             # the whole-transistor locked run
 SPUR_WINDOW = 0.5e-6             # its spur and duty over the last 0.5 us, clear of the start error
 SETTLE_WINDOW = 25               # reference cycles that locktime reads the locked figures over
 FREQUENCY_TOLERANCE = 7.5e-4     # run t's ring against N x 50 MHz over its first ten fb periods
-LONG_TOLERANCE = 7.5e-4          # the whole-transistor locked run's (0.03 % stopped tt at +0.046 %)
+LONG_TOLERANCE = 3e-4            # the whole-transistor locked run's, over the same ten periods
 MAX_STEP = "50p"                 # 25 points an 800 MHz cycle; at 20 ps the ring alone runs 0.5 % faster
 SOLVER = "method=trap klu"       # for the loop's decks: KLU is a fifth faster there (it would break .noise)
 STARTED = time.time()

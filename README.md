@@ -283,7 +283,10 @@ Each figure's comment line in the bench's output names the run that made it.
 
 `make loop-transistors CORNER=C` makes the whole-transistor runs instead, outside CI: the same
 1 ns step at N = 12 for 2 us, compared with the model from its own start, and 1 us locked at
-800 MHz. Their results are recorded below, failures too.
+800 MHz, its ring checked to start within 0.03 % of 800 MHz. So far only tt has run, on the bench
+of 3df62b1 (in a worktree, 2026-12-24): its step finished, and its locked run stopped at that
+check at +0.046 %, on a voltage from open trials only (`doc/failures.md`). The bench now takes that
+voltage from the closed trial and has not run again; ss_hot and ff_cold have not run.
 
 ## Blocks
 

@@ -174,7 +174,7 @@ closed from lock, whose referred offset sets the last correction; run (t) then s
 **The whole-transistor locked run at tt stopped at its start check, +0.046 % against 0.03 %
 (`make loop-transistors CORNER=tt` on the bench of 3df62b1, run in a worktree, 2026-12-24).** That
 bench still took run (l)'s voltage from the open trials. The step of the same run had finished.
-Fix: run (l) takes its voltage from the closed trial like run (t), with the same 0.075 % check;
+Fix: run (l) takes its voltage from the closed trial like run (t), and keeps its 0.03 % check;
 not yet run again.
 
 **transistor_cycles read 1 at ss_hot and at ff_cold (bench of 2443876).** Every fb period held 16
