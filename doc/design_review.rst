@@ -216,8 +216,9 @@ bring it, and the row is on ``signoff/pending`` until then.
        vctrl over the window at the three corners, 1.73 mV sigma over the samples at tt
    * - DR21
      - Band 31 at vctrl 0.60 V asks 1.565 V of a 1.71 V rail. At ss_hot it does not regulate and
-       the regulator bench leaves the point out of ``reg_pole``, and at ss, -40 C, 1.71 V its pole
-       is 24.4 MHz. The bottom bands run at 6 to 29 MHz, far below any point.
+       the regulator bench leaves the point out of ``reg_pole``, and at ss, -40 C, 1.71 V the bench
+       reads its pole at 24.4 MHz on the schematic. The bottom bands run at 6 to 29 MHz, far below
+       any point.
      - high
      - The band plan is set again on the drawn ring's measured curve, so every band regulates at
        1.71 V with headroom at both window ends, and the unused bottom range goes to finer bands. A
@@ -227,10 +228,11 @@ bring it, and the row is on ``signoff/pending`` until then.
        30 below, so G = vring / vctrl runs 1.28 to 2.60 and band 0 at 0.40 V asks 0.51 V; the pass
        device has 16 fingers and the amplifier's tail steps follow the new fractions. Every band
        regulates at ss_hot at both window ends (``signoff sim signoff/pomrel.toml reg --corner
-       ss_hot`` at 4f69887), but band 31 at 0.60 V sits at 1.553 V so near dropout that its pole
-       is 23.7 MHz (``reg_pole`` on ``signoff/pending``), and the drawn ring's ripple on vring
-       (+-2.3 % at band 31, 0.50 V) reads as a settling time of 189.7 ns there (``reg_settle``);
-       the top cannot come down while band 30 must run above 800 MHz at vpre at ss, -40 C (DR27)
+       ss_hot`` at 4f69887), but band 31 at 0.60 V sits at 1.553 V so near dropout that it misses
+       ``reg_pole`` there, where the bench's 23.7 MHz reads high, and at both crossing corners
+       (``signoff/pending``); the drawn ring's ripple on vring (+-2.3 % at band 31, 0.50 V) reads
+       as a settling time of 189.7 ns there (``reg_settle``); the top cannot come down while band
+       30 must run above 800 MHz at vpre at ss, -40 C (DR27)
    * - DR22
      - The ring's nodes carry 66 fF estimated wire loads that halve its speed, and the band plan,
        ring gain, pump weights and regulator load rest on that guess.

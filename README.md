@@ -39,7 +39,7 @@ in the older notes below), worst of the three corners where the row is judged at
 | band 1 at vpre (MHz), highest of -40, 27, 105 C (DR27) | below 400 | 159.9 | 68.9 | 303.0 | | schematic and extracted cell, tuning |
 | band 30 at vpre (MHz), lowest of -40, 27, 105 C (DR27) | above 800 | 1294 | 883.4 | 1667 | | schematic and extracted cell, tuning |
 | band_monotonic (mV, smallest step of vring) | at least 1 | 10.5 | 10.2 | 9.1 | 10.1 | schematic, reg |
-| reg_pole (MHz) | at least 30 | 33.9 | 23.7, missed: band 31 at 0.60 V near dropout | 54.8 | 0 (ss_hot) | schematic and extracted cell, reg |
+| reg_pole (MHz) | at least 30 | 33.9 | missed: band 31 at 0.60 V near dropout, where the bench's 23.7 reads high | 54.8 | 0 (ss_hot) | schematic and extracted cell, reg |
 | reg_overshoot (%) | at most 10 | 4.8 | 5.5 | 2.7 | 3.3 | schematic and extracted cell, reg |
 | reg_settle (ns, band 0 to 31 and back) | at most 150 | 189.9, missed | 189.7, missed | 190.0, missed: the ring's own ripple | 49.3 | schematic and extracted cell, reg |
 | reg_ripple (dB), stretch | at most -20 | -35.3 | -33.7 | -37.8 | -34.2 | schematic and extracted cell, reg |
@@ -112,10 +112,11 @@ What misses, and why (details on `signoff/pending` and in `doc/failures.md`):
 - The loop at ff_cold gave no figure: run (t) started +0.042 % off 800 MHz after the lock
   trial's one correction, against the bench's 0.03 %, on the drawn ring's steeper curve there.
 - model_match at tt, 21.16 %: the transistor step settles in 0.661 us and the model's in 0.521 us.
-- reg_pole at ss_hot, 23.7 MHz: band 31 at vctrl 0.60 V asks 1.56 V of the 1.71 V rail and
-  regulates only just; it cannot ask much less while band 30 must run above 800 MHz at vpre at
-  ss, -40 C (883 MHz there). Larger pass devices and a finer top step were tried (24.5 and 24.8
-  MHz).
+- reg_pole at ss_hot: band 31 at vctrl 0.60 V asks 1.56 V of the 1.71 V rail and regulates only
+  just; it cannot ask much less while band 30 must run above 800 MHz at vpre at ss, -40 C (883 MHz
+  there). Larger pass devices and a finer top step were tried. The reg bench reads this point
+  high, because it steps vctrl 20 ns after the band change, before vring has settled, and reads
+  only 20 ns of the response.
 - reg_settle at every corner, 190 ns: the step settles in about 40 ns, but the drawn ring's own
   ripple on vring (+-2.3 % at band 31, 0.50 V) is wider than the row's 2 % band; 0.82 pF of
   decoupling settles it in 43.6 ns at ss_hot, not yet run through the loop.
@@ -138,6 +139,9 @@ each corner's own temperature (`signoff sim benches/crossing/crossing.toml tunin
 | band_overlap (%) | 94.4 | 92.9 |
 | band 1 and band 30 at vpre 0.475 V (MHz) | 6.9 and 880.7 | 198.3 and 1400 |
 
+On the drawn cell reg_pole fails at both corners at band 31, 0.60 V, near dropout (hand step
+decks on the circuits of a02c2a2, not the reg bench; `doc/failures.md`).
+
 Band 30 runs above 800 MHz at vpre at ss_xcold and band 1 below 400 MHz at ff_xhot, so one band
 is spare at each end there (design review DR27, DR31). The table below is from the plan before,
 on the schematic with the estimated ring loads: `signoff sim benches/crossing/crossing.toml BENCH
@@ -150,7 +154,7 @@ on the schematic with the estimated ring loads: `signoff sim benches/crossing/cr
 | freq_low, freq_high (MHz) | 5.7, 1400 | 29.4, 1840 |
 | band_overlap (%) | 91.3 | 90.8 |
 | band_monotonic (mV) | 10.5 | 9.9 |
-| reg_pole (MHz) | 24.4, missed (band 31 at vctrl 0.60 V, 160 mV from the rail) | 31.2 |
+| reg_pole (MHz), the schematic's before the drawn cell | 24.4, missed (band 31 at vctrl 0.60 V, 160 mV from the rail) | 31.2 |
 | reg_overshoot (%), reg_settle (ns) | 2.9, 36.1 | 0.6, 70.8 |
 | reg_ripple (dB) | -38.4 | -34.1 |
 | bias_start, vpre_drift (mV) | 1.000, 0.69 | 1.000, 0.47 |
@@ -161,9 +165,9 @@ on the schematic with the estimated ring loads: `signoff sim benches/crossing/cr
 | relock_preset, relock_drift (us) | 0.617, 0.877 | 1.337, 1.337 |
 | no_runt_drift (ps), relock_search (us) | 603, 5.56 | 597, 6.16 |
 
-The regulator's pole falls near dropout: at ss_xcold band 31 at the window's top end asked 1.56 V
-of a 1.71 V rail, and its pole was 24 MHz there (38 MHz at band 30). The loop's transistor runs
-have not run at these corners on the drawn cell.
+The regulator's pole falls near dropout: on the schematic before the drawn cell, at ss_xcold band
+31 at the window's top end asked 1.56 V of a 1.71 V rail, and its pole read 24 MHz there (38 MHz
+at band 30). The loop's transistor runs have not run at these corners on the drawn cell.
 
 ## Run cost
 

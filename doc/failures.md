@@ -282,7 +282,7 @@ estimate at ss, -40 C, because its log slope there is about 4.5, so the top cann
 were set again for the narrower fraction range (0.782 to 0.385).
 
 **Band 31 at 0.60 V did not regulate at ss_hot (5.15 mV at the amplifier's inputs), and once it
-did, its pole was 23.7 MHz.** At 1.56 V the pass device of 12 fingers ran out of gate drive at
+did, the reg bench read its pole at 23.7 MHz.** At 1.56 V the pass device of 12 fingers ran out of gate drive at
 about 1.5 mA. With 16 fingers the point regulates (2.86 mV) but sits so near dropout that the
 loop gain falls, and the pole with it: 23.7 MHz at band 31, 28.6 at band 30, 35.9 at band 29 (reg
 at ss_hot, 4f69887). Not fixed: a larger pass device, whose gate the amplifier must then drive,
@@ -292,6 +292,24 @@ is the next attempt (pending: reg_pole). Tried on a branch of e67dcdd at ss_hot,
 1.507 V with band 30 still at 840.8 MHz at vpre at ss, -40 C, but band 31's pole stayed at 24.8
 MHz (band 30 35.5 MHz). The bench's 10 mV step takes band 31 to 1.53 V, into dropout, so the pole
 there falls faster than its settled supply says.
+
+**The reg bench read band 31's pole at vctrl 0.60 V at ss_hot as 23.66 MHz, where the
+regulator's own pole there is 7.7 to 11.3 MHz.** Hand-run step decks on the circuits of a02c2a2
+(not committed): `vreg` with `bias_bm`, the extracted `osc_core` as its load and 35 fF on clk,
+band 31 (s0 to s6, b0 and b1 high), vctrl stepped from a source, vring averaged over each ring
+period. At ss_hot a step of 0.598 to 0.602 V gives vring / vctrl of 1.66 against the DAC's 2.60
+and a pole of 8.2 MHz by the 63 % time (7.7 MHz by the first moment); 0.59 to 0.60 V gives 13.0
+MHz; an AC run at 0.60 V, with the ring as its measured supply current against vring, 11.3 MHz at
+-3 dB. The same 0.598 to 0.602 V step gives 4.3 MHz at ff_xhot (gain 0.78), 21.9 MHz at ss_xcold
+and 36.0 MHz at tt, so the row misses at ss_hot and at both crossing corners. Cause of the high
+reading: the bench's walk changes the band from 30 to 31, steps vctrl from 0.60 to 0.61 V 20 ns
+later and reads the first moment of 20 ns of the response. At ss_hot vring is still 9 mV short of
+its settled level at the step (a deck in the walk's order reads 23.44 MHz), so the band step's
+tail counts as response; from a settled vring the same reading gives 14.65 MHz over 20 ns and 5.7
+MHz over 150 ns. At tt the walk's order reads 34.6 MHz against 36.0 MHz small-signal, so no
+figure read as met changes. The three attempts above were read by the same bench in the same
+way. Not fixed: the bench is unchanged, and the documents give its ss_hot figure only as its
+reading (pending: reg_pole).
 
 **reg_settle read 189.7 ns at ss_hot on the drawn ring, against 49.3 on the estimated one.** The
 step itself settles within 0.3 % in 20 ns, but the drawn ring's sharper edges leave a ripple of
