@@ -146,8 +146,8 @@ let jm = 0
 * The regulator's own time constant is the extra delay of vring behind the vctrl node: the
 * difference of the two normalised step areas (first moments add along a chain), read as
 * one pole. Further poles only add delay, which lowers the figure. A vring still moving from
-* the band change when vctrl steps, 20 ns after it, or a tail longer than the window raises
-* it: band 31 at 0.60 V at ss_hot, near dropout, reads high so. The 20 ns window is
+* the band change when vctrl steps, 20 ns after it, raises it, and so does a tail longer than
+* the window: band 31 at 0.60 V at ss_hot, near dropout, reads high for both. The 20 ns window is
 * corrected for any part of the step still to come, which vring repeats with the same delay.
 * The ring draws its current in pulses, one at each stage's rising edge. Both signals are
 * first averaged over the spacing of those edges, which takes out the ring's own ripple

@@ -282,8 +282,8 @@ estimate at ss, -40 C, because its log slope there is about 4.5, so the top cann
 were set again for the narrower fraction range (0.782 to 0.385).
 
 **Band 31 at 0.60 V did not regulate at ss_hot (5.15 mV at the amplifier's inputs), and once it
-did, the reg bench read its pole at 23.7 MHz.** At 1.56 V the pass device of 12 fingers ran out of gate drive at
-about 1.5 mA. With 16 fingers the point regulates (2.86 mV) but sits so near dropout that the
+did, the reg bench read its pole at 23.7 MHz.** At 1.56 V the pass device of 12 fingers ran out
+of gate drive at about 1.5 mA. With 16 fingers the point regulates (2.86 mV) but sits so near dropout that the
 loop gain falls, and the pole with it: 23.7 MHz at band 31, 28.6 at band 30, 35.9 at band 29 (reg
 at ss_hot, 4f69887). Not fixed: a larger pass device, whose gate the amplifier must then drive,
 is the next attempt (pending: reg_pole). Tried on a branch of e67dcdd at ss_hot, neither taken:
